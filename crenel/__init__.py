@@ -1,0 +1,1 @@
+"""crenel: high-speed differential I/O cells for the IHP SG13G2 pad ring."""

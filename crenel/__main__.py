@@ -1,0 +1,5 @@
+import sys
+
+from crenel.cli import main
+
+sys.exit(main())

@@ -1,0 +1,1 @@
+"""Cell generators: one module a cell, each with build(out_dir, report) -> Path."""

@@ -1,0 +1,1 @@
+"""The project's own checks: those that signoff does not make."""

@@ -1,0 +1,45 @@
+"""The `crenel` command: one sub-command a step of the build.
+
+Each sub-command lives in its own module as `main(argv) -> int`.
+"""
+from __future__ import annotations
+
+import importlib
+import sys
+
+from crenel.errors import InputError
+
+COMMANDS = {
+    "ring": ("crenel.ring", "print what the ring reader read from the sg13g2_io LEF"),
+    "spec": ("crenel.spec", "write signoff/crenel.limits.toml from specs/*.yaml"),
+    "layout": ("crenel.layout", "draw cells into build/gds/CELL.gds"),
+    "lef": ("crenel.lef", "write lef/CELL.lef from the drawn layout"),
+    "report": ("crenel.report", "write reports/drawing-paths.md from build/reports/drawing.json"),
+}
+
+
+def usage() -> str:
+    lines = ["usage: crenel COMMAND [ARGS]", "", "commands:"]
+    lines += [f"  {name:8s} {why}" for name, (_, why) in COMMANDS.items()]
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help", "help"):
+        print(usage())
+        return 0 if argv else 2
+    name, rest = argv[0], argv[1:]
+    if name not in COMMANDS:
+        print(f"crenel: unknown command '{name}'\n{usage()}", file=sys.stderr)
+        return 2
+    module = importlib.import_module(COMMANDS[name][0])
+    try:
+        return int(module.main(rest) or 0)
+    except InputError as err:
+        print(f"crenel {name}: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
