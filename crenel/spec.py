@@ -1,0 +1,266 @@
+"""`crenel spec`: write signoff's limits file from the cells' YAML specs.
+
+Every `specs/*.yaml` (sorted) gives rows; the corners and temperatures are the
+plan's (architecture.md, 'Sign-off').  For each figure SHORT_FIGURE of a spec:
+
+  SHORT_FIGURE          binding, at -40, 27 and 125 C, at every corner (or the figure's own `corners`)
+  SHORT_FIGURE_150c     the binding limits at 150 C, stretch, typ only: information only
+  SHORT_FIGURE_stretch  the stretch limits, where the spec gives them, as the binding row is run
+
+and one [[goal]] a cell, CELL_width_um = CELL.area_um2 / ring height, with no
+bound (recorded only).
+Bad input raises InputError naming the file and line.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import tempfile
+from pathlib import Path
+
+import yaml
+
+from crenel.errors import InputError
+
+KIND = "analog"
+KIT = "ihp-sg13g2"
+CORNERS = [
+    {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vddio": 3.3}},
+    {"name": "slow", "process": "ss", "vdd": 1.08, "temp": 27, "res": "wcs", "cap": "wcs",
+     "params": {"vddio": 3.0}},
+    {"name": "fast", "process": "ff", "vdd": 1.32, "temp": 27, "res": "bcs", "cap": "bcs",
+     "params": {"vddio": 3.6}},
+]
+CORNER_NAMES = [c["name"] for c in CORNERS]
+NOMINAL = {"vdd": 1.2, "iovdd": 3.3}          # the typ corner's supplies
+TEMPS = [-40, 27, 125]
+HOT = 150
+HOT_REASON = "the 150 C column is information only"
+
+TOP_REQUIRED = ("cell", "short", "about", "supplies", "figures")
+TOP_OPTIONAL = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps", "width_goal")
+FIGURE_REQUIRED = ("name", "bench", "unit", "about", "binding")
+FIGURE_OPTIONAL = ("stretch", "corners", "reason")
+NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
+
+
+class _Spec:
+    """One YAML spec, read as nodes so that every error can name its line."""
+
+    def __init__(self, path: Path):
+        self.path = path
+        try:
+            text = path.read_text(encoding="utf-8")
+        except (OSError, UnicodeError) as err:
+            raise InputError(path, None, f"cannot read: {err}") from None
+        self.loader = yaml.SafeLoader(text)
+        try:
+            self.root = self.loader.get_single_node()
+        except yaml.YAMLError as err:
+            mark = getattr(err, "problem_mark", None) or getattr(err, "context_mark", None)
+            problem = getattr(err, "problem", None) or str(err)
+            raise InputError(path, mark.line + 1 if mark else None, f"garbled YAML: {problem}") from None
+        if self.root is None:
+            raise InputError(path, 1, "empty spec")
+
+    def fail(self, node: yaml.Node, message: str):
+        raise InputError(self.path, node.start_mark.line + 1, message)
+
+    def value(self, node: yaml.Node):
+        try:
+            return self.loader.construct_object(node, deep=True)
+        except yaml.YAMLError as err:
+            self.fail(node, f"garbled YAML: {getattr(err, 'problem', err)}")
+
+    def mapping(self, node, what, required=(), optional=None) -> dict:
+        """Key -> value node; optional=None allows any key."""
+        if not isinstance(node, yaml.MappingNode):
+            self.fail(node, f"{what} must be a mapping")
+        out = {}
+        for key_node, value_node in node.value:
+            key = self.value(key_node)
+            if not isinstance(key, str):
+                self.fail(key_node, f"{what}: key {key!r} is not text")
+            if key in out:
+                self.fail(key_node, f"{what}: '{key}' is given twice")
+            if optional is not None and key not in required and key not in optional:
+                self.fail(key_node, f"{what}: unknown key '{key}'")
+            out[key] = value_node
+        for key in required:
+            if key not in out:
+                self.fail(node, f"{what} lacks '{key}'")
+        return out
+
+    def text(self, node, what, empty=False) -> str:
+        value = self.value(node)
+        if not isinstance(value, str) or (not value.strip() and not empty):
+            self.fail(node, f"{what} must be text, not {value!r}")
+        return value
+
+    def name(self, node, what) -> str:
+        value = self.text(node, what)
+        if not NAME.match(value):
+            self.fail(node, f"{what} '{value}' must be lower case letters, digits and _")
+        return value
+
+    def number(self, node, what) -> int | float:
+        value = self.value(node)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self.fail(node, f"{what} must be a number, not {value!r}")
+        return value
+
+    def limits(self, node, what) -> dict:
+        keys = self.mapping(node, what, (), ("min", "max"))
+        if not keys:
+            self.fail(node, f"{what} needs min, max or both")
+        out = {k: self.number(keys[k], f"{what} {k}") for k in ("min", "max") if k in keys}
+        if "min" in out and "max" in out and out["min"] > out["max"]:
+            self.fail(node, f"{what}: min {out['min']} is greater than max {out['max']}")
+        return out
+
+
+def read_spec(path: Path) -> dict:
+    """Check one spec and return {cell, short, width_goal, figures: [{..., line}]}."""
+    s = _Spec(path)
+    top = s.mapping(s.root, "the spec", TOP_REQUIRED, TOP_OPTIONAL)
+    cell = s.name(top["cell"], "cell")
+    if cell != path.stem:
+        s.fail(top["cell"], f"cell '{cell}' differs from the file's name '{path.stem}'")
+    short = s.name(top["short"], "short")
+    s.text(top["about"], "about")
+    for rail, node in s.mapping(top["supplies"], "supplies").items():
+        if rail not in NOMINAL:
+            s.fail(node, f"supplies: unknown rail '{rail}' (the frame's are {', '.join(NOMINAL)})")
+        volts = s.number(node, f"supplies {rail}")
+        if volts != NOMINAL[rail]:
+            s.fail(node, f"supplies {rail} is {volts} V, but the typ corner's is {NOMINAL[rail]} V")
+    for key in ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps"):
+        if key in top and s.number(top[key], key) <= 0:
+            s.fail(top[key], f"{key} must be greater than 0")
+    width_goal = s.text(top["width_goal"], "width_goal") if "width_goal" in top else None
+
+    node = top["figures"]
+    if not isinstance(node, yaml.SequenceNode) or not node.value:
+        s.fail(node, "figures must be a list of one or more figures")
+    figures = []
+    for item in node.value:
+        f = s.mapping(item, "a figure", FIGURE_REQUIRED, FIGURE_OPTIONAL)
+        fig = {
+            "name": s.name(f["name"], "figure name"),
+            "bench": s.name(f["bench"], "bench"),
+            "unit": s.text(f["unit"], "unit", empty=True),
+            "about": s.text(f["about"], "about"),
+            "binding": s.limits(f["binding"], "binding"),
+            "line": item.start_mark.line + 1,
+        }
+        if "stretch" in f:
+            stretch = s.limits(f["stretch"], "stretch")
+            b = fig["binding"]
+            if ("min" in b and "min" in stretch and stretch["min"] < b["min"]) or (
+                    "max" in b and "max" in stretch and stretch["max"] > b["max"]):
+                s.fail(f["stretch"], "stretch is looser than binding")
+            fig["stretch"] = stretch
+        if ("corners" in f) != ("reason" in f):
+            s.fail(item, "corners and reason go together: a figure with fewer corners says why")
+        if "corners" in f:
+            names = s.value(f["corners"])
+            if (not isinstance(names, list) or not names or len(set(map(str, names))) != len(names)
+                    or any(n not in CORNER_NAMES for n in names)):
+                s.fail(f["corners"], f"corners must list some of {', '.join(CORNER_NAMES)}, once each")
+            fig["corners"] = names
+            fig["reason"] = s.text(f["reason"], "reason")
+        figures.append(fig)
+    return {"cell": cell, "short": short, "width_goal": width_goal, "figures": figures}
+
+
+def rows_of(spec: dict) -> list[tuple[dict, int]]:
+    """The spec's [[spec]] rows, each with the line of its figure."""
+    rows = []
+    for fig in spec["figures"]:
+        name = f"{spec['short']}_{fig['name']}"
+        base = {"figure": f"{fig['bench']}.{fig['name']}", "unit": fig["unit"], "about": fig["about"]}
+        narrow = {"corners": fig["corners"], "reason": fig["reason"]} if "corners" in fig else {}
+        rows.append(({"name": name, **base, **fig["binding"], **narrow, "at": {"temp": TEMPS}},
+                     fig["line"]))
+        rows.append(({"name": f"{name}_{HOT}c", **base, **fig["binding"], "stretch": True,
+                      "corners": ["typ"], "reason": HOT_REASON, "at": {"temp": [HOT]}}, fig["line"]))
+        if "stretch" in fig:
+            rows.append(({"name": f"{name}_stretch", **base, **fig["stretch"], "stretch": True,
+                          **narrow, "at": {"temp": TEMPS}}, fig["line"]))
+    return rows
+
+
+def toml_value(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(v) for v in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{k} = {toml_value(v)}" for k, v in value.items()) + "}"
+    raise TypeError(f"no TOML form for {value!r}")
+
+
+def limits_text(specs_dir: Path) -> str:
+    if not specs_dir.is_dir():
+        raise InputError(specs_dir, None, "no such folder of specs")
+    paths = sorted(specs_dir.glob("*.yaml"))
+    if not paths:
+        raise InputError(specs_dir, None, "holds no *.yaml spec")
+    lines = [f"# Generated by `crenel spec` from {specs_dir.as_posix()}/*.yaml: do not edit; edit the specs.",
+             "# Corners and temperatures are the plan's (architecture.md, 'Sign-off').",
+             f'kind = "{KIND}"', f'kit = "{KIT}"']
+    for corner in CORNERS:
+        lines += ["", "[[corner]]"] + [f"{k} = {toml_value(v)}" for k, v in corner.items()]
+    seen: dict[str, str] = {}
+    for path in paths:
+        spec = read_spec(path)
+        lines += ["", f"# {spec['cell']}, from {path.as_posix()}"]
+        for row, line in rows_of(spec):
+            if row["name"] in seen:
+                raise InputError(path, line, f"row '{row['name']}' is already made by {seen[row['name']]}")
+            seen[row["name"]] = f"{path.as_posix()}:{line}"
+            lines += ["", "[[spec]]"] + [f"{k} = {toml_value(v)}" for k, v in row.items()]
+        lines += ["", f"# the width in um (area over the ring's height), recorded with no bound; "
+                      f"goal: {spec['width_goal'] or 'none given'}",
+                  "[[goal]]", f"figure = {toml_value(spec['cell'] + '_width_um')}",
+                  f"value = {toml_value(spec['cell'] + '.area_um2 / ' + format(ring_height(), 'g'))}"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_height() -> float:
+    """The ring height, from the kit's sg13g2_io LEF (never typed in)."""
+    from crenel.ring import read_ring
+
+    return read_ring().height
+
+
+def write_atomic(out: Path, text: str) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w", encoding="utf-8", newline="\n") as handle:
+            handle.write(text)
+        os.chmod(tmp, 0o644)
+        os.replace(tmp, out)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="crenel spec", description=__doc__.splitlines()[0])
+    parser.add_argument("--specs", default="specs", help="folder of CELL.yaml specs (default specs)")
+    parser.add_argument("--out", default="signoff/crenel.limits.toml", help="limits file to write")
+    args = parser.parse_args(argv)
+    text = limits_text(Path(args.specs))
+    write_atomic(Path(args.out), text)
+    print(f"crenel spec: wrote {args.out}")
+    return 0
