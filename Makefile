@@ -1,15 +1,18 @@
-# crenel: `make` runs the main job, `make test` passes the tests.
+# crenel: `make` runs the main job (venv, layouts, LEF, reports, signoff);
+# `make test` runs the tests and signoff, and prints the pending list.
 SHELL := /bin/bash
-PY := python3
+PY ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CRENEL := $(VENV)/bin/crenel
+STATS := $(VPY) -m crenel.runstats
+# Ring cells drawn so far, and the signoff configurations.
 CELLS := crenel_term100
 CONFIGS := signoff/crenel.toml
 
-.PHONY: all venv layout lef reports spec signoff test pytest signoff-test clean
+.PHONY: all venv layout lef lef-update reports spec signoff test pytest stats clean
 
-all: venv layout lef reports spec signoff
+all: signoff reports
 
 $(VENV)/.done: requirements.txt pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -23,8 +26,13 @@ venv: $(VENV)/.done
 layout: venv
 	$(CRENEL) layout $(CELLS)
 
+# Built abstracts go to build/lef; signoff's `rebuilt` compares them with lef/.
 lef: layout
 	$(CRENEL) lef $(CELLS)
+
+# After a layout change: copy the new abstracts into lef/ and commit them.
+lef-update: lef
+	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 
 reports: layout
 	$(CRENEL) report
@@ -32,17 +40,19 @@ reports: layout
 spec: venv
 	$(CRENEL) spec
 
-signoff: layout lef
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+# signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; OPEN (all failures pending) exits 0.
+signoff: lef spec
+	@for c in $(CONFIGS); do $(STATS) run $$c -- signoff run $$c || exit 1; done
 
-pytest: layout lef
-	$(VPY) -m pytest -q
+pytest: lef
+	$(STATS) run pytest -- $(VPY) -m pytest -q
 
-signoff-test: layout lef
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+stats:
+	@$(STATS) summary $(CONFIGS)
 
-test: pytest signoff-test
-	@echo "== signoff/pending"; cat signoff/pending
+test: pytest signoff
+	@$(MAKE) --no-print-directory stats
+	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 # Review table
 
-For each finding of the design review of the crenel plan (`design-review.md`, kept beside the plan, `architecture.md`), this table names the test or run that covers it in the repository as it stands after step 1 of the plan's 'Order of work', or the step of the plan's 'Order of work' that will build it. After step 1 the repository holds the ring reader and its tests (`tests/test_ring.py`), the frame (`crenel/frame.py`), the spec generator (`crenel spec`), the cell crenel_term100 with its signoff run (`signoff/crenel.toml`, bench `benches/term100_dc.sp`), the pending list with its test (`tests/test_pending.py`) and `.ci/run`. Nothing else of the plan is built; what is not built stands in `signoff/pending` under a `todo:` key.
+For each finding of the 'Design review of the crenel plan', this table names the test or run that covers it in the repository as it stands after step 1 of the plan's 'Order of work', or the step of the plan's ('Crenel: architecture') 'Order of work' that will build it. After step 1 the repository holds the ring reader and its tests (`tests/test_ring.py`), the frame (`crenel/frame.py`), the spec generator (`crenel spec`), the cell crenel_term100 with its signoff run (`signoff/crenel.toml`, bench `benches/term100_dc.sp`), the pending list with its test (`tests/test_pending.py`) and `.ci/run`. Nothing else of the plan is built; what is not built stands in `signoff/pending` under a `todo:` key.
 
 | finding | covered now by | built by (order of work) | pending rows |
 |---|---|---|---|

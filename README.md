@@ -1,0 +1,46 @@
+# crenel
+
+High-speed differential I/O cells for the IHP SG13G2 pad ring, placed beside
+the kit's `sg13g2_io`: receiver and driver pads for CML and LVDS-like links
+that leave the die, their bias, clamps, termination and converters, meant to
+hold their figures from -40 to 125 C after extraction. Ring cells have the
+height, rails and site of `sg13g2_io` and abut its pads; each cell comes with
+its layout generator, hand-written CDL, LEF, benches and specification.
+
+Built so far: `crenel_term100`, the 100 ohm differential termination with a
+centre tap (a 5 um ring slice). Everything else of the plan is on the pending
+list, `signoff/pending`, with its reason.
+
+## Set-up and use
+
+    make         # venv, layouts (build/gds), LEF (build/lef), reports, limits, signoff
+    make test    # the tests (pytest) and signoff on every configuration, then the pending list
+
+Both need the tools of this machine on PATH: KLayout's Python module and
+ngspice, Magic and netgen (through signoff), the kit under `$PDK_ROOT`
+(`ihp-sg13g2`), and **`signoff`**, the project's sign-off command. Python
+packages (`requirements.txt`) go into `.venv`; `.ci/run` also installs the
+Debian packages it uses.
+
+## Sign-off
+
+`signoff run signoff/crenel.toml` judges the ring cells: the kit's DRC, LVS,
+extraction, the LEF abstracts, the specification rows on the extracted
+netlists at every corner and temperature, and the committed views against
+rebuilt ones. Its **last line is the verdict**, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
+`make test` fails on `SIGNOFF FAIL` or `ERROR`.
+
+## Layout of the repository
+
+    crenel/          ring.py (reads the sg13g2_io LEF), frame.py (rails, outline,
+                     edge zone), spec.py, lef.py, layout.py, report.py, cells/ (one
+                     generator a cell), cli.py (the `crenel` command)
+    specs/           one YAML specification a cell; `crenel spec` writes
+                     signoff/crenel.limits.toml from them
+    cdl/  lef/  benches/  reports/  docs/
+    signoff/         configurations, generated limits, pending
+    tests/           test_*.py; cases/ (inputs written here), fixtures/, faults/
+
+After a layout change, `make lef-update` copies the new abstracts into `lef/`
+and `make reports` rewrites `reports/drawing-paths.md`; commit both.
