@@ -1,6 +1,6 @@
 """The plan's inventory as data, and the reader of `signoff/pending`.
 
-Transcribed from the plan (architecture.md):
+Transcribed from the plan ('Crenel: architecture'):
 
 - 'The cells': every cell of its table; 'The frame': `crenel_abut`.
 - 'Faults' and 'LVS device handling': every fault (`tail_out_of_box`,
@@ -16,6 +16,8 @@ Transcribed from the plan (architecture.md):
   signoff does not judge (`lvs-klayout`, `check-oxide`, `check-guards`,
   `geometry`, `datasheet`, `liberty`).
 - 'Order of work': the step that builds each item.
+- The cases of the second review of the plan (doc/design_review.rst): each
+  rule that review adds to a part not built yet, as a case of that part.
 
 The signoff check names of each kind are transcribed from `signoff help checks`.
 
@@ -29,6 +31,9 @@ An item exists when its rule finds it in the repository:
 - `check-oxide`: `crenel/checks/oxide.py`; `check-guards`: `crenel/checks/guards.py`;
 - `geometry`: `crenel/geometry.py`; `datasheet`: `crenel/datasheet.py`;
 - `liberty`: at least one file `lib/crenel_core_*.lib`.
+- a second-review case: every spec row and corner that its rule names, in
+  `signoff/crenel.limits.toml` (the names are the rule's; the part's own issue
+  may rename them here).
 
 `signoff/pending` holds one row a line, `KEY  REASON` (the key, two or more
 spaces, the reason), and `#` comment lines.  Its key kinds:
@@ -98,12 +103,33 @@ class MakeTarget:
 
 
 @dataclass(frozen=True)
+class LimitsNames:
+    """Exists when every name is a [[spec]] row or a [[corner]] of the limits file."""
+
+    names: tuple[str, ...]
+    limits: str = "signoff/crenel.limits.toml"
+
+    def exists(self, root: Path) -> bool:
+        import tomllib
+
+        path = Path(root) / self.limits
+        if not path.is_file():
+            return False
+        doc = tomllib.loads(path.read_text(encoding="utf-8"))
+        have = {r.get("name") for r in doc.get("spec", []) + doc.get("corner", [])}
+        return all(n in have for n in self.names)
+
+    def __str__(self) -> str:
+        return f"{self.limits} names {', '.join(self.names)}"
+
+
+@dataclass(frozen=True)
 class Item:
     kind: str          # cell, fault or case
     name: str
     step: int          # the step of the plan's 'Order of work' that builds it
     what: str
-    rule: Files | MakeTarget
+    rule: Files | MakeTarget | LimitsNames
 
     @property
     def key(self) -> str:
@@ -121,7 +147,7 @@ def _fault(name: str, step: int, what: str) -> Item:
     return Item("fault", name, step, what, Files(f"tests/faults/{name}.patch"))
 
 
-def _case(name: str, step: int, what: str, rule: Files | MakeTarget) -> Item:
+def _case(name: str, step: int, what: str, rule: Files | MakeTarget | LimitsNames) -> Item:
     return Item("case", name, step, what, rule)
 
 
@@ -177,6 +203,28 @@ PLAN: tuple[Item, ...] = (
           Files("crenel/datasheet.py")),
     _case("liberty", 8, "Liberty of the converters, lib/crenel_core_CORNER.lib",
           Files("lib/crenel_core_*.lib")),
+    # The second review of the plan (doc/design_review.rst): rules for parts not built yet
+    _case("review2_tx_every_corner", 5,
+          "crenel_tx at 1.25 Gb/s judged at every corner and temperature: errors 0 and a "
+          "horizontal eye of at least 0.5 UI at the far end; rising and falling delay limited apart",
+          LimitsNames(("tx_errors", "tx_eye_ui", "tx_delay_rise_ps", "tx_delay_fall_ps"))),
+    _case("review2_split_supplies", 2,
+          "binding corners where the supplies move apart for crenel_ibias, crenel_rx, crenel_tx: "
+          "ss and ff at vdd/iovdd 1.08/3.6 V and 1.32/3.0 V, and ss at 1.08/3.0 V with res bcs",
+          LimitsNames(("ss_lv_hv", "ss_hv_lv", "ff_lv_hv", "ff_hv_lv", "ss_res_bcs"))),
+    _case("review2_pad_hbm", 4,
+          "HBM rows on each crenel_rx and crenel_tx pad, both polarities, against iovdd and iovss "
+          "with the clamp present: pad and gate voltages, diode current per drawn width",
+          LimitsNames(("rx_hbm_vpad_v", "rx_hbm_vgate_v", "rx_hbm_idiode_ma_um",
+                       "tx_hbm_vpad_v", "tx_hbm_vgate_v", "tx_hbm_idiode_ma_um"))),
+    _case("review2_ibias_enable", 2,
+          "crenel_ibias's en active high at vdd levels: start-up from an en edge with settled "
+          "supplies, start-up on a slow supply ramp, disabled current, at 1.08/3.6 V too",
+          LimitsNames(("ibias_startup_en_us", "ibias_startup_slow_us", "ibias_idisabled_ua"))),
+    _case("review2_cml_levels", 8,
+          "one CML swing and common-mode range for every cell; crenel_cml2cmos judged at its "
+          "input limits; errors and duty at Y when driven by extracted crenel_rx, every corner",
+          LimitsNames(("cml2cmos_duty_min_swing_pct", "rx2cmos_errors", "rx2cmos_duty_pct"))),
 )
 
 KINDS = ("cell", "fault", "case")

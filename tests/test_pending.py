@@ -102,6 +102,10 @@ def test_each_rule_finds_its_file_and_only_it(tmp_path, it):
     assert not it.exists(tmp_path)
     if isinstance(it.rule, plan.MakeTarget):
         (tmp_path / "Makefile").write_text((CASES / "makefile_lvs_klayout.mk").read_text())
+    elif isinstance(it.rule, plan.LimitsNames):
+        tree(tmp_path, it.rule.limits)
+        rows = "".join(f'[[spec]]\nname = "{n}"\n' for n in it.rule.names)
+        (tmp_path / it.rule.limits).write_text(rows)
     else:
         tree(tmp_path, it.rule.pattern.replace("*", "typ"))
     assert it.exists(tmp_path)
@@ -115,6 +119,16 @@ def test_make_target_needs_a_rule(tmp_path):
     (tmp_path / "Makefile").write_text((CASES / "makefile_no_lvs_klayout.mk").read_text())
     assert not rule.exists(tmp_path)
     (tmp_path / "Makefile").write_text((CASES / "makefile_lvs_klayout.mk").read_text())
+    assert rule.exists(tmp_path)
+
+
+def test_limits_names_need_every_name(tmp_path):
+    rule = plan.LimitsNames(("tx_errors", "ss_lv_hv"))
+    assert not rule.exists(tmp_path)  # no limits file
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / rule.limits).write_text('[[spec]]\nname = "tx_errors"\n')
+    assert not rule.exists(tmp_path)  # one of two
+    (tmp_path / rule.limits).write_text('[[spec]]\nname = "tx_errors"\n[[corner]]\nname = "ss_lv_hv"\n')
     assert rule.exists(tmp_path)
 
 
