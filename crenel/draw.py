@@ -15,6 +15,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from crenel.errors import InputError
+
 REPORT = Path("build/reports/drawing.json")
 
 
@@ -42,7 +44,12 @@ def save_report(report: DrawingReport, path: Path = REPORT) -> None:
     """Replace this cell's records in the report file, keeping the other cells'."""
     entries: list[dict] = []
     if path.exists():
-        entries = [e for e in json.loads(path.read_text()) if e["cell"] != report.cell]
+        try:
+            old = json.loads(path.read_text())
+            entries = [e for e in old if e["cell"] != report.cell]
+        except (json.JSONDecodeError, TypeError, KeyError) as err:
+            raise InputError(path, getattr(err, "lineno", None),
+                             f"not a drawing report ({err}); delete it and draw every cell again")
     entries += [asdict(r) for r in report.records]
     entries.sort(key=lambda e: (e["cell"], e["path"], e["shape"]))
     _atomic_write(path, json.dumps(entries, indent=1) + "\n")

@@ -16,6 +16,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("cells", nargs="+", help="cell names, e.g. crenel_term100")
     ap.add_argument("--lef", default=None, help="the sg13g2_io LEF (default: the kit's)")
     ap.add_argument("--out", default="build/gds", help="folder for the GDS files")
+    ap.add_argument("--report", default=str(draw.REPORT), help="the drawing report (JSON)")
     args = ap.parse_args(argv)
 
     ring = read_ring(args.lef)
@@ -25,6 +26,6 @@ def main(argv: list[str]) -> int:
         except ModuleNotFoundError:
             raise InputError(f"crenel/cells/{name}.py", None, f"no generator for cell '{name}'")
         path, report = module.build(ring, Path(args.out))
-        draw.save_report(report)
+        draw.save_report(report, Path(args.report))
         print(f"crenel layout: {name} -> {path}", file=sys.stderr)
     return 0

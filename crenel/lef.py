@@ -48,7 +48,10 @@ def abstract(gds: Path, name: str, lef_class: str, directions: dict[str, str]) -
     if not gds.exists():
         raise InputError(gds, None, "no layout: run `crenel layout` first")
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as err:
+        raise InputError(gds, None, f"not a readable layout: {err}")
     cell = ly.cell(name)
     if cell is None:
         raise InputError(gds, None, f"no cell '{name}' in the layout")
@@ -67,8 +70,8 @@ def abstract(gds: Path, name: str, lef_class: str, directions: dict[str, str]) -
             shape = it.shape()
             if shape.is_text():
                 pos = it.trans() * shape.text.trans.disp
-                probe = db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))
-                under = pin_region.interacting(probe)
+                point = db.Point(pos.x, pos.y)
+                under = db.Region([p for p in pin_region.each_merged() if p.inside(point)])
                 if under.is_empty():
                     raise InputError(gds, None, f"{name}: label '{shape.text.string}' on {metal} "
                                                 f"lies on no {metal} pin shape")

@@ -1,0 +1,111 @@
+"""crenel_term100: the simulated rdiff against a hand calculation, and the bench's sense on ideal legs."""
+from __future__ import annotations
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+GDS = ROOT / "build" / "gds" / "crenel_term100.gds"
+VALUES = ROOT / "build" / "signoff" / "crenel.sim.term100_dc" / "spec" / "values.csv"
+BENCH = ROOT / "benches" / "term100_dc.sp"
+POLYRES = (128, 0)
+NUM = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
+
+
+def models() -> Path:
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def find(pattern: str, text: str, what: str) -> str:
+    m = re.search(pattern, text, re.M | re.S | re.I)
+    assert m, f"{what} not found"
+    return m.group(1)
+
+
+def kit_rppd() -> tuple[float, float, float]:
+    """(rsh ohm/sq at res_typ, rzspec ohm*m, width offset m) as the kit's model files give them."""
+    corner = (models() / "cornerRES.lib").read_text()
+    typ = find(r"^\.LIB\s+res_typ\s*$(.*?)^\.ENDL\s+res_typ\s*$", corner, "cornerRES.lib: .LIB res_typ")
+    rsh = float(find(rf"^\s*\.param\s+rsh_rppd\s*=\s*{NUM}", typ, "cornerRES.lib res_typ: rsh_rppd"))
+    mod = (models() / "resistors_mod.lib").read_text()
+    sub = find(r"^\.subckt\s+rppd\b(.*?)^\.ends", mod, "resistors_mod.lib: .subckt rppd")
+    rz = float(find(rf"\brzspec\s*=\s*{NUM}", sub, "rppd: rzspec"))
+    dw = float(find(rf"\bweff\s*=\s*w\s*\+\s*{NUM}", sub, "rppd: weff = w + offset"))
+    return rsh, rz, dw
+
+
+def drawn_legs() -> list[tuple[float, float]]:
+    """(l, w) in m of each PolyRes box of the drawn layout: current along x, width along y."""
+    assert GDS.is_file(), f"{GDS}: no layout; run `crenel layout crenel_term100`"
+    ly = db.Layout()
+    ly.read(str(GDS))
+    top = ly.cell("crenel_term100")
+    legs = []
+    for poly in db.Region(top.begin_shapes_rec(ly.layer(*POLYRES))).merged().each():
+        assert poly.is_box(), f"PolyRes shape {poly} is not a box"
+        box = poly.bbox()
+        legs.append((box.width() * ly.dbu * 1e-6, box.height() * ly.dbu * 1e-6))
+    return legs
+
+
+def test_rdiff_simulated_against_hand_calculation():
+    rsh, rz, dw = kit_rppd()
+    legs = drawn_legs()
+    assert len(legs) == 2 and legs[0] == legs[1], legs
+    l, w = legs[0]
+    hand = 2 * (rsh * l / (w + dw) + 2 * rz / w)
+
+    exe = shutil.which("signoff")
+    assert exe, "the signoff command is missing"
+    start = time.time()
+    run = subprocess.run([exe, "sim", "signoff/crenel.toml", "term100_dc", "--corner", "typ"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert VALUES.is_file() and VALUES.stat().st_mtime >= start - 1, f"{VALUES} was not written by this run"
+    with VALUES.open() as f:
+        rows = [r for r in csv.DictReader(f) if (r["row"], r["where"]) == ("term100_rdiff_ohm", "typ temp=27")]
+    assert len(rows) == 1, f"{VALUES}: no single row term100_rdiff_ohm at typ temp=27"
+    sim = float(rows[0]["value"])
+    # Known differences, of opposite sign: the extracted netlist sets
+    # postsim=1, so the model takes rqrc = 4.5 ohm*um of each end's contact
+    # resistance out (4.5 ohm in all for four ends of 4 um legs), as the
+    # extracted wiring carries it; and the extraction adds the straps' wiring
+    # (Rw* in the extracted netlist, about 2.8 ohm on each of inp and inn).
+    print(f"term100 rdiff at typ, 27 C: hand {hand:.3f} ohm, signoff sim {sim:.3f} ohm")
+    assert abs(sim - hand) / hand < 0.10
+
+
+def bench_out(tmp_path: Path, case: str) -> dict[str, float]:
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is missing"
+    lines = BENCH.read_text().splitlines()
+    deck = tmp_path / "term100_dc.sp"
+    deck.write_text("\n".join([lines[0], ".param vdd=1.2 vddio=3.3", f".include {CASES / case}", *lines[1:]]) + "\n")
+    run = subprocess.run([exe, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    out = {}
+    for name in ("rdiff_ohm", "leg_ratio"):
+        found = re.findall(rf"^{name} = {NUM}\s*$", run.stdout, re.M)
+        assert len(found) == 1, f"{name}: printed {len(found)} times\n{run.stdout}"
+        out[name] = float(found[0])
+    return out
+
+
+@pytest.mark.parametrize("case, ratio", [
+    ("term100_ideal_p60_n40.sp", 60 / 40),
+    ("term100_ideal_p40_n60.sp", 40 / 60),
+])
+def test_bench_sense_on_ideal_legs(tmp_path, case, ratio):
+    out = bench_out(tmp_path, case)
+    assert out["rdiff_ohm"] == pytest.approx(100, rel=1e-3)
+    assert out["leg_ratio"] == pytest.approx(ratio, rel=1e-3)
