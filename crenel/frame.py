@@ -1,10 +1,12 @@
 """The frame that every ring cell shares, so that any two ring cells abut.
 
 From what `crenel.ring` read out of the kit's sg13g2_io LEF, the frame draws:
-- the cell outline on prBoundary (189/4, where the kit's I/O cells draw it);
-- every rail on every layer the LEF gives it, across the full width, as drawing
-  (datatype 0) and pin (datatype 2) shapes, with the net's label on the text
-  datatype (25) at the rail's centre;
+- every rail on every layer the LEF gives it, across the full width, through
+  PDKMaster's layouter as a wire with its pin shape (datatypes 0 and 2); the
+  export puts the net's label on the text datatype (25) at the rail's centre;
+- the cell outline on prBoundary 189/4 with klayout.db: the kit's I/O cells and
+  its LEF/DEF map (DIEAREA) put it there, while PDKMaster's layer table for
+  the kit has prBoundary on 189/0;
 - nothing else: its edge zone, the strip within EDGE_UM of each side edge,
   holds only these shapes.
 
@@ -72,17 +74,39 @@ class Frame:
         w, h, e = um(self.width), um(self.height), um(self.edge)
         return [db.Box(0, 0, e, h), db.Box(w - e, 0, w, h)]
 
-    def draw(self, layout: db.Layout, cell: db.Cell) -> None:
-        """Draw outline and rails into `cell`."""
-        w = um(self.width)
-        cell.shapes(layout.layer(*PR_BOUNDARY)).insert(self.outline())
+    def add_rails(self, layouter, nets: dict) -> None:
+        """Add every rail to a PDKMaster circuit layouter; `nets` maps each rail
+        net name to an external net of the layouter's circuit."""
+        from c4m.pdk import ihpsg13g2 as pdk
+        from pdkmaster.technology import geometry as geo
+
+        prims = pdk.tech.primitives
         for rail in self.ring.rails:
-            gds = METAL_GDS[rail.layer]
-            box = db.Box(0, um(rail.lo), w, um(rail.hi))
-            cell.shapes(layout.layer(gds, DRAWING)).insert(box)
-            cell.shapes(layout.layer(gds, PIN)).insert(box)
-            label = db.Text(rail.net, db.Trans(db.Vector(w // 2, (box.bottom + box.top) // 2)))
-            cell.shapes(layout.layer(gds, TEXT)).insert(label)
+            metal = prims[rail.layer]
+            layouter.add_wire(
+                net=nets[rail.net], wire=metal, pin=metal.pin,
+                shape=geo.Rect(left=0.0, bottom=rail.lo, right=self.width, top=rail.hi),
+            )
+
+    def draw_outline(self, layout: db.Layout, cell: db.Cell) -> None:
+        cell.shapes(layout.layer(*PR_BOUNDARY)).insert(self.outline())
+
+    def reference(self) -> tuple[db.Layout, db.Cell]:
+        """The frame alone, drawn as a ring cell draws it."""
+        from c4m.pdk import ihpsg13g2 as pdk
+        from pdkmaster.design import cell as pm_cell
+
+        from crenel.draw import export_pdkmaster
+
+        name = f"crenel_frame_{self.width:g}"
+        cell = pm_cell.Cell(name=name, tech=pdk.tech, cktfab=pdk.cktfab, layoutfab=pdk.layoutfab)
+        ckt = cell.new_circuit()
+        nets = {n: ckt.new_net(name=n, external=True) for n in sorted({r.net for r in self.ring.rails})}
+        self.add_rails(cell.new_circuitlayouter(), nets)
+        layout = export_pdkmaster(cell)
+        top = layout.cell(name)
+        self.draw_outline(layout, top)
+        return layout, top
 
 
 def edge_zone_diff(layout: db.Layout, cell: db.Cell, frame: Frame) -> list[str]:
@@ -92,10 +116,7 @@ def edge_zone_diff(layout: db.Layout, cell: db.Cell, frame: Frame) -> list[str]:
     anchor lies in a zone are compared by string and position.  An empty list
     means the zones are the frame's alone.
     """
-    ref = db.Layout()
-    ref.dbu = layout.dbu
-    ref_cell = ref.create_cell("frame")
-    frame.draw(ref, ref_cell)
+    ref, ref_cell = frame.reference()
 
     def layer_map(ly: db.Layout) -> dict[tuple[int, int], int]:
         return {(ly.get_info(li).layer, ly.get_info(li).datatype): li for li in ly.layer_indexes()}

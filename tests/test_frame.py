@@ -49,12 +49,19 @@ def test_ring_cell_edge_zones_are_the_frames(module, tmp_path):
     assert edge_zone_diff(ly, cell, frame) == []
 
 
-def test_frame_alone_has_no_diff():
-    ly = db.Layout()
-    cell = ly.create_cell("frame_only")
+def test_frame_alone_is_the_rings_rails_and_outline():
+    from crenel.frame import DRAWING, METAL_GDS, PIN, PR_BOUNDARY
+
     frame = Frame(RING, 5.0)
-    frame.draw(ly, cell)
+    ly, cell = frame.reference()
     assert edge_zone_diff(ly, cell, frame) == []
+    for metal, gds in METAL_GDS.items():
+        want = db.Region([db.Box(0, um(r.lo), um(5.0), um(r.hi)) for r in RING.rails if r.layer == metal])
+        for datatype in (DRAWING, PIN):
+            got = db.Region(cell.begin_shapes_rec(ly.layer(gds, datatype)))
+            assert (got ^ want).is_empty(), (metal, datatype)
+    outline = db.Region(cell.begin_shapes_rec(ly.layer(*PR_BOUNDARY)))
+    assert (outline ^ db.Region(db.Box(0, 0, um(5.0), um(RING.height)))).is_empty()
 
 
 def copy(term100):

@@ -58,7 +58,8 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
 
     cell = pm_cell.Cell(name=NAME, tech=pdk.tech, cktfab=pdk.cktfab, layoutfab=pdk.layoutfab)
     ckt = cell.new_circuit()
-    nets = {n: ckt.new_net(name=n, external=True) for n in ("inp", "inn", "vcm", "iovss")}
+    nets = {n: ckt.new_net(name=n, external=True)
+            for n in ("inp", "inn", "vcm", "iovdd", "iovss", "vdd", "vss")}
     rp = ckt.instantiate(rppd, name="rp", width=LEG_W_UM, length=LEG_L_UM)
     rn = ckt.instantiate(rppd, name="rn", width=LEG_W_UM, length=LEG_L_UM)
     nets["inp"].childports += rp.ports["port1"]
@@ -117,6 +118,10 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     )
     report.pdkmaster("ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail")
 
+    frame.add_rails(layouter, nets)
+    report.pdkmaster("frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes",
+                     "crenel.frame adds them to the cell's layouter")
+
     ly = draw.export_pdkmaster(cell)
     top = ly.cell(NAME)
 
@@ -131,10 +136,11 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
         "the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS "
         "(res_derivations.lvs) and Magic's GDS reader need it to see an rppd",
     )
-    frame.draw(ly, top)
+    frame.draw_outline(ly, top)
     report.fallback(
-        "frame: prBoundary (189/4) outline, rails on Metal3 to TopMetal2 with pin shapes and labels",
-        "crenel.frame draws the rails from the ring reader's values, shared by every ring cell",
+        "frame: cell outline on prBoundary (189/4)",
+        "PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells "
+        "and its LEF/DEF map (DIEAREA) use 189/4",
     )
 
     _check_core(ly, top, frame)

@@ -9,13 +9,14 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | shape | path | why |
 |---|---|---|
 | PolyRes (128/0) over each Rppd body | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
-| frame: prBoundary (189/4) outline, rails on Metal3 to TopMetal2 with pin shapes and labels | klayout.db | crenel.frame draws the rails from the ring reader's values, shared by every ring cell |
+| frame: cell outline on prBoundary (189/4) | klayout.db | PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4 |
 | Rppd legs rp and rn (GatPoly, SalBlock, pSD, EXTBlock, Cont, Metal1 heads) | pdkmaster | drawn by PDKMaster's layouter |
 | Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin | pdkmaster | drawn by PDKMaster's layouter |
+| frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
 | ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail | pdkmaster | drawn by PDKMaster's layouter |
 
 ## Cells that took the klayout.db path
 
 - crenel_term100:
   - PolyRes (128/0) over each Rppd body: the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
-  - frame: prBoundary (189/4) outline, rails on Metal3 to TopMetal2 with pin shapes and labels: crenel.frame draws the rails from the ring reader's values, shared by every ring cell
+  - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
