@@ -31,6 +31,7 @@ An item exists when its rule finds it in the repository:
 - `check-oxide`: `crenel/checks/oxide.py`; `check-guards`: `crenel/checks/guards.py`;
 - `geometry`: `crenel/geometry.py`; `datasheet`: `crenel/datasheet.py`;
 - `liberty`: at least one file `lib/crenel_core_*.lib`.
+- `klayout-only-path`: `crenel/draw_klayout.py`.
 - a second-review case: every spec row and corner that its rule names, in
   `signoff/crenel.limits.toml` (the names are the rule's; the part's own issue
   may rename them here).
@@ -203,6 +204,10 @@ PLAN: tuple[Item, ...] = (
           Files("crenel/datasheet.py")),
     _case("liberty", 8, "Liberty of the converters, lib/crenel_core_CORNER.lib",
           Files("lib/crenel_core_*.lib")),
+    # 'Drawing': a cell drawn whole with klayout.db where PDKMaster cannot be installed
+    _case("klayout-only-path", 1,
+          "the whole-cell klayout.db drawing path, taken and reported when PDKMaster cannot be installed",
+          Files("crenel/draw_klayout.py")),
     # The second review of the plan (doc/design_review.rst): rules for parts not built yet
     _case("review2_tx_every_corner", 5,
           "crenel_tx at 1.25 Gb/s judged at every corner and temperature: errors 0 and a "
