@@ -3,7 +3,7 @@
 * substrate tied to iovss by one ptap1.  The rails iovdd, vdd and vss pass
 * through the slice and touch no device here.
 .SUBCKT crenel_term100 inp inn vcm iovdd iovss vdd vss
-XRP inp vcm sub rppd w=4u l=0.5u b=0 m=1
-XRN vcm inn sub rppd w=4u l=0.5u b=0 m=1
+RP inp vcm sub rppd w=4u l=0.5u b=0 m=1
+RN vcm inn sub rppd w=4u l=0.5u b=0 m=1
 RT iovss sub ptap1 A=2p P=6u
 .ENDS crenel_term100

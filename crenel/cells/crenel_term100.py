@@ -116,7 +116,16 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
         net=nets["iovss"], wire=via2, x=xc, y=TAP_Y_UM,
         bottom_width=tap_w, bottom_height=tap_h,
     )
-    report.pdkmaster("ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail")
+    # The ptap1 marker, as the kit's ptap1 cell draws it: Substrate over the tie
+    # and the text sub! on TEXT.  The kit's KLayout LVS then extracts the tie as
+    # the ptap1 device of the CDL (without it, a plain tap is a wire there);
+    # signoff's LVS takes ptap1 as a wire either way.
+    tap_box = geo.Rect.from_size(center=geo.Point(x=xc, y=TAP_Y_UM), width=tap_w, height=tap_h)
+    layouter.add_portless(prim=prims["Substrate"], shape=tap_box)
+    layouter.layout.add_shape(layer=prims["TEXT"], net=None,
+                              shape=geo.Label(origin=tap_box.center, text="sub!"))
+    report.pdkmaster("ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail; "
+                     "ptap1 marker (Substrate and the text sub! on TEXT)")
 
     frame.add_rails(layouter, nets)
     report.pdkmaster("frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes",

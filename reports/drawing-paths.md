@@ -13,7 +13,7 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | Rppd legs rp and rn (GatPoly, SalBlock, pSD, EXTBlock, Cont, Metal1 heads) | pdkmaster | drawn by PDKMaster's layouter |
 | Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin | pdkmaster | drawn by PDKMaster's layouter |
 | frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
-| ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail | pdkmaster | drawn by PDKMaster's layouter |
+| ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail; ptap1 marker (Substrate and the text sub! on TEXT) | pdkmaster | drawn by PDKMaster's layouter |
 
 ## Cells that took the klayout.db path
 
