@@ -41,6 +41,8 @@ signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
     cdl/  lef/  benches/  reports/  docs/
     signoff/         configurations, generated limits, pending
     tests/           test_*.py; cases/ (inputs written here), fixtures/, faults/
+    docs/review.md   what covers each finding of the design review of the plan
+    doc/design_review.rst   the second review's cases and the rules they add
 
 After a layout change, `make lef-update` copies the new abstracts into `lef/`
 and `make reports` rewrites `reports/drawing-paths.md`; commit both.
