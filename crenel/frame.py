@@ -66,10 +66,6 @@ class Frame:
     def outline(self) -> db.Box:
         return db.Box(0, 0, um(self.width), um(self.height))
 
-    def core(self) -> db.Box:
-        """Where a cell's own shapes may go."""
-        return db.Box(um(self.edge), 0, um(self.width - self.edge), um(self.height))
-
     def edge_zones(self) -> list[db.Box]:
         w, h, e = um(self.width), um(self.height), um(self.edge)
         return [db.Box(0, 0, e, h), db.Box(w - e, 0, w, h)]

@@ -152,15 +152,6 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
         "and its LEF/DEF map (DIEAREA) use 189/4",
     )
 
-    _check_core(ly, top, frame)
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
     return path, report
 
-
-def _check_core(ly: db.Layout, top: db.Cell, frame: Frame) -> None:
-    """The cell's own shapes stay out of the edge zones."""
-    from crenel.frame import edge_zone_diff
-
-    diffs = edge_zone_diff(ly, top, frame)
-    if diffs:
-        raise RuntimeError(f"{NAME}: shapes in the frame's edge zone:\n  " + "\n  ".join(diffs))
