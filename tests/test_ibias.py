@@ -1,0 +1,211 @@
+"""crenel_ibias: benches on ideal stand-ins, iout against a hand calculation, start-up against a second simulation."""
+from __future__ import annotations
+
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BENCHES = ROOT / "benches"
+GDS = ROOT / "build" / "gds" / "crenel_ibias.gds"
+SIM = ROOT / "build" / "signoff"
+POLYRES = (128, 0)
+NUM = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
+BOLTZMANN_OVER_Q = 8.617333262e-5       # V/K
+Q2_UNITS = 8                            # Q2 is eight pnpMPA units, Q1 one
+OUTPUT_RATIO = 5                        # each output PMOS is five times MPB (and MPC)
+
+
+def models() -> Path:
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def find(pattern: str, text: str, what: str) -> str:
+    m = re.search(pattern, text, re.M | re.S | re.I)
+    assert m, f"{what} not found"
+    return m.group(1)
+
+
+def printed(stdout: str, name: str) -> list[float]:
+    return [float(v) for v in re.findall(rf"^{name} = {NUM}\s*$", stdout, re.M)]
+
+
+# --- benches on ideal stand-ins --------------------------------------------
+
+def run_bench(tmp_path: Path, bench: str, case: str) -> str:
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is missing"
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    deck = tmp_path / f"{bench}.sp"
+    deck.write_text("\n".join([lines[0], ".param vdd=1.2 vddio=3.3", f".include {CASES / case}", *lines[1:]]) + "\n")
+    run = subprocess.run([exe, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "error" not in run.stdout.lower(), run.stdout
+    return run.stdout
+
+
+def test_dc_bench_on_ideal_cell(tmp_path):
+    out = run_bench(tmp_path, "ibias_dc", "ibias_ideal_dc.sp")
+    assert printed(out, "iout_ua") == pytest.approx([100, 90, 80, 100, 90, 80], rel=1e-6)
+    assert printed(out, "isupply_ua") == pytest.approx([32, 32], rel=1e-6)
+    assert printed(out, "ioff_ua") == pytest.approx([0.55], rel=1e-6)
+
+
+@pytest.mark.parametrize("bench, name, late, early", [
+    # supply at 90% at 9 us; outputs on at 10.5 us (rx, core) and 2.5 us (tx)
+    ("ibias_startup", "startup_us", 1.5, 0.0),
+    # en at 90% at 1.009 us; tx on at 2.5 us, and the run ends at 6 us before rx and core start
+    ("ibias_en", "startup_en_us", 4.991, 1.491),
+])
+def test_startup_benches_on_late_cell(tmp_path, bench, name, late, early):
+    out = printed(run_bench(tmp_path, bench, "ibias_late.sp"), name)
+    assert out == pytest.approx([late, early, late], abs=0.02)
+
+
+@pytest.mark.parametrize("bench, name, run_left", [
+    ("ibias_startup", "startup_us", 21.0),
+    ("ibias_ramp", "startup_ramp_us", 120.0),
+])
+def test_startup_benches_print_run_length_when_dead(tmp_path, bench, name, run_left):
+    out = printed(run_bench(tmp_path, bench, "ibias_dead.sp"), name)
+    assert out == pytest.approx([run_left] * 3, rel=0.01)
+
+
+# --- against the extracted cell --------------------------------------------
+
+def signoff_sim(bench: str) -> Path:
+    """Run `signoff sim` on the extracted cell at typ; the folder of its runs."""
+    exe = shutil.which("signoff")
+    assert exe, "the signoff command is missing"
+    start = time.time()
+    run = subprocess.run([exe, "sim", "signoff/crenel.toml", bench, "--corner", "typ"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    folder = SIM / f"crenel.sim.{bench}" / "spec"
+    values = folder / "values.csv"
+    assert values.is_file() and values.stat().st_mtime >= start - 1, f"{values} was not written by this run"
+    return folder
+
+
+def value_at(folder: Path, row: str, where: str) -> float:
+    with (folder / "values.csv").open() as f:
+        rows = [r for r in csv.DictReader(f) if (r["row"], r["where"]) == (row, where)]
+    assert len(rows) == 1, f"{folder / 'values.csv'}: no single row {row} at {where}"
+    assert rows[0]["netlist"] != "schematic", f"{row} at {where} was simulated on the schematic"
+    return float(rows[0]["value"])
+
+
+def kit_rppd() -> tuple[float, float, float]:
+    """(rsh ohm/sq at res_typ, rzspec ohm*m, width offset m) from the kit's model files."""
+    corner = (models() / "cornerRES.lib").read_text()
+    typ = find(r"^\.LIB\s+res_typ\s*$(.*?)^\.ENDL\s+res_typ\s*$", corner, "cornerRES.lib: .LIB res_typ")
+    rsh = float(find(rf"^\s*\.param\s+rsh_rppd\s*=\s*{NUM}", typ, "cornerRES.lib res_typ: rsh_rppd"))
+    mod = (models() / "resistors_mod.lib").read_text()
+    sub = find(r"^\.subckt\s+rppd\b(.*?)^\.ends", mod, "resistors_mod.lib: .subckt rppd")
+    rz = float(find(rf"\brzspec\s*=\s*{NUM}", sub, "rppd: rzspec"))
+    dw = float(find(rf"\bweff\s*=\s*w\s*\+\s*{NUM}", sub, "rppd: weff = w + offset"))
+    return rsh, rz, dw
+
+
+def kit_pnp() -> tuple[float, float]:
+    """(saturation current of one a=1.4p pnpMPA at hbt_typ, emission coefficient)."""
+    mod = (models() / "sg13g2_hbt_mod.lib").read_text()
+    body = find(r"^(\.model\s+pnpMPA_mod\b.*?)^(?!\+)", mod, "sg13g2_hbt_mod.lib: .model pnpMPA_mod")
+    is_unit = float(find(rf"^\+\s*is\s*=\s*'{NUM}\*sgp_mpa_is'", body, "pnpMPA_mod: is"))
+    nf = float(find(rf"^\+\s*nf\s*=\s*{NUM}", body, "pnpMPA_mod: nf"))
+    return is_unit * 1.4, nf
+
+
+def drawn_rppd() -> dict[str, tuple[float, float]]:
+    """(l, w) in m of the two PolyRes bodies, R0 the short one and R1 the long one."""
+    assert GDS.is_file(), f"{GDS}: no layout; run `crenel layout crenel_ibias`"
+    ly = db.Layout()
+    ly.read(str(GDS))
+    top = ly.cell("crenel_ibias")
+    bodies = []
+    for poly in db.Region(top.begin_shapes_rec(ly.layer(*POLYRES))).merged().each():
+        assert poly.is_box(), f"PolyRes shape {poly} is not a box"
+        box = poly.bbox()
+        length, width = max(box.width(), box.height()), min(box.width(), box.height())
+        bodies.append((length * ly.dbu * 1e-6, width * ly.dbu * 1e-6))
+    assert len(bodies) == 2, f"{GDS}: {len(bodies)} PolyRes bodies, not 2"
+    bodies.sort()
+    return {"R0": bodies[0], "R1": bodies[1]}
+
+
+def test_iout_against_hand_calculation():
+    rsh, rz, dw = kit_rppd()
+    isat, nf = kit_pnp()
+    resistance = {name: rsh * l / (w + dw) + 2 * rz / w for name, (l, w) in drawn_rppd().items()}
+    vt = BOLTZMANN_OVER_Q * (27 + 273.15)
+    # PTAT: equal emitter currents, so R0 carries nf VT ln 8; CTAT: vc follows va, Q1's Vbe
+    iptat = nf * vt * math.log(Q2_UNITS) / resistance["R0"]
+    vbe = nf * vt * math.log(iptat / isat)
+    ictat = vbe / resistance["R1"]
+    hand = OUTPUT_RATIO * (iptat + ictat) * 1e6
+
+    folder = signoff_sim("ibias_dc")
+    sim = value_at(folder, "ibias_iout_ua", "typ temp=27")
+    print(f"ibias iout at typ, 27 C: hand {hand:.2f} uA (PTAT {iptat * 1e6:.2f}, CTAT {ictat * 1e6:.2f} "
+          f"a branch, Vbe {vbe:.3f} V), signoff sim {sim:.2f} uA")
+    assert abs(sim - hand) / hand < 0.10
+
+
+def rerun(tmp_path: Path, run_dir: Path, edits: dict[str, str]) -> str:
+    """Run a copy of one of signoff's run decks with lines replaced; its output."""
+    assert (run_dir / "run.sp").is_file(), f"{run_dir}: no run deck"
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    shutil.copy(run_dir / "cells.spice", tmp_path / "cells.spice")
+    shutil.copy(models().parent / ".spiceinit", tmp_path / ".spiceinit")
+    text = (run_dir / "run.sp").read_text()
+    for old, new in edits.items():
+        assert text.count(old) >= 1, f"{run_dir / 'run.sp'}: no '{old}'"
+        text = text.replace(old, new)
+    (tmp_path / "run.sp").write_text(text)
+    run = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "run.sp"], cwd=tmp_path,
+                         capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr
+    return run.stdout
+
+
+def test_startup_en_against_finer_step(tmp_path):
+    folder = signoff_sim("ibias_en")
+    sim = value_at(folder, "ibias_startup_en_us", "typ temp=27")
+    fine = printed(rerun(tmp_path, folder / "ibias_en" / "typ_temp_27", {"tran 1n 6u": "tran 0.1n 6u"}),
+                   "startup_en_us")
+    assert len(fine) == 3
+    print(f"ibias startup_en_us at typ, 27 C: bench (1 ns) {sim:.4f} us, second run (0.1 ns) {max(fine):.4f} us")
+    assert sim > 0 and max(fine) > 0
+    assert abs(max(fine) - sim) / sim < 0.25
+
+
+def test_startup_against_finer_step_and_longer_ramp(tmp_path):
+    """startup_us is 0 where the outputs settle before the supply reaches 90%, so the
+    instant each output crosses 90% is compared, printed by a copy of the deck."""
+    folder = signoff_sim("ibias_startup")
+    sim = value_at(folder, "ibias_startup_us", "typ temp=27")
+    run_dir = folder / "ibias_startup" / "typ_temp_27"
+    crossing = 'echo "startup_us = $&delay"'
+    shown = crossing + '\nlet tcross = tout * 1e6\necho "tcross_us = $&tcross"'
+    base = rerun(tmp_path / "base", run_dir, {crossing: shown})
+    # twice the ramp at a fifth of the step: an output that follows the supply crosses twice as late
+    slow = rerun(tmp_path / "slow", run_dir, {crossing: shown, "pwl(0 0 10u": "pwl(0 0 20u",
+                                              "tran 5n 30u": "tran 1n 40u"})
+    assert printed(base, "startup_us") == pytest.approx([sim] * 3, abs=1e-3)
+    t_base, t_slow = printed(base, "tcross_us"), printed(slow, "tcross_us")
+    assert len(t_base) == len(t_slow) == 3
+    print(f"ibias at typ, 27 C: startup_us {sim:.4f}; outputs at 90% at {max(t_base):.3f} us on the 10 us ramp, "
+          f"{max(t_slow):.3f} us on a 20 us ramp")
+    for tb, ts in zip(t_base, t_slow):
+        assert 0 < tb < 9.0 + sim + 0.01
+        assert abs(ts / 2 - tb) / tb < 0.15
