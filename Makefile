@@ -7,7 +7,7 @@ VPY := $(VENV)/bin/python
 CRENEL := $(VENV)/bin/crenel
 STATS := $(VPY) -m crenel.runstats
 # Ring cells drawn so far, and the signoff configurations.
-CELLS := crenel_term100
+CELLS := crenel_term100 crenel_ibias
 CONFIGS := signoff/crenel.toml
 
 .PHONY: all venv layout lef lef-update reports spec signoff test pytest stats clean
