@@ -11,7 +11,7 @@ from crenel.errors import InputError
 
 COMMANDS = {
     "ring": ("crenel.ring", "print what the ring reader read from the sg13g2_io LEF"),
-    "spec": ("crenel.spec", "write signoff/crenel.limits.toml from specs/*.yaml"),
+    "spec": ("crenel.spec", "write signoff/CONFIG.limits.toml from specs/*.yaml"),
     "layout": ("crenel.layout", "draw cells into build/gds/CELL.gds"),
     "lef": ("crenel.lef", "write lef/CELL.lef from the drawn layout"),
     "report": ("crenel.report", "write reports/drawing-paths.md from build/reports/drawing.json"),

@@ -4,8 +4,8 @@ Transcribed from the plan ('Crenel: architecture'):
 
 - 'The cells': every cell of its table; 'The frame': `crenel_abut`.
 - 'Faults' and 'LVS device handling': every fault (`tail_out_of_box`,
-  `dpantenna_on_ptap`, `rx_polarity`, `clamp_r_times_two`, `diode_perimeter`,
-  `lvsdev_m`, `lvsdev_ng`).
+  `dpantenna_on_ptap`, `rx_polarity`, `clamp_r_times_two`,
+  `term100_strap_narrow`, `diode_perimeter`, `lvsdev_m`, `lvsdev_ng`).
 - 'LVS device handling': the LVS device cases (`lvsdev_m2`, `lvsdev_ng2`,
   `lvsdev_hvn`, `lvsdev_hvp`, `lvsdev_dant`).  Each is one small cell and one
   case; it is listed once, as a case, so that one item has one pending row.
@@ -14,7 +14,9 @@ Transcribed from the plan ('Crenel: architecture'):
 - 'Checks signoff does not make, and their stand-ins', 'LVS device handling'
   and 'Views of each cell': the own checks and views that stand in for what
   signoff does not judge (`lvs-klayout`, `check-oxide`, `check-guards`,
-  `geometry`, `datasheet`, `liberty`).
+  `check-em`, `check-esd`, `geometry`, `datasheet`, `liberty`).
+- 'Benches': the kit pad's HBM run (`kitpad_hbm`), whose figures are the
+  binding limits of the pads' HBM rows.
 - 'Order of work': the step that builds each item.
 - The cases of the second review of the plan (doc/design_review.rst): each
   rule that review adds to a part not built yet, as a case of that part.
@@ -29,12 +31,17 @@ An item exists when its rule finds it in the repository:
 - an LVS device case: its generator, `crenel/cells/NAME.py`;
 - `lvs-klayout`: a rule for the target `lvs-klayout` in the `Makefile`;
 - `check-oxide`: `crenel/checks/oxide.py`; `check-guards`: `crenel/checks/guards.py`;
+- `check-em`: `crenel/checks/em.py`; `check-esd`: `crenel/checks/esd.py`;
 - `geometry`: `crenel/geometry.py`; `datasheet`: `crenel/datasheet.py`;
 - `liberty`: at least one file `lib/crenel_core_*.lib`.
 - `klayout-only-path`: `crenel/draw_klayout.py`.
-- a second-review case: every spec row and corner that its rule names, in
-  `signoff/crenel.limits.toml` (the names are the rule's; the part's own issue
-  may rename them here).
+- `kitpad_hbm`: the binding HBM rows of crenel_rx and crenel_tx in
+  `signoff/crenel.limits.toml`, which `crenel spec` writes only once the specs
+  give their limits as numbers;
+- a second-review case: every binding spec row and corner that it names in
+  the limits files and, where it names rows, the generator of each cell they
+  judge.  Rows alone do not make such a case, since `crenel spec` writes every
+  row of the specification before its cell is drawn.
 
 `signoff/pending` holds one row a line, `KEY  REASON` (the key, two or more
 spaces, the reason), and `#` comment lines.  Its key kinds:
@@ -105,7 +112,7 @@ class MakeTarget:
 
 @dataclass(frozen=True)
 class LimitsNames:
-    """Exists when every name is a [[spec]] row or a [[corner]] of the limits file."""
+    """Exists when every name is a binding [[spec]] row or a [[corner]] of the limits file."""
 
     names: tuple[str, ...]
     limits: str = "signoff/crenel.limits.toml"
@@ -117,11 +124,25 @@ class LimitsNames:
         if not path.is_file():
             return False
         doc = tomllib.loads(path.read_text(encoding="utf-8"))
-        have = {r.get("name") for r in doc.get("spec", []) + doc.get("corner", [])}
+        have = {r.get("name") for r in doc.get("spec", []) if not r.get("stretch")}
+        have |= {c.get("name") for c in doc.get("corner", [])}
         return all(n in have for n in self.names)
 
     def __str__(self) -> str:
         return f"{self.limits} names {', '.join(self.names)}"
+
+
+@dataclass(frozen=True)
+class AllOf:
+    """Exists when every part exists."""
+
+    parts: tuple[Files | MakeTarget | LimitsNames, ...]
+
+    def exists(self, root: Path) -> bool:
+        return all(part.exists(root) for part in self.parts)
+
+    def __str__(self) -> str:
+        return " and ".join(map(str, self.parts))
 
 
 @dataclass(frozen=True)
@@ -130,7 +151,7 @@ class Item:
     name: str
     step: int          # the step of the plan's 'Order of work' that builds it
     what: str
-    rule: Files | MakeTarget | LimitsNames
+    rule: Files | MakeTarget | LimitsNames | AllOf
 
     @property
     def key(self) -> str:
@@ -148,7 +169,7 @@ def _fault(name: str, step: int, what: str) -> Item:
     return Item("fault", name, step, what, Files(f"tests/faults/{name}.patch"))
 
 
-def _case(name: str, step: int, what: str, rule: Files | MakeTarget | LimitsNames) -> Item:
+def _case(name: str, step: int, what: str, rule: Files | MakeTarget | LimitsNames | AllOf) -> Item:
     return Item("case", name, step, what, rule)
 
 
@@ -173,6 +194,9 @@ PLAN: tuple[Item, ...] = (
     _fault("rx_polarity", 4, "swaps the receiver's output pair; must fail spec:rx_errors"),
     _fault("diode_perimeter", 4, "changes one dantenna's p; must fail the command make lvs-klayout"),
     _fault("clamp_r_times_two", 6, "doubles the clamp's trigger rppd; must fail spec:clamp33_ton_us"),
+    _fault("term100_strap_narrow", 3,
+           "narrows one of crenel_term100's straps below its rated current's width; "
+           "must fail the command crenel check-em"),
     _fault("lvsdev_m", 10, "turns m=2 into m=1; must fail lvs:lvsdev_m2"),
     _fault("lvsdev_ng", 10, "turns the finger width into 0.6 um; must fail lvs:lvsdev_ng2"),
     # 'LVS device handling': the cases
@@ -198,6 +222,14 @@ PLAN: tuple[Item, ...] = (
           Files("crenel/checks/oxide.py")),
     _case("check-guards", 4, "crenel check-guards: each pad-facing device inside a closed tap ring",
           Files("crenel/checks/guards.py")),
+    _case("check-em", 3, "crenel check-em: drawn cross-sections and cut counts of each rated path",
+          Files("crenel/checks/em.py")),
+    _case("check-esd", 4, "crenel check-esd: primary diode perimeter on each pad, from the CDL",
+          Files("crenel/checks/esd.py")),
+    _case("kitpad_hbm", 4,
+          "the pad HBM bench run once on sg13g2_IOPadIn; its figures, with the run named, are the "
+          "binding limits of the pads' hbm_pad_v and hbm_gate_v rows",
+          LimitsNames(("rx_hbm_pad_v", "rx_hbm_gate_v", "tx_hbm_pad_v", "tx_hbm_gate_v"))),
     _case("geometry", 4, "crenel/geometry.py: diode area and perimeter helper",
           Files("crenel/geometry.py")),
     _case("datasheet", 3, "crenel datasheet: datasheets/CELL.md from spec/values.csv",
@@ -212,24 +244,29 @@ PLAN: tuple[Item, ...] = (
     _case("review2_tx_every_corner", 5,
           "crenel_tx at 1.25 Gb/s judged at every corner and temperature: errors 0 and a "
           "horizontal eye of at least 0.5 UI at the far end; rising and falling delay limited apart",
-          LimitsNames(("tx_errors", "tx_eye_ui", "tx_delay_rise_ps", "tx_delay_fall_ps"))),
+          AllOf((Files("crenel/cells/crenel_tx.py"),
+                 LimitsNames(("tx_errors", "tx_eye_ui", "tx_delay_rise_ps", "tx_delay_fall_ps"))))),
     _case("review2_split_supplies", 2,
           "binding corners where the supplies move apart for crenel_ibias, crenel_rx, crenel_tx: "
           "ss and ff at vdd/iovdd 1.08/3.6 V and 1.32/3.0 V, and ss at 1.08/3.0 V with res bcs",
           LimitsNames(("ss_lv_hv", "ss_hv_lv", "ff_lv_hv", "ff_hv_lv", "ss_res_bcs"))),
     _case("review2_pad_hbm", 4,
           "HBM rows on each crenel_rx and crenel_tx pad, both polarities, against iovdd and iovss "
-          "with the clamp present: pad and gate voltages, diode current per drawn width",
-          LimitsNames(("rx_hbm_vpad_v", "rx_hbm_vgate_v", "rx_hbm_idiode_ma_um",
-                       "tx_hbm_vpad_v", "tx_hbm_vgate_v", "tx_hbm_idiode_ma_um"))),
+          "with the clamp present: pad and gate voltages; primary diode perimeter on each pad",
+          AllOf((Files("crenel/cells/crenel_rx.py"), Files("crenel/cells/crenel_tx.py"),
+                 LimitsNames(("rx_hbm_pad_v", "rx_hbm_gate_v", "tx_hbm_pad_v", "tx_hbm_gate_v",
+                              "rx_diode_perimeter_um", "tx_diode_perimeter_um"))))),
     _case("review2_ibias_enable", 2,
           "crenel_ibias's en active high at vdd levels: start-up from an en edge with settled "
           "supplies, start-up on a slow supply ramp, disabled current, at 1.08/3.6 V too",
-          LimitsNames(("ibias_startup_en_us", "ibias_startup_slow_us", "ibias_idisabled_ua"))),
+          AllOf((Files("crenel/cells/crenel_ibias.py"),
+                 LimitsNames(("ibias_startup_en_us", "ibias_startup_ramp_us", "ibias_ioff_ua"))))),
     _case("review2_cml_levels", 8,
           "one CML swing and common-mode range for every cell; crenel_cml2cmos judged at its "
           "input limits; errors and duty at Y when driven by extracted crenel_rx, every corner",
-          LimitsNames(("cml2cmos_duty_min_swing_pct", "rx2cmos_errors", "rx2cmos_duty_pct"))),
+          AllOf((Files("crenel/cells/crenel_cml2cmos.py"), Files("crenel/cells/crenel_rx.py"),
+                 LimitsNames(("cml2cmos_duty_pct",), "signoff/crenel_core.limits.toml"),
+                 LimitsNames(("rx_y_errors", "rx_y_duty_pct"))))),
 )
 
 KINDS = ("cell", "fault", "case")

@@ -1,16 +1,4 @@
-"""`crenel spec`: write signoff's limits file from the cells' YAML specs.
-
-Every `specs/*.yaml` (sorted) gives rows; the corners and temperatures are the
-plan's ('Crenel: architecture', section 'Sign-off').  For each figure SHORT_FIGURE of a spec:
-
-  SHORT_FIGURE          binding, at -40, 27 and 125 C, at every corner (or the figure's own `corners`)
-  SHORT_FIGURE_150c     the binding limits at 150 C, stretch, typ only: information only
-  SHORT_FIGURE_stretch  the stretch limits, where the spec gives them, as the binding row is run
-
-and one [[goal]] a cell, CELL_width_um = CELL.area_um2 / ring height, with no
-bound (recorded only).
-Bad input raises InputError naming the file and line.
-"""
+"""`crenel spec`: write signoff's limits files from the cells' YAML specs."""
 from __future__ import annotations
 
 import argparse
@@ -25,8 +13,10 @@ import yaml
 
 from crenel.errors import InputError
 
-KIND = "analog"
 KIT = "ihp-sg13g2"
+# Configurations that take spec rows, and signoff's kind of each.
+CONFIGS = {"crenel": "analog", "crenel_core": "cells"}
+DEFAULT_CONFIG = "crenel"
 CORNERS = [
     {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vddio": 3.3}},
     {"name": "slow", "process": "ss", "vdd": 1.08, "temp": 27, "res": "wcs", "cap": "wcs",
@@ -40,10 +30,12 @@ TEMPS = [-40, 27, 125]
 HOT = 150
 HOT_REASON = "the 150 C column is information only"
 
-TOP_REQUIRED = ("cell", "short", "about", "supplies", "figures")
-TOP_OPTIONAL = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps", "width_goal")
+TOP_REQUIRED = ("cell", "short", "about", "supplies")
+TOP_OPTIONAL = ("config", "figures", "termination_ohm", "bias_current_ua", "swing_mv",
+                "target_rate_gbps", "width_goal")
+NOMINAL_FIELDS = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps")
 FIGURE_REQUIRED = ("name", "bench", "unit", "about", "binding")
-FIGURE_OPTIONAL = ("stretch", "corners", "reason")
+FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason")
 NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
 
 
@@ -112,18 +104,44 @@ class _Spec:
             self.fail(node, f"{what} must be a number, not {value!r}")
         return value
 
-    def limits(self, node, what) -> dict:
-        keys = self.mapping(node, what, (), ("min", "max"))
+    def nominal(self, node, what):
+        """A value greater than 0, or a range {min, max} of such values."""
+        if isinstance(node, yaml.MappingNode):
+            keys = self.mapping(node, what, ("min", "max"), ())
+            low, high = (self.number(keys[k], f"{what} {k}") for k in ("min", "max"))
+            if low <= 0 or low > high:
+                self.fail(node, f"{what}: the range {low} to {high} must be above 0 and rising")
+            return {"min": low, "max": high}
+        if self.number(node, what) <= 0:
+            self.fail(node, f"{what} must be greater than 0")
+        return self.value(node)
+
+    def limits(self, node, what, sources=False) -> dict:
+        """{min, max} numbers; with sources, also min_from and max_from, the run
+        that will give a bound, named in words."""
+        known = ("min", "max", "min_from", "max_from") if sources else ("min", "max")
+        keys = self.mapping(node, what, (), known)
         if not keys:
             self.fail(node, f"{what} needs min, max or both")
         out = {k: self.number(keys[k], f"{what} {k}") for k in ("min", "max") if k in keys}
+        for bound in ("min", "max"):
+            if f"{bound}_from" in keys:
+                if bound in keys:
+                    self.fail(keys[f"{bound}_from"], f"{what}: {bound} is given both as a number "
+                                                     f"and as {bound}_from")
+                out[f"{bound}_from"] = self.text(keys[f"{bound}_from"], f"{what} {bound}_from")
         if "min" in out and "max" in out and out["min"] > out["max"]:
             self.fail(node, f"{what}: min {out['min']} is greater than max {out['max']}")
         return out
 
 
+def awaiting(limits: dict) -> list[str]:
+    """The bounds of a binding range that a run not made yet will give."""
+    return [limits[k] for k in ("min_from", "max_from") if k in limits]
+
+
 def read_spec(path: Path) -> dict:
-    """Check one spec and return {cell, short, width_goal, figures: [{..., line}]}."""
+    """Check one spec and return {cell, short, config, width_goal, figures: [{..., line}]}."""
     s = _Spec(path)
     top = s.mapping(s.root, "the spec", TOP_REQUIRED, TOP_OPTIONAL)
     cell = s.name(top["cell"], "cell")
@@ -131,65 +149,112 @@ def read_spec(path: Path) -> dict:
         s.fail(top["cell"], f"cell '{cell}' differs from the file's name '{path.stem}'")
     short = s.name(top["short"], "short")
     s.text(top["about"], "about")
+    config = DEFAULT_CONFIG
+    if "config" in top:
+        config = s.name(top["config"], "config")
+        if config not in CONFIGS:
+            s.fail(top["config"], f"config '{config}' is none of {', '.join(CONFIGS)}")
     for rail, node in s.mapping(top["supplies"], "supplies").items():
         if rail not in NOMINAL:
             s.fail(node, f"supplies: unknown rail '{rail}' (the frame's are {', '.join(NOMINAL)})")
         volts = s.number(node, f"supplies {rail}")
         if volts != NOMINAL[rail]:
             s.fail(node, f"supplies {rail} is {volts} V, but the typ corner's is {NOMINAL[rail]} V")
-    for key in ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps"):
-        if key in top and s.number(top[key], key) <= 0:
-            s.fail(top[key], f"{key} must be greater than 0")
-    width_goal = s.text(top["width_goal"], "width_goal") if "width_goal" in top else None
+    for key in NOMINAL_FIELDS:
+        if key in top:
+            s.nominal(top[key], key)
 
-    node = top["figures"]
-    if not isinstance(node, yaml.SequenceNode) or not node.value:
-        s.fail(node, "figures must be a list of one or more figures")
+    # Ring cells record their width against a kit cell; row cells have no ring height.
+    ring = CONFIGS[config] == "analog"
+    width_goal = None
+    if ring:
+        if "width_goal" not in top:
+            s.fail(s.root, "the spec lacks 'width_goal' (a ring cell names the kit cell its width "
+                           "is compared with)")
+        width_goal = s.text(top["width_goal"], "width_goal")
+    elif "width_goal" in top:
+        s.fail(top["width_goal"], f"width_goal: a cell of {config} is no ring cell")
+
     figures = []
-    for item in node.value:
-        f = s.mapping(item, "a figure", FIGURE_REQUIRED, FIGURE_OPTIONAL)
-        fig = {
-            "name": s.name(f["name"], "figure name"),
-            "bench": s.name(f["bench"], "bench"),
-            "unit": s.text(f["unit"], "unit", empty=True),
-            "about": s.text(f["about"], "about"),
-            "binding": s.limits(f["binding"], "binding"),
-            "line": item.start_mark.line + 1,
-        }
-        if "stretch" in f:
-            stretch = s.limits(f["stretch"], "stretch")
-            b = fig["binding"]
-            if ("min" in b and "min" in stretch and stretch["min"] < b["min"]) or (
-                    "max" in b and "max" in stretch and stretch["max"] > b["max"]):
-                s.fail(f["stretch"], "stretch is looser than binding")
-            fig["stretch"] = stretch
-        if ("corners" in f) != ("reason" in f):
-            s.fail(item, "corners and reason go together: a figure with fewer corners says why")
-        if "corners" in f:
-            names = s.value(f["corners"])
-            if (not isinstance(names, list) or not names or len(set(map(str, names))) != len(names)
-                    or any(n not in CORNER_NAMES for n in names)):
-                s.fail(f["corners"], f"corners must list some of {', '.join(CORNER_NAMES)}, once each")
-            fig["corners"] = names
-            fig["reason"] = s.text(f["reason"], "reason")
-        figures.append(fig)
-    return {"cell": cell, "short": short, "width_goal": width_goal, "figures": figures}
+    if "figures" in top:
+        node = top["figures"]
+        if not isinstance(node, yaml.SequenceNode) or not node.value:
+            s.fail(node, "figures must be a list of one or more figures")
+        for item in node.value:
+            figures.append(read_figure(s, item))
+    return {"cell": cell, "short": short, "config": config, "ring": ring,
+            "width_goal": width_goal, "figures": figures}
 
 
+def read_figure(s: _Spec, item) -> dict:
+    f = s.mapping(item, "a figure", FIGURE_REQUIRED, FIGURE_OPTIONAL)
+    fig = {
+        "name": s.name(f["name"], "figure name"),
+        "bench": s.name(f["bench"], "bench"),
+        "unit": s.text(f["unit"], "unit", empty=True),
+        "about": s.text(f["about"], "about"),
+        "binding": s.limits(f["binding"], "binding", sources=True),
+        "line": item.start_mark.line + 1,
+    }
+    fig["row"] = s.name(f["row"], "row") if "row" in f else fig["name"]
+    if "stretch" in f:
+        stretch = s.limits(f["stretch"], "stretch")
+        b = fig["binding"]
+        if ("min" in b and "min" in stretch and stretch["min"] < b["min"]) or (
+                "max" in b and "max" in stretch and stretch["max"] > b["max"]):
+            s.fail(f["stretch"], "stretch is looser than binding")
+        fig["stretch"] = stretch
+
+    narrowed = "corners" in f or "temps" in f
+    if narrowed != ("reason" in f):
+        s.fail(item, "corners or temps go with a reason: a figure run at fewer points says why")
+    if "corners" in f:
+        names = s.value(f["corners"])
+        if (not isinstance(names, list) or not names or len(set(map(str, names))) != len(names)
+                or any(n not in CORNER_NAMES for n in names)):
+            s.fail(f["corners"], f"corners must list some of {', '.join(CORNER_NAMES)}, once each")
+        fig["corners"] = names
+    if "temps" in f:
+        temps = s.value(f["temps"])
+        if (not isinstance(temps, list) or not temps or len(set(map(str, temps))) != len(temps)
+                or any(isinstance(t, bool) or t not in TEMPS for t in temps)
+                or len(temps) == len(TEMPS)):
+            s.fail(f["temps"], f"temps must list some, not all, of {', '.join(map(str, TEMPS))}, "
+                               "once each")
+        fig["temps"] = sorted(temps)
+    if narrowed:
+        fig["reason"] = s.text(f["reason"], "reason")
+    return fig
+
+
+# Rows of a figure, ROW being its `row` or else its name:
+#   SHORT_ROW          binding, at -40, 27 and 125 C (or its temps), every corner (or its corners)
+#   SHORT_ROW_150c     the binding limits at 150 C, typ only, stretch; none where temps narrow it
+#   SHORT_ROW_stretch  the stretch limits, run as the binding row is
+# A binding bound still to come from a named run (min_from, max_from) leaves the
+# binding and 150 C rows out, and a comment stands in their place.
 def rows_of(spec: dict) -> list[tuple[dict, int]]:
-    """The spec's [[spec]] rows, each with the line of its figure."""
+    """The spec's [[spec]] rows, each with the line of its figure; a binding row
+    that waits for its run is an {"awaiting": NAME} entry."""
     rows = []
     for fig in spec["figures"]:
-        name = f"{spec['short']}_{fig['name']}"
+        name = f"{spec['short']}_{fig['row']}"
         base = {"figure": f"{fig['bench']}.{fig['name']}", "unit": fig["unit"], "about": fig["about"]}
-        narrow = {"corners": fig["corners"], "reason": fig["reason"]} if "corners" in fig else {}
-        rows.append(({"name": name, **base, **fig["binding"], **narrow, "at": {"temp": TEMPS}},
-                     fig["line"]))
-        rows.append(({"name": f"{name}_{HOT}c", **base, **fig["binding"], "stretch": True,
-                      "corners": ["typ"], "reason": HOT_REASON, "at": {"temp": [HOT]}}, fig["line"]))
+        narrow = {k: fig[k] for k in ("corners", "reason") if k in fig}
+        temps = fig.get("temps", TEMPS)
+        sources = awaiting(fig["binding"])
+        if sources:
+            rows.append(({"awaiting": name, "sources": sources}, fig["line"]))
+        else:
+            rows.append(({"name": name, **base, **fig["binding"], **narrow, "at": {"temp": temps}},
+                         fig["line"]))
+            if "temps" not in fig:
+                rows.append(({"name": f"{name}_{HOT}c", **base, **fig["binding"], "stretch": True,
+                              "corners": ["typ"], "reason": HOT_REASON, "at": {"temp": [HOT]}},
+                             fig["line"]))
         if "stretch" in fig:
             rows.append(({"name": f"{name}_stretch", **base, **fig["stretch"], "stretch": True,
-                          **narrow, "at": {"temp": TEMPS}}, fig["line"]))
+                          **narrow, "at": {"temp": temps}}, fig["line"]))
     return rows
 
 
@@ -207,31 +272,43 @@ def toml_value(value) -> str:
     raise TypeError(f"no TOML form for {value!r}")
 
 
-def limits_text(specs_dir: Path) -> str:
+def limits_texts(specs_dir: Path) -> dict[str, str]:
+    """CONFIG -> the text of signoff/CONFIG.limits.toml, for each configuration a spec names."""
     if not specs_dir.is_dir():
         raise InputError(specs_dir, None, "no such folder of specs")
     paths = sorted(specs_dir.glob("*.yaml"))
     if not paths:
         raise InputError(specs_dir, None, "holds no *.yaml spec")
-    lines = [f"# Generated by `crenel spec` from {specs_dir.as_posix()}/*.yaml: do not edit; edit the specs.",
-             "# Corners and temperatures are the plan's ('Crenel: architecture', section 'Sign-off').",
-             f'kind = "{KIND}"', f'kit = "{KIT}"']
-    for corner in CORNERS:
-        lines += ["", "[[corner]]"] + [f"{k} = {toml_value(v)}" for k, v in corner.items()]
+    bodies: dict[str, list[str]] = {}
     seen: dict[str, str] = {}
     for path in paths:
         spec = read_spec(path)
+        lines = bodies.setdefault(spec["config"], [])
         lines += ["", f"# {spec['cell']}, from {path.as_posix()}"]
         for row, line in rows_of(spec):
-            if row["name"] in seen:
-                raise InputError(path, line, f"row '{row['name']}' is already made by {seen[row['name']]}")
-            seen[row["name"]] = f"{path.as_posix()}:{line}"
+            name = row.get("name") or row["awaiting"]
+            if name in seen:
+                raise InputError(path, line, f"row '{name}' is already made by {seen[name]}")
+            seen[name] = f"{path.as_posix()}:{line}"
+            if "awaiting" in row:
+                lines += ["", f"# {name}: binding row left out until its limit is measured: "
+                              + "; ".join(row["sources"])]
+                continue
             lines += ["", "[[spec]]"] + [f"{k} = {toml_value(v)}" for k, v in row.items()]
-        lines += ["", f"# the width in um (area over the ring's height), recorded with no bound; "
-                      f"goal: {spec['width_goal'] or 'none given'}",
-                  "[[goal]]", f"figure = {toml_value(spec['cell'] + '_width_um')}",
-                  f"value = {toml_value(spec['cell'] + '.area_um2 / ' + format(ring_height(), 'g'))}"]
-    return "\n".join(lines) + "\n"
+        if spec["ring"]:
+            lines += ["", f"# the width in um (area over the ring's height), recorded with no bound; "
+                          f"goal: {spec['width_goal']}",
+                      "[[goal]]", f"figure = {toml_value(spec['cell'] + '_width_um')}",
+                      f"value = {toml_value(spec['cell'] + '.area_um2 / ' + format(ring_height(), 'g'))}"]
+    texts = {}
+    for config, body in bodies.items():
+        head = [f"# Generated by `crenel spec` from {specs_dir.as_posix()}/*.yaml: do not edit; edit the specs.",
+                "# Corners and temperatures are the plan's ('Crenel: architecture', section 'Sign-off').",
+                f'kind = "{CONFIGS[config]}"', f'kit = "{KIT}"']
+        for corner in CORNERS:
+            head += ["", "[[corner]]"] + [f"{k} = {toml_value(v)}" for k, v in corner.items()]
+        texts[config] = "\n".join(head + body) + "\n"
+    return texts
 
 
 def ring_height() -> float:
@@ -258,9 +335,12 @@ def write_atomic(out: Path, text: str) -> None:
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="crenel spec", description=__doc__.splitlines()[0])
     parser.add_argument("--specs", default="specs", help="folder of CELL.yaml specs (default specs)")
-    parser.add_argument("--out", default="signoff/crenel.limits.toml", help="limits file to write")
+    parser.add_argument("--out", default="signoff",
+                        help="folder that takes CONFIG.limits.toml (default signoff)")
     args = parser.parse_args(argv)
-    text = limits_text(Path(args.specs))
-    write_atomic(Path(args.out), text)
-    print(f"crenel spec: wrote {args.out}")
+    texts = limits_texts(Path(args.specs))
+    for config, text in texts.items():
+        out = Path(args.out) / f"{config}.limits.toml"
+        write_atomic(out, text)
+        print(f"crenel spec: wrote {out}")
     return 0

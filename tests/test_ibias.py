@@ -119,7 +119,7 @@ def kit_rppd() -> tuple[float, float, float]:
 
 def kit_pnp() -> tuple[float, float]:
     """(saturation current of one a=1.4p pnpMPA at hbt_typ, emission coefficient)."""
-    mod = (models() / "sg13g2_hbt_mod.lib").read_text()
+    mod = (models() / "sg13g2_hbt_mod.lib").read_text(encoding="latin-1")
     body = find(r"^(\.model\s+pnpMPA_mod\b.*?)^(?!\+)", mod, "sg13g2_hbt_mod.lib: .model pnpMPA_mod")
     is_unit = float(find(rf"^\+\s*is\s*=\s*'{NUM}\*sgp_mpa_is'", body, "pnpMPA_mod: is"))
     nf = float(find(rf"^\+\s*nf\s*=\s*{NUM}", body, "pnpMPA_mod: nf"))

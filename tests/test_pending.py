@@ -89,28 +89,74 @@ def test_plan_holds_the_named_items():
                  "crenel_cml2cmos", "crenel_cmos2cml", "crenel_demo", "crenel_abut"):
         assert ("cell", cell) in names
     for fault in ("tail_out_of_box", "dpantenna_on_ptap", "rx_polarity", "clamp_r_times_two",
-                  "diode_perimeter", "lvsdev_m", "lvsdev_ng"):
+                  "term100_strap_narrow", "diode_perimeter", "lvsdev_m", "lvsdev_ng"):
         assert ("fault", fault) in names
     for case in ("lvsdev_m2", "lvsdev_ng2", "lvsdev_hvn", "lvsdev_hvp", "lvsdev_dant",
                  "crenel_core.toml", "lvsdev.toml", "lvs-klayout", "check-oxide",
-                 "check-guards", "geometry", "datasheet", "liberty"):
+                 "check-guards", "check-em", "check-esd", "kitpad_hbm", "geometry",
+                 "datasheet", "liberty"):
         assert ("case", case) in names
+
+
+def parts(rule) -> list:
+    return [p for part in rule.parts for p in parts(part)] if isinstance(rule, plan.AllOf) else [rule]
+
+
+def plant(root: Path, rule) -> None:
+    """Put into the tree what `rule` looks for, and nothing else."""
+    for part in parts(rule):
+        if isinstance(part, plan.MakeTarget):
+            (root / "Makefile").write_text((CASES / "makefile_lvs_klayout.mk").read_text())
+        elif isinstance(part, plan.LimitsNames):
+            path = root / part.limits
+            path.parent.mkdir(parents=True, exist_ok=True)
+            with path.open("a") as handle:
+                handle.write("".join(f'[[spec]]\nname = "{n}"\n' for n in part.names))
+        else:
+            tree(root, part.pattern.replace("*", "typ"))
+
+
+def implied(planted, rule) -> bool:
+    """Whether the planted parts alone make `rule` exist."""
+    def covered(part):
+        if isinstance(part, plan.LimitsNames):
+            return any(isinstance(p, plan.LimitsNames) and p.limits == part.limits
+                       and set(part.names) <= set(p.names) for p in planted)
+        return part in planted
+    return all(covered(part) for part in parts(rule))
 
 
 @pytest.mark.parametrize("it", plan.PLAN, ids=lambda it: it.key)
 def test_each_rule_finds_its_file_and_only_it(tmp_path, it):
     assert not it.exists(tmp_path)
-    if isinstance(it.rule, plan.MakeTarget):
-        (tmp_path / "Makefile").write_text((CASES / "makefile_lvs_klayout.mk").read_text())
-    elif isinstance(it.rule, plan.LimitsNames):
-        tree(tmp_path, it.rule.limits)
-        rows = "".join(f'[[spec]]\nname = "{n}"\n' for n in it.rule.names)
-        (tmp_path / it.rule.limits).write_text(rows)
-    else:
-        tree(tmp_path, it.rule.pattern.replace("*", "typ"))
+    plant(tmp_path, it.rule)
     assert it.exists(tmp_path)
-    others = [o.key for o in plan.PLAN if o is not it and o.exists(tmp_path)]
+    # A case made of other items' parts (a cell's generator) brings those items too.
+    others = [o.key for o in plan.PLAN
+              if o is not it and o.exists(tmp_path) and not implied(parts(it.rule), o.rule)]
     assert not others
+
+
+@pytest.mark.parametrize("it", [it for it in plan.PLAN if isinstance(it.rule, plan.AllOf)],
+                         ids=lambda it: it.key)
+def test_composite_rule_needs_every_part(tmp_path, it):
+    for left_out in range(len(it.rule.parts)):
+        root = tmp_path / str(left_out)
+        root.mkdir()
+        for n, part in enumerate(it.rule.parts):
+            if n != left_out:
+                plant(root, part)
+        assert not it.exists(root), f"{it.key} exists without {it.rule.parts[left_out]}"
+
+
+@pytest.mark.parametrize("name", ["review2_tx_every_corner", "review2_ibias_enable",
+                                  "review2_pad_hbm", "review2_cml_levels"])
+def test_rows_alone_do_not_build_a_review_case(tmp_path, name):
+    it = plan.item("case", name)
+    for part in parts(it.rule):
+        if isinstance(part, plan.LimitsNames):
+            plant(tmp_path, part)
+    assert not it.exists(tmp_path)
 
 
 def test_make_target_needs_a_rule(tmp_path):
@@ -129,6 +175,15 @@ def test_limits_names_need_every_name(tmp_path):
     (tmp_path / rule.limits).write_text('[[spec]]\nname = "tx_errors"\n')
     assert not rule.exists(tmp_path)  # one of two
     (tmp_path / rule.limits).write_text('[[spec]]\nname = "tx_errors"\n[[corner]]\nname = "ss_lv_hv"\n')
+    assert rule.exists(tmp_path)
+
+
+def test_limits_names_take_no_stretch_row(tmp_path):
+    rule = plan.LimitsNames(("rx_hbm_pad_v",))
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / rule.limits).write_text('[[spec]]\nname = "rx_hbm_pad_v"\nstretch = true\n')
+    assert not rule.exists(tmp_path)
+    (tmp_path / rule.limits).write_text('[[spec]]\nname = "rx_hbm_pad_v"\nmax = 6.0\n')
     assert rule.exists(tmp_path)
 
 

@@ -14,3 +14,4 @@ figures:
     unit: ohm
     about: the same resistance from another bench
     binding: {min: 85, max: 115}
+width_goal: no kit cell

@@ -9,3 +9,4 @@ figures:
     unit: ohm
     about: a resistance
     binding: {min: 85, max: 115}
+width_goal: no kit cell

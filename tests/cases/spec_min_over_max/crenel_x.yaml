@@ -9,3 +9,4 @@ figures:
     unit: ohm
     about: a resistance
     binding: {min: 115, max: 85}
+width_goal: no kit cell

@@ -13,3 +13,4 @@ figures:
     unit: ratio
     about: a ratio
     binding: {min: 0.98, max: 1.02}
+width_goal: no kit cell

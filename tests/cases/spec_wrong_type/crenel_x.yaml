@@ -11,3 +11,4 @@ figures:
     binding:
       min: eighty-five
       max: 115
+width_goal: no kit cell

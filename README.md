@@ -37,7 +37,8 @@ signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
                      edge zone), spec.py, lef.py, layout.py, report.py, cells/ (one
                      generator a cell), cli.py (the `crenel` command)
     specs/           one YAML specification a cell; `crenel spec` writes
-                     signoff/crenel.limits.toml from them
+                     signoff/crenel.limits.toml (ring cells, demonstrator) and
+                     signoff/crenel_core.limits.toml (converters) from them
     cdl/  lef/  benches/  reports/  docs/
     signoff/         configurations, generated limits, pending
     tests/           test_*.py; cases/ (inputs written here), fixtures/, faults/
