@@ -8,8 +8,11 @@ height, rails and site of `sg13g2_io` and abut its pads; each cell comes with
 its layout generator, hand-written CDL, LEF, benches and specification.
 
 Built so far: `crenel_term100`, the 100 ohm differential termination with a
-centre tap (a 5 um ring slice). Everything else of the plan is on the pending
-list, `signoff/pending`, with its reason.
+centre tap (a 5 um ring slice), and `crenel_ibias`, the current reference
+that feeds the pads and converters (three 100 uA outputs that follow rppd, an
+enable at `vdd` levels). Every cell's specification is written in `specs/`;
+what is not built or not yet measured is on the pending list,
+`signoff/pending`, with its reason.
 
 ## Set-up and use
 
