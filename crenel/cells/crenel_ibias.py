@@ -1,0 +1,705 @@
+"""crenel_ibias: the V/R current reference on iovdd, a ring slice."""
+from __future__ import annotations
+
+import contextlib
+import os
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from crenel import draw
+from crenel.frame import Frame, um
+from crenel.ring import Ring
+
+NAME = "crenel_ibias"
+LEF_CLASS = "PAD INOUT"
+PIN_DIRECTIONS = {"ib_rx": "OUTPUT", "ib_tx": "OUTPUT", "ib_core": "OUTPUT", "en": "INPUT"}
+WIDTH_UM = 18.0
+POLYRES = (128, 0)        # PolyRes: the kit's resistor recognition layer
+
+# cdl/crenel_ibias.cdl: name -> (kind, w, l, drain, gate, source)
+DEVICES = {
+    "MIP": ("p", 1.0, 0.45, "enb", "en", "vdd"),
+    "MIN": ("n", 0.6, 0.45, "enb", "en", "iovss"),
+    "ML1": ("n", 2.0, 0.45, "enhb", "en", "iovss"),
+    "ML2": ("n", 2.0, 0.45, "enh", "enb", "iovss"),
+    "MLP1": ("p", 0.3, 2.0, "enhb", "enh", "iovdd"),
+    "MLP2": ("p", 0.3, 2.0, "enh", "enhb", "iovdd"),
+    "MPA": ("p", 2.0, 2.0, "xa", "pg", "iovdd"),
+    "MPB": ("p", 2.0, 2.0, "pg", "pg", "iovdd"),
+    "MNA": ("n", 10.0, 1.0, "xa", "xa", "va"),
+    "MNB": ("n", 10.0, 1.0, "pg", "xa", "vbt"),
+    "MPC": ("p", 2.0, 2.0, "pgc", "pgc", "iovdd"),
+    "MNC": ("n", 10.0, 1.0, "pgc", "xa", "vc"),
+    "ME1": ("p", 0.6, 0.45, "pg", "enh", "iovdd"),
+    "ME3": ("p", 0.6, 0.45, "pgc", "enh", "iovdd"),
+    "ME2": ("n", 0.6, 0.45, "xa", "enhb", "iovss"),
+    "MSP": ("p", 0.3, 40.0, "st", "enhb", "iovdd"),
+    "MSD": ("n", 0.6, 0.45, "st", "enhb", "iovss"),
+    "MPS": ("p", 0.4, 2.0, "sd", "pg", "iovdd"),
+    "MND": ("n", 1.0, 1.0, "sd", "sd", "iovss"),
+    "MSN": ("n", 3.0, 1.0, "st", "sd", "iovss"),
+    "MSK": ("n", 0.6, 0.45, "pg", "st", "xa"),
+}
+# outputs: 10/2 um, five fingers of 2 um each
+for _name, _drain, _gate in (
+    ("MO1", "ib_rx", "pg"), ("MO2", "ib_tx", "pg"), ("MO3", "ib_core", "pg"),
+    ("MC1", "ib_rx", "pgc"), ("MC2", "ib_tx", "pgc"), ("MC3", "ib_core", "pgc"),
+):
+    for _finger in range(5):
+        DEVICES[f"{_name}.{_finger}"] = ("p", 2.0, 2.0, _drain, _gate, "iovdd")
+RESISTORS = {"R0": (16.0, "vbt", "vb"), "R1": (120.0, "vc", "iovss")}   # l, bottom, top
+
+NETS = ("ib_rx", "ib_tx", "ib_core", "en", "iovdd", "iovss", "vdd", "vss",
+        "enb", "enh", "enhb", "pg", "pgc", "xa", "va", "vb", "vbt", "vc", "st", "sd")
+OUTPUTS = ("ib_rx", "ib_tx", "ib_core")
+
+# pnpMPA column: eight Q2 units with Q1 in the middle
+PNP_X, PNP_Y0 = 4.0, 4.61
+PNP_PITCH = 6.42          # outer pSD rings abut
+Q1_INDEX = 4
+VB_TAP_INDEX = 7          # the Q2 unit whose emitter also feeds R0
+PNP_PARAMS = {"w": "0.7u", "l": "2u"}
+# Metal1 of the PCell, from its centre: right bars of the base and collector rings
+PNP_BASE_BAR_X, PNP_BASE_BAR_H = 0.915, 1.38
+PNP_COLL_BAR_X, PNP_COLL_BAR_H = 2.275, 3.01
+
+# NMOS area: core MNA, MNB, MNC (left Activ edges), start-up row below it
+NMOS_X = (7.1, 9.1, 11.1)
+CORE_Y = 20.5             # Activ bottom
+GATE_BUS_Y = 30.75
+STARTUP_X, STARTUP_Y = 7.2, 14.0
+PG_LINK_Y = 18.0
+TIE = (10.5, 7.5, 12.5, 9.5)                   # ptap1-marked substrate tie, 2 x 2 um
+NMOS_TGO = (6.9, 7.0, 13.8, 31.1)
+# resistors: centre line and the port1 contact
+R0_X, R0_Y = 9.25, 32.2
+R1_X, R1_Y = 15.85, 21.5
+R1_RETURN_Y = 45.0
+
+# Metal2 trunks from the NMOS area
+XA_X, ST_X, PG_X, PGC_X, SD_X, ENHB_X = 8.18, 9.84, 10.63, 11.25, 11.94, 13.5
+VB_TRUNK_X = 2.4
+PGC_UP_X, ENH_X, EN_X, ENB_X = 14.1, 14.7, 12.9, 9.8
+# channel under the PMOS area: net, Metal1 level, trunk x, x of the Metal2 going up
+CHANNEL = (("st", 52.0, ST_X, 12.5), ("sd", 53.0, SD_X, 10.07), ("pgc", 54.0, PGC_X, PGC_UP_X),
+           ("pg", 55.0, PG_X, 6.86), ("xa", 60.4, XA_X, 2.1))
+
+# PMOS area
+NWELL = (1.3, 61.5, 13.3, 103.8)
+PSD = (1.8, 62.5, 10.6, 95.55)
+MIRROR_X, MIRROR_Y = 1.95, 63.9
+PG_BUS_Y = 65.45
+OUT_AX = (2.2, 5.2, 8.2)  # left Activ edge of the ib_rx, ib_tx, ib_core strings
+OUT_Y = 66.1
+PGC_BUS_Y = 90.75
+PGC_ROW_X, PGC_ROW_Y = 2.0, 92.3
+MLP_X, MLP_Y = 2.0, 95.0
+MSP_X, MSP_Y = 12.5, 62.5
+NTAPS = ((2.0, 62.12, 11.0, 62.42), (2.0, 96.3, 11.5, 96.6))
+
+# level shifter NMOS and MIP in its vdd NWell
+L1_X, L1_Y, L2_Y = 10.2, 128.5, 131.7
+SHIFTER_TIE = (10.2, 133.3, 12.2, 133.6)
+SHIFTER_TGO = (9.9, 126.7, 12.5, 133.9)
+MIP_X, MIP_Y = 10.2, 167.0
+VDD_NWELL = (9.55, 165.85, 12.7, 168.15)
+
+SD_PITCH = 0.19           # contact centre to gate edge: half a Cont and Cnt.f
+STRIP = 0.30              # contacted diffusion: Cont and its Activ enclosure
+
+
+@dataclass
+class Strip:
+    net: str
+    x: float
+    y: float
+    m1: object            # geo.Rect of its Metal1
+
+
+@dataclass
+class MosRow:
+    strips: list[Strip] = field(default_factory=list)
+    gates: dict = field(default_factory=dict)      # device -> GatPoly rect
+
+
+def _body(kind: str, source: str) -> str:
+    if kind == "n":
+        return "iovss"
+    return "vdd" if source == "vdd" else "iovdd"
+
+
+class _Builder:
+    """Drawing steps on the cell's PDKMaster circuit layouter."""
+
+    def __init__(self, ring: Ring, report: draw.DrawingReport):
+        from c4m.pdk import ihpsg13g2 as pdk
+        from pdkmaster.design import cell as pm_cell
+        from pdkmaster.technology import geometry as geo
+        from pdkmaster.technology import property_ as prp
+
+        self.geo, self.prp = geo, prp
+        self.ring, self.report = ring, report
+        self.frame = Frame(ring=ring, width=WIDTH_UM)
+        self.prims = prims = pdk.tech.primitives
+        self.activ, self.poly, self.psd = prims["Activ"], prims["GatPoly"], prims["pSD"]
+        self.nwell, self.tgo = prims["NWell"], prims["ThickGateOx"]
+        self.m1, self.m2 = prims["Metal1"], prims["Metal2"]
+        self.cont, self.via1, self.via2 = prims["Cont"], prims["Via1"], prims["Via2"]
+        self.rppd = prims["Rppd"]
+
+        self.cell = pm_cell.Cell(name=NAME, tech=pdk.tech, cktfab=pdk.cktfab, layoutfab=pdk.layoutfab)
+        ckt = self.cell.new_circuit()
+        self.nets = {n: ckt.new_net(name=n, external=True) for n in NETS}
+        self.insts = {}
+        for name, (kind, w, l, _, gate, source) in DEVICES.items():
+            prim = prims["sg13g2_hv_pmos" if kind == "p" else "sg13g2_hv_nmos"]
+            inst = ckt.instantiate(prim, name=name.replace(".", "_"), w=w, l=l)
+            self.nets[gate].childports += inst.ports["gate"]
+            self.nets[_body(kind, source)].childports += inst.ports["bulk"]
+            self.insts[name] = inst
+        for name, (length, bottom, top) in RESISTORS.items():
+            inst = ckt.instantiate(self.rppd, name=name, width=0.5, length=length)
+            self.nets[bottom].childports += inst.ports["port1"]
+            self.nets[top].childports += inst.ports["port2"]
+            self.insts[name] = inst
+        self.lay = self.cell.new_circuitlayouter()
+        self.rppd_bodies: list[tuple[float, float, float]] = []
+
+    # shapes
+    def rect(self, l, b, r, t):
+        def snap(v):
+            return round(v / 0.005) * 0.005
+        return self.geo.Rect(left=snap(l), bottom=snap(b), right=snap(r), top=snap(t))
+
+    def wire(self, net, layer, l, b, r, t, pin=False):
+        kwargs = {"pin": layer.pin} if pin else {}
+        self.lay.add_wire(net=self.nets[net], wire=layer, shape=self.rect(l, b, r, t), **kwargs)
+
+    def portless(self, layer, l, b, r, t):
+        self.lay.add_portless(prim=layer, shape=self.rect(l, b, r, t))
+
+    def hline(self, net, layer, y, x0, x1, w=0.3):
+        x0, x1 = min(x0, x1), max(x0, x1)
+        self.wire(net, layer, x0 - w / 2, y - w / 2, x1 + w / 2, y + w / 2)
+
+    def vline(self, net, layer, x, y0, y1, w=0.3):
+        y0, y1 = min(y0, y1), max(y0, y1)
+        self.wire(net, layer, x - w / 2, y0 - w / 2, x + w / 2, y1 + w / 2)
+
+    def path(self, net, layer, points, w=0.3):
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if abs(y0 - y1) < 1e-9:
+                self.hline(net, layer, y0, x0, x1, w)
+            elif abs(x0 - x1) < 1e-9:
+                self.vline(net, layer, x0, y0, y1, w)
+            else:
+                raise ValueError(f"{net}: path segment {(x0, y0)} to {(x1, y1)} is not Manhattan")
+
+    # contacts and vias
+    def v1(self, net, x, y, along="y"):
+        enc = self.prp.Enclosure((0.01, 0.05) if along == "y" else (0.05, 0.01))
+        top = self.prp.Enclosure((0.005, 0.05) if along == "y" else (0.05, 0.005))
+        self.lay.add_wire(net=self.nets[net], wire=self.via1, x=x, y=y,
+                          bottom_enclosure=enc, top_enclosure=top)
+        # a Metal1 pad of M1.d's area, for vias on short diffusions
+        w, h = (0.21, 0.45) if along == "y" else (0.45, 0.21)
+        self.wire(net, self.m1, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def v2(self, net, x, y):
+        self.lay.add_wire(net=self.nets[net], wire=self.via2, x=x, y=y)
+
+    def poly_contact(self, net, x, y, along="y"):
+        top = self.prp.Enclosure((0.0, 0.05) if along == "y" else (0.05, 0.0))
+        self.lay.add_wire(net=self.nets[net], wire=self.cont, x=x, y=y,
+                          bottom=self.poly, top_enclosure=top)
+
+    def tap(self, net, box, kind):
+        """A contacted Activ tie inside ThickGateOx: 'p' in pSD on the substrate, 'n' in the NWell."""
+        l, b, r, t = box
+        kwargs = {"bottom_implant": self.psd} if kind == "p" else {
+            "bottom_well": self.nwell, "well_net": self.nets[net]}
+        top = self.prp.Enclosure((0.0, 0.05) if t - b >= r - l else (0.05, 0.0))
+        # Cnt.b1 asks 0.2 um between contacts in arrays over four by four
+        self.lay.add_wire(net=self.nets[net], wire=self.cont, x=(l + r) / 2, y=(b + t) / 2,
+                          bottom=self.activ, bottom_width=r - l, bottom_height=t - b, space=0.2,
+                          bottom_oxide=self.tgo, top_enclosure=top, **kwargs)
+
+    def stack(self, net, x, y):
+        """Via1 and Via2 from Metal1 up to the net's Metal3 rail."""
+        self.v1(net, x, y)
+        self.wire(net, self.m2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        self.rail_vias(net, x, y, y)
+
+    def rail_vias(self, net, x, y0, y1, pitch=1.0):
+        """Via2s along a Metal2 segment from y0 to y1 where it lies on one of the net's Metal3 rails."""
+        placed = 0
+        for lo, hi in _rail_bands(self.ring, net):
+            y = max(y0, lo)
+            while y <= min(y1, hi) + 1e-9:
+                self.v2(net, x, y)
+                placed += 1
+                y += pitch
+        if not placed:
+            raise RuntimeError(f"{net}: Metal2 at x={x} from y={y0} to {y1} meets no {net} rail on Metal3")
+
+    def rppd_offset(self, length):
+        """Centre of an Rppd to the centre of its contacts."""
+        return length / 2 + self.rppd.min_contact_space + self.cont.width / 2
+
+    def place_rppd(self, name, x, y_port1):
+        length = RESISTORS[name][0]
+        y = y_port1 + self.rppd_offset(length)
+        self.lay.place(self.insts[name], x=x, y=y)
+        self.rppd_bodies.append((x, y, length))
+        return y_port1 + 2 * self.rppd_offset(length)
+
+    # MOSFET rows
+    def row(self, start, names, x0, y0, vertical=False):
+        """MOSFETs in a row sharing contacted diffusions, left to right (bottom to
+        top when vertical), from the diffusion on net `start`; (x0, y0) is the
+        outer edge of the first diffusion, on the row's centre line."""
+        result = MosRow()
+        devs = [DEVICES[n] for n in names]
+        kind = devs[0][0]
+        nets = [start]
+        for name, (_, _, _, drain, _, source) in zip(names, devs):
+            if nets[-1] not in (drain, source):
+                raise ValueError(f"{name} shares no net with the diffusion on {nets[-1]}")
+            left, right = (drain, source) if nets[-1] == drain else (source, drain)
+            self.nets[left].childports += self.insts[name].ports["sourcedrain1"]
+            self.nets[right].childports += self.insts[name].ports["sourcedrain2"]
+            nets.append(right)
+        widths = [d[1] for d in devs]
+
+        def at(u):
+            return (x0, y0 + u) if vertical else (x0 + u, y0)
+
+        u = STRIP / 2
+        for i, net in enumerate(nets):
+            h = min(widths[max(i - 1, 0)], widths[min(i, len(widths) - 1)])
+            kwargs = {"bottom_oxide": self.tgo}
+            if kind == "p":
+                body = _body("p", devs[0][5])
+                kwargs.update(bottom_implant=self.psd, bottom_well=self.nwell, well_net=self.nets[body])
+            if vertical:
+                kwargs.update(bottom_width=h, bottom_height=STRIP, top_enclosure=self.prp.Enclosure((0.05, 0.0)))
+            else:
+                kwargs.update(bottom_width=STRIP, bottom_height=h, top_enclosure=self.prp.Enclosure((0.0, 0.05)))
+            x, y = at(u)
+            lay = self.lay.add_wire(net=self.nets[net], wire=self.cont, x=x, y=y, bottom=self.activ, **kwargs)
+            result.strips.append(Strip(net, x, y, lay.bounds(mask=self.m1.mask)))
+            if i == len(names):
+                break
+            l = devs[i][2]
+            u += SD_PITCH + l / 2
+            x, y = at(u)
+            rotation = self.geo.Rotation.R90 if vertical else self.geo.Rotation.R0
+            lay = self.lay.place(self.insts[names[i]], x=x, y=y, rotation=rotation)
+            result.gates[names[i]] = lay.bounds(mask=self.poly.mask)
+            u += l / 2 + SD_PITCH
+        return result
+
+
+def _rail_bands(ring: Ring, net: str, margin: float = 0.35) -> list[tuple[float, float]]:
+    """Where a Via2 may land on the net's Metal3 rails."""
+    bands = [(r.lo + margin, r.hi - margin) for r in ring.rails if r.net == net and r.layer == "Metal3"]
+    if not bands:
+        raise RuntimeError(f"no {net} rail on Metal3")
+    return bands
+
+
+def _nearest_on_rail(ring: Ring, net: str, y: float) -> float:
+    return min((min(max(y, lo), hi) for lo, hi in _rail_bands(ring, net)), key=lambda v: abs(v - y))
+
+
+def _pnp_y(index: int) -> float:
+    return PNP_Y0 + PNP_PITCH * index
+
+
+def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
+    report = draw.DrawingReport(NAME)
+    b = _Builder(ring, report)
+    _draw_pnp_wiring(b)
+    _draw_nmos(b)
+    _draw_pmos(b)
+    _draw_shifter(b)
+    b.frame.add_rails(b.lay, b.nets)
+    report.pdkmaster("frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes",
+                     "crenel.frame adds them to the cell's layouter")
+
+    ly = draw.export_pdkmaster(b.cell)
+    top = ly.cell(NAME)
+    _add_pnps(ly, top, report)
+    _add_polyres(ly, top, b, report)
+    b.frame.draw_outline(ly, top)
+    report.fallback(
+        "frame: cell outline on prBoundary (189/4)",
+        "PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells "
+        "and its LEF/DEF map (DIEAREA) use 189/4",
+    )
+    path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
+    return path, report
+
+
+def _draw_pnp_wiring(b: _Builder) -> None:
+    vb_tap_y = R0_Y + 2 * b.rppd_offset(RESISTORS["R0"][0])
+    for index in range(9):
+        y = _pnp_y(index)
+        if index == Q1_INDEX:
+            b.v1("va", PNP_X, y)
+            b.hline("va", b.m2, y, PNP_X, NMOS_X[0] + 0.15)
+        else:
+            ye = vb_tap_y if index == VB_TAP_INDEX else y
+            b.v1("vb", PNP_X, ye)
+            b.hline("vb", b.m2, ye, VB_TRUNK_X, PNP_X)
+
+        # base and collector: one Metal2 pad and a Via2 to the iovss rail
+        offset = 0.8 if index == VB_TAP_INDEX else -0.8
+        y_rail = _nearest_on_rail(b.ring, "iovss", y + offset)
+        yb = min(max(y_rail, y - PNP_BASE_BAR_H + 0.2), y + PNP_BASE_BAR_H - 0.2)
+        yc = min(max(y_rail, y - PNP_COLL_BAR_H + 0.15), y + PNP_COLL_BAR_H - 0.15)
+        xb, xc = PNP_X + PNP_BASE_BAR_X, PNP_X + PNP_COLL_BAR_X
+        b.v1("iovss", xb, yb)
+        b.v1("iovss", xc, yc)
+        b.wire("iovss", b.m2, xb - 0.1, min(yb, yc) - 0.145, xc + 0.1, max(yb, yc) + 0.145)
+        b.rail_vias("iovss", (xb + xc) / 2, yc, yc)
+    b.vline("vb", b.m2, VB_TRUNK_X, _pnp_y(0), _pnp_y(8))
+    b.report.pdkmaster("Via1, Metal2 and Via2 over the pnpMPA pin positions: emitters to va and vb, "
+                       "base and collector rings to the iovss rail")
+
+
+def _draw_nmos(b: _Builder) -> None:
+    m1, m2, poly = b.m1, b.m2, b.poly
+
+    # core: MNA, MNB, MNC side by side, gates on the xa bus above
+    core = {}
+    for name, start, x in (("MNA", "va", NMOS_X[0]), ("MNB", "vbt", NMOS_X[1]), ("MNC", "pgc", NMOS_X[2])):
+        core[name] = b.row(start, [name], x, CORE_Y + 5.0)
+    gx = [core[n].gates[n].center.x for n in core]
+    for x in gx:
+        b.poly_contact("xa", x, GATE_BUS_Y, along="x")
+        b.wire("xa", poly, x - 0.15, CORE_Y + 10.0, x + 0.15, GATE_BUS_Y)
+    b.hline("xa", m1, GATE_BUS_Y, gx[0], gx[2], w=0.26)
+    drain = core["MNA"].strips[1]
+    b.wire("xa", m1, drain.m1.left, drain.m1.top - 0.1, drain.m1.right, GATE_BUS_Y)
+    mna_s, mnb_s, mnb_d = core["MNA"].strips[0], core["MNB"].strips[0], core["MNB"].strips[1]
+    mnc_s = core["MNC"].strips[1]
+    b.v1("va", mna_s.x, _pnp_y(Q1_INDEX))
+
+    # start-up row: pg [MSK] xa [ME2] iovss [MSD] st [MSN] iovss [MND] sd
+    su = b.row("pg", ["MSK", "ME2", "MSD", "MSN", "MND"], STARTUP_X, STARTUP_Y)
+    c, g = su.strips, su.gates
+    # MSK gate (st) below, to the st diffusion
+    msk = g["MSK"]
+    y = STARTUP_Y - 0.55
+    b.poly_contact("st", msk.center.x, y, along="x")
+    b.wire("st", poly, msk.left, y, msk.right, msk.bottom + 0.01)
+    b.path("st", m1, [(msk.center.x, y), (c[3].x, y), (c[3].x, c[3].m1.bottom + 0.05)], w=0.16)
+    b.v1("st", c[3].x, c[3].y)
+    # ME2 and MSD gates (enhb) joined above
+    enhb_y = STARTUP_Y + 0.85
+    me2, msd = g["ME2"], g["MSD"]
+    for gate in (me2, msd):
+        b.wire("enhb", poly, gate.left, gate.top - 0.01, gate.right, enhb_y + 0.15)
+    b.wire("enhb", poly, me2.left, enhb_y - 0.15, msd.right, enhb_y + 0.15)
+    b.poly_contact("enhb", c[2].x, enhb_y, along="x")
+    b.hline("enhb", m1, enhb_y, c[2].x, ENHB_X, w=0.2)
+    b.v1("enhb", ENHB_X, enhb_y, along="x")
+    # MSN and MND gates (sd) joined below, to the sd diffusion
+    sd_y = STARTUP_Y - 1.95
+    msn, mnd = g["MSN"], g["MND"]
+    b.wire("sd", poly, msn.left, sd_y - 0.15, mnd.right, sd_y + 0.15)
+    for gate in (msn, mnd):
+        b.wire("sd", poly, gate.left, sd_y - 0.15, gate.right, gate.bottom + 0.01)
+    b.poly_contact("sd", SD_X, sd_y, along="x")
+    b.path("sd", m1, [(SD_X, sd_y), (c[5].x, sd_y), (c[5].x, c[5].m1.bottom + 0.05)], w=0.2)
+    b.v1("sd", SD_X, sd_y)
+    # pg diffusion to MNB's drain, under the core
+    b.path("pg", m1, [(c[0].x, c[0].m1.top - 0.05), (c[0].x, PG_LINK_Y), (mnb_d.x, PG_LINK_Y),
+                      (mnb_d.x, mnb_d.m1.bottom + 0.05)], w=0.2)
+    # xa diffusion up to the gate bus
+    b.v1("xa", c[1].x, c[1].y)
+    b.v1("xa", XA_X, GATE_BUS_Y, along="x")
+    for i in (2, 4):
+        b.stack("iovss", c[i].x, c[i].y)
+
+    # R0 above the core: vbt from MNB's source, vb from the Q2 unit beside its top
+    r0_top = b.place_rppd("R0", R0_X, R0_Y)
+    b.v1("vbt", mnb_s.x, 30.0)
+    b.v1("vbt", R0_X, R0_Y)
+    b.vline("vbt", m2, R0_X, 30.0, R0_Y, w=0.2)
+    b.hline("vb", m2, r0_top, PNP_X, 6.9)
+    b.v1("vb", 6.9, r0_top, along="x")
+    b.hline("vb", m1, r0_top, 6.9, R0_X, w=0.26)
+    # R1 along the right side: vc at the bottom, iovss at the top
+    r1_top = b.place_rppd("R1", R1_X, R1_Y)
+    b.hline("vc", m1, R1_Y, mnc_s.x, R1_X, w=0.26)
+    # R1's return also runs down to the lower iovss band: inside the cell the
+    # two bands meet only through the ring, and the outputs follow R1's ground
+    b.v1("iovss", R1_X, r1_top)
+    b.vline("iovss", m2, R1_X, R1_RETURN_Y, r1_top, w=0.3)
+    b.rail_vias("iovss", R1_X, R1_RETURN_Y, r1_top)
+    b.report.pdkmaster("Rppd R0 (0.5 x 16 um) and R1 (0.5 x 120 um) with their contacts")
+
+    # trunks up to the channel, Metal1 across it, Metal2 on to the PMOS area
+    b.v1("pg", PG_X, 30.0)
+    b.v1("pgc", PGC_X, 30.0)
+    trunk_bottom = {"xa": c[1].y, "st": c[3].y, "pg": 30.0, "pgc": 30.0, "sd": sd_y}
+    for net, y, x0, x1 in CHANNEL:
+        b.vline(net, m2, x0, trunk_bottom[net], y)
+        b.v1(net, x0, y, along="x")
+        b.v1(net, x1, y, along="x")
+        b.hline(net, m1, y, x0, x1, w=0.26)
+    b.vline("enhb", m2, ENHB_X, enhb_y, L1_Y + 0.3)
+
+    # substrate tie, marked ptap1 as the kit's ptap1 cell marks it
+    b.tap("iovss", TIE, "p")
+    box = b.rect(*TIE)
+    b.stack("iovss", box.center.x, box.center.y)
+    b.lay.add_portless(prim=b.prims["Substrate"], shape=box)
+    b.lay.layout.add_shape(layer=b.prims["TEXT"], net=None, shape=b.geo.Label(origin=box.center, text="sub!"))
+
+    b.portless(b.tgo, *NMOS_TGO)
+    b.report.pdkmaster("NMOS core MNA, MNB, MNC and the start-up row MSK, ME2, MSD, MSN, MND "
+                       "(sg13g2_hv_nmos, Cont, ThickGateOx box); ptap1-marked substrate tie "
+                       "(Activ, pSD, Cont, Substrate, sub! on TEXT)")
+
+
+def _draw_pmos(b: _Builder) -> None:
+    m1, m2, poly = b.m1, b.m2, b.poly
+    b.wire("iovdd", b.nwell, *NWELL)
+    b.portless(b.tgo, *NWELL)
+    b.portless(b.psd, *PSD)
+    for box in NTAPS:
+        b.tap("iovdd", box, "n")
+    for x in (4.6, 7.6, 10.6):
+        b.stack("iovdd", x, (NTAPS[1][1] + NTAPS[1][3]) / 2)
+    ntap_y = (NTAPS[0][1] + NTAPS[0][3]) / 2
+    ends = {"st": MSP_Y + STRIP / 2, "pgc": PGC_BUS_Y}
+    for net, y, _, x in CHANNEL:
+        b.vline(net, m2, x, y, ends.get(net, MIRROR_Y))
+
+    # mirror row: xa [MPA] iovdd [MPB] pg [ME1] iovdd [MPS] sd, gates on the pg bus above
+    mir = b.row("xa", ["MPA", "MPB", "ME1", "MPS"], MIRROR_X, MIRROR_Y)
+    c, g = mir.strips, mir.gates
+    for i in (0, 2, 4):
+        b.v1(c[i].net, c[i].x, c[i].y)
+    for i in (1, 3):
+        b.vline("iovdd", m1, c[i].x, ntap_y, c[i].m1.bottom + 0.05, w=0.16)
+    b.wire("pg", poly, OUT_AX[0] - 0.48, PG_BUS_Y - 0.15, g["MPS"].right, PG_BUS_Y + 0.15)
+    for name in ("MPA", "MPB", "MPS"):
+        b.wire("pg", poly, g[name].left, g[name].top - 0.01, g[name].right, PG_BUS_Y)
+    b.poly_contact("pg", c[2].x, PG_BUS_Y)
+    b.vline("pg", m1, c[2].x, c[2].m1.top - 0.05, PG_BUS_Y, w=0.16)
+    me1 = g["ME1"]
+    y = MIRROR_Y + 0.52
+    b.wire("enh", poly, me1.left, me1.top - 0.01, me1.right, y)
+    b.poly_contact("enh", me1.center.x, y, along="x")
+    b.hline("enh", m1, y, me1.center.x, ENH_X, w=0.2)
+    b.v1("enh", ENH_X, y, along="x")
+    b.vline("enh", m2, ENH_X, y, L2_Y)
+    b.report.pdkmaster("PMOS area: NWell, ThickGateOx and pSD boxes and NWell ties; mirror row "
+                       "MPA, MPB, ME1, MPS (sg13g2_hv_pmos) with the pg gate bus")
+
+    # output strings: five MO fingers on pg, then five MC fingers on pgc; a GatPoly
+    # spine on the left joins each group to its bus
+    for k, (ax, out) in enumerate(zip(OUT_AX, OUTPUTS)):
+        names = [f"MO{k + 1}.{i}" for i in range(5)] + [f"MC{k + 1}.{i}" for i in range(5)]
+        row = b.row("iovdd", names, ax + 1.0, OUT_Y, vertical=True)
+        b.wire("pg", poly, ax - 0.48, PG_BUS_Y - 0.15, ax - 0.18, row.gates[names[4]].top)
+        b.wire("pgc", poly, ax - 0.48, row.gates[names[5]].bottom, ax - 0.18, PGC_BUS_Y + 0.15)
+        sources = [s for s in row.strips if s.net == "iovdd"]
+        drains = [s for s in row.strips if s.net == out]
+        bar = ax + 2.35
+        for s in sources:
+            b.wire("iovdd", m1, s.m1.right - 0.05, s.y - 0.08, bar + 0.15, s.y + 0.08)
+            if _nearest_on_rail(b.ring, "iovdd", s.y) == s.y:
+                b.stack("iovdd", bar, s.y)
+        b.vline("iovdd", m1, bar, ntap_y if k == 0 else sources[0].y, sources[-1].y, w=0.3)
+        for s in drains:
+            b.v1(out, s.x, s.y, along="x")
+        x = drains[0].x
+        b.wire(out, m2, x - 0.15, drains[0].y - 0.15, x + 0.15, b.ring.height)
+        b.wire(out, m2, x - 0.15, b.ring.height - 2.0, x + 0.15, b.ring.height, pin=True)
+    b.wire("pgc", poly, OUT_AX[0] - 0.48, PGC_BUS_Y - 0.15, 10.95, PGC_BUS_Y + 0.15)
+    b.poly_contact("pgc", 10.8, PGC_BUS_Y, along="x")
+    b.hline("pgc", m1, PGC_BUS_Y, 10.8, PGC_UP_X, w=0.16)
+    b.v1("pgc", PGC_UP_X, PGC_BUS_Y, along="x")
+    b.report.pdkmaster("output strings MO1-3 and MC1-3 (sg13g2_hv_pmos, 2/2 um fingers) with GatPoly "
+                       "spines and buses; Metal2 straps ib_rx, ib_tx, ib_core to the top edge, with Metal2.pin")
+
+    # pgc row: pgc [MPC] iovdd [ME3] pgc, MPC's gate on the pgc bus below
+    pr = b.row("pgc", ["MPC", "ME3"], PGC_ROW_X, PGC_ROW_Y)
+    c, g = pr.strips, pr.gates
+    b.wire("pgc", poly, g["MPC"].left, PGC_BUS_Y, g["MPC"].right, g["MPC"].bottom + 0.01)
+    b.poly_contact("pgc", c[0].x, PGC_BUS_Y)
+    b.vline("pgc", m1, c[0].x, PGC_BUS_Y, c[0].m1.bottom + 0.05, w=0.16)
+    y = 93.7
+    b.path("pgc", m1, [(c[0].x, c[0].m1.top - 0.05), (c[0].x, y), (c[2].x, y),
+                       (c[2].x, c[2].m1.top - 0.05)], w=0.2)
+    me3 = g["ME3"]
+    y = PGC_ROW_Y - 0.52
+    b.wire("enh", poly, me3.left, y, me3.right, me3.bottom + 0.01)
+    b.poly_contact("enh", me3.center.x, y, along="x")
+    b.hline("enh", m1, y, me3.center.x, ENH_X, w=0.16)
+    b.v1("enh", ENH_X, y, along="x")
+    b.v1("iovdd", c[1].x, c[1].y)
+
+    # latch PMOS: enhb [MLP1] iovdd [MLP2] enh
+    lp = b.row("enhb", ["MLP1", "MLP2"], MLP_X, MLP_Y)
+    c, g = lp.strips, lp.gates
+    b.v1("iovdd", c[1].x, c[1].y)
+    b.vline("iovdd", m2, c[1].x, PGC_ROW_Y, MLP_Y)
+    b.rail_vias("iovdd", c[1].x, PGC_ROW_Y, MLP_Y)
+    mlp1, mlp2 = g["MLP1"], g["MLP2"]
+    y = MLP_Y - 0.5
+    b.wire("enh", poly, mlp1.left, y, mlp1.right, mlp1.bottom + 0.01)
+    b.poly_contact("enh", mlp1.center.x, y, along="x")
+    b.path("enh", m1, [(mlp1.center.x, y), (c[2].x, y), (c[2].x, c[2].m1.bottom + 0.05)], w=0.16)
+    b.hline("enh", m1, MLP_Y, c[2].x, ENH_X, w=0.2)
+    b.v1("enh", ENH_X, MLP_Y, along="x")
+    y = MLP_Y + 0.5
+    b.wire("enhb", poly, mlp2.left, mlp2.top - 0.01, mlp2.right, y)
+    b.poly_contact("enhb", mlp2.center.x, y, along="x")
+    b.vline("enhb", m1, c[0].x, c[0].m1.top - 0.05, y, w=0.16)
+    b.hline("enhb", m1, y, c[0].x, ENHB_X, w=0.16)
+    b.v1("enhb", ENHB_X, y, along="x")
+
+    # MSP: st at the bottom, iovdd at the top, gate (enhb) contacted on the right
+    sp = b.row("st", ["MSP"], MSP_X, MSP_Y, vertical=True)
+    c, g = sp.strips, sp.gates
+    b.v1("st", c[0].x, c[0].y, along="x")
+    b.stack("iovdd", c[1].x, c[1].y)
+    x = g["MSP"].right + 0.04
+    b.poly_contact("enhb", x, 70.0, along="x")
+    b.hline("enhb", m1, 70.0, x, ENHB_X, w=0.16)
+    b.v1("enhb", ENHB_X, 70.0, along="x")
+    b.report.pdkmaster("pgc row MPC, ME3; latch PMOS MLP1, MLP2; start-up PMOS MSP (sg13g2_hv_pmos)")
+
+
+def _draw_shifter(b: _Builder) -> None:
+    m1, m2, poly = b.m1, b.m2, b.poly
+    l1 = b.row("enb", ["MIN", "ML1"], L1_X, L1_Y)
+    l2 = b.row("iovss", ["ML2"], L1_X, L2_Y)
+    c1, g1 = l1.strips, l1.gates
+    c2, g2 = l2.strips, l2.gates
+    # en: MIN and ML1 gates joined below, strap to the top edge
+    y = L1_Y - 1.45
+    mn, ml = g1["MIN"], g1["ML1"]
+    b.wire("en", poly, mn.left, y - 0.15, ml.right, y + 0.15)
+    for gate in (mn, ml):
+        b.wire("en", poly, gate.left, y, gate.right, gate.bottom + 0.01)
+    b.poly_contact("en", mn.center.x, y, along="x")
+    b.hline("en", m1, y, mn.center.x, EN_X, w=0.16)
+    b.v1("en", EN_X, y, along="x")
+    b.wire("en", m2, EN_X - 0.15, y - 0.15, EN_X + 0.15, b.ring.height)
+    b.wire("en", m2, EN_X - 0.15, b.ring.height - 2.0, EN_X + 0.15, b.ring.height, pin=True)
+    # enb: ML2 gate below, MIN's drain, up to MIP
+    ml2 = g2["ML2"]
+    y = L2_Y - 1.28
+    b.wire("enb", poly, ml2.left, y, ml2.right, ml2.bottom + 0.01)
+    b.poly_contact("enb", ml2.center.x, y, along="x")
+    b.hline("enb", m1, y, ENB_X, ml2.center.x, w=0.16)
+    b.vline("enb", m1, c1[0].x, c1[0].m1.top - 0.05, y, w=0.16)
+    b.v1("enb", ENB_X, y, along="x")
+    b.vline("enb", m2, ENB_X, y, MIP_Y)
+    # drains of ML1 (enhb) and ML2 (enh) to their trunks
+    b.hline("enhb", m1, L1_Y + 0.3, c1[2].x, ENHB_X, w=0.2)
+    b.v1("enhb", ENHB_X, L1_Y + 0.3, along="x")
+    b.hline("enh", m1, L2_Y, c2[1].x, ENH_X, w=0.2)
+    b.v1("enh", ENH_X, L2_Y, along="x")
+    b.stack("iovss", c1[1].x, c1[1].y)
+    b.stack("iovss", c2[0].x, c2[0].y)
+    b.tap("iovss", SHIFTER_TIE, "p")
+    b.stack("iovss", (SHIFTER_TIE[0] + SHIFTER_TIE[2]) / 2, (SHIFTER_TIE[1] + SHIFTER_TIE[3]) / 2)
+    b.portless(b.tgo, *SHIFTER_TGO)
+    b.report.pdkmaster("level shifter NMOS MIN, ML1, ML2 (sg13g2_hv_nmos) and their substrate tie; "
+                       "Metal2 strap en to the top edge, with Metal2.pin")
+
+    # MIP in an NWell of its own on vdd
+    b.wire("vdd", b.nwell, *VDD_NWELL)
+    b.portless(b.tgo, *VDD_NWELL)
+    mp = b.row("enb", ["MIP"], MIP_X, MIP_Y)
+    c, g = mp.strips, mp.gates
+    b.v1("enb", c[0].x, c[0].y)
+    b.hline("enb", m2, MIP_Y, ENB_X, c[0].x)
+    b.tap("vdd", (11.75, MIP_Y - 0.5, 12.05, MIP_Y + 0.5), "n")
+    b.hline("vdd", m1, MIP_Y, c[1].x, 11.9, w=0.2)
+    b.stack("vdd", c[1].x, c[1].y)
+    mip = g["MIP"]
+    y = MIP_Y + 0.75
+    b.wire("en", poly, mip.left, mip.top - 0.01, mip.right, y)
+    b.poly_contact("en", mip.center.x, y, along="x")
+    b.hline("en", m1, y, mip.center.x, EN_X, w=0.16)
+    b.v1("en", EN_X, y, along="x")
+    b.report.pdkmaster("MIP (sg13g2_hv_pmos) in an NWell on vdd, with its NWell tie")
+
+
+@contextlib.contextmanager
+def _kit_messages():
+    """The kit's PCell library warns, once a PCell module, that psutil is
+    missing, through KLayout's logger at the C level; such lines are dropped
+    from file descriptors 1 and 2 and every other line is passed on."""
+    saved = []
+    for fd, stream in ((1, sys.stdout), (2, sys.stderr)):
+        stream.flush()
+        log = tempfile.TemporaryFile(mode="w+b")
+        saved.append((fd, stream, os.dup(fd), log))
+        os.dup2(log.fileno(), fd)
+    try:
+        yield
+    finally:
+        for fd, stream, old, log in saved:
+            os.dup2(old, fd)
+            os.close(old)
+            log.seek(0)
+            for line in log.read().decode(errors="replace").splitlines():
+                if "psutil" not in line:
+                    print(line, file=stream)
+            log.close()
+
+
+def _load_kit_pcells() -> None:
+    """Register the kit's SG13_dev PCell library in this process."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    # the library's own path, so KLAYOUT_PATH need not be set
+    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+        if path not in sys.path:
+            sys.path.append(path)
+    import sg13g2_pycell_lib  # noqa: F401
+
+
+def _add_pnps(ly: db.Layout, top: db.Cell, report: draw.DrawingReport) -> None:
+    ly.technology_name = "sg13g2"
+    with _kit_messages():
+        _load_kit_pcells()
+        pcell = ly.create_cell("pnpMPA", "SG13_dev", PNP_PARAMS)
+    if pcell is None:
+        raise RuntimeError("the kit's SG13_dev library has no pnpMPA PCell")
+    for index in range(9):
+        top.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Point(um(PNP_X), um(_pnp_y(index))))))
+    top.flatten(-1, True)
+    report.fallback(
+        "pnpMPA Q1 and Q2 (nine units in a column): the kit's SG13_dev PCell, w=0.7u l=2u, flattened",
+        "the technology of c4m-pdk-ihpsg13g2 has no bipolar primitive; PDKMaster draws "
+        "the Via1, Metal2 and Via2 wiring over the PCell's pin positions",
+    )
+
+
+def _add_polyres(ly: db.Layout, top: db.Cell, b: _Builder, report: draw.DrawingReport) -> None:
+    body = db.Region()
+    for x, y, length in b.rppd_bodies:
+        body.insert(db.Box(um(x - 0.25), um(y - length / 2), um(x + 0.25), um(y + length / 2)))
+    top.shapes(ly.layer(*POLYRES)).insert(body)
+    report.fallback(
+        "PolyRes (128/0) over each Rppd body (R0, R1)",
+        "the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS "
+        "(res_derivations.lvs) and Magic's GDS reader need it to see an rppd",
+    )
