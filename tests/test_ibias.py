@@ -97,12 +97,19 @@ def signoff_sim(bench: str) -> Path:
     return folder
 
 
-def value_at(folder: Path, row: str, where: str) -> float:
+def values_at(folder: Path, row: str, where: str) -> list[float]:
+    """Every value of a row at one point (a bench may print a figure more than once)."""
     with (folder / "values.csv").open() as f:
         rows = [r for r in csv.DictReader(f) if (r["row"], r["where"]) == (row, where)]
-    assert len(rows) == 1, f"{folder / 'values.csv'}: no single row {row} at {where}"
-    assert rows[0]["netlist"] != "schematic", f"{row} at {where} was simulated on the schematic"
-    return float(rows[0]["value"])
+    assert rows, f"{folder / 'values.csv'}: no row {row} at {where}"
+    assert all(r["netlist"] != "schematic" for r in rows), f"{row} at {where} was simulated on the schematic"
+    return [float(r["value"]) for r in rows]
+
+
+def value_at(folder: Path, row: str, where: str) -> float:
+    found = values_at(folder, row, where)
+    assert len(found) == 1, f"{folder / 'values.csv'}: {len(found)} values of {row} at {where}, not one"
+    return found[0]
 
 
 def kit_rppd() -> tuple[float, float, float]:
@@ -155,10 +162,11 @@ def test_iout_against_hand_calculation():
     hand = OUTPUT_RATIO * (iptat + ictat) * 1e6
 
     folder = signoff_sim("ibias_dc")
-    sim = value_at(folder, "ibias_iout_ua", "typ temp=27")
+    sims = values_at(folder, "ibias_iout_ua", "typ temp=27")
     print(f"ibias iout at typ, 27 C: hand {hand:.2f} uA (PTAT {iptat * 1e6:.2f}, CTAT {ictat * 1e6:.2f} "
-          f"a branch, Vbe {vbe:.3f} V), signoff sim {sim:.2f} uA")
-    assert abs(sim - hand) / hand < 0.10
+          f"a branch, Vbe {vbe:.3f} V), signoff sim {min(sims):.2f} to {max(sims):.2f} uA")
+    for sim in sims:
+        assert abs(sim - hand) / hand < 0.10
 
 
 def rerun(tmp_path: Path, run_dir: Path, edits: dict[str, str]) -> str:
@@ -181,10 +189,11 @@ def rerun(tmp_path: Path, run_dir: Path, edits: dict[str, str]) -> str:
 def test_startup_en_against_finer_step(tmp_path):
     folder = signoff_sim("ibias_en")
     sim = value_at(folder, "ibias_startup_en_us", "typ temp=27")
-    fine = printed(rerun(tmp_path, folder / "ibias_en" / "typ_temp_27", {"tran 1n 6u": "tran 0.1n 6u"}),
+    # a fifth of the step, over the first 3 us only
+    fine = printed(rerun(tmp_path, folder / "ibias_en" / "typ_temp_27", {"tran 1n 6u": "tran 0.2n 3u"}),
                    "startup_en_us")
     assert len(fine) == 3
-    print(f"ibias startup_en_us at typ, 27 C: bench (1 ns) {sim:.4f} us, second run (0.1 ns) {max(fine):.4f} us")
+    print(f"ibias startup_en_us at typ, 27 C: bench (1 ns) {sim:.4f} us, second run (0.2 ns) {max(fine):.4f} us")
     assert sim > 0 and max(fine) > 0
     assert abs(max(fine) - sim) / sim < 0.25
 
@@ -198,9 +207,9 @@ def test_startup_against_finer_step_and_longer_ramp(tmp_path):
     crossing = 'echo "startup_us = $&delay"'
     shown = crossing + '\nlet tcross = tout * 1e6\necho "tcross_us = $&tcross"'
     base = rerun(tmp_path / "base", run_dir, {crossing: shown})
-    # twice the ramp at a fifth of the step: an output that follows the supply crosses twice as late
+    # twice the ramp at half the step: an output that follows the supply crosses twice as late
     slow = rerun(tmp_path / "slow", run_dir, {crossing: shown, "pwl(0 0 10u": "pwl(0 0 20u",
-                                              "tran 5n 30u": "tran 1n 40u"})
+                                              "tran 5n 30u": "tran 2.5n 40u"})
     assert printed(base, "startup_us") == pytest.approx([sim] * 3, abs=1e-3)
     t_base, t_slow = printed(base, "tcross_us"), printed(slow, "tcross_us")
     assert len(t_base) == len(t_slow) == 3

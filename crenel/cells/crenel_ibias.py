@@ -73,7 +73,7 @@ CORE_Y = 20.5             # Activ bottom
 GATE_BUS_Y = 30.75
 STARTUP_X, STARTUP_Y = 7.2, 14.0
 PG_LINK_Y = 18.0
-TIE = (10.5, 7.5, 12.5, 9.5)                   # ptap1-marked substrate tie, 2 x 2 um
+TIE = (10.5, 7.5, 12.5, 9.5)                   # substrate tie, 2 x 2 um
 NMOS_TGO = (6.9, 7.0, 13.8, 31.1)
 # resistors: centre line and the port1 contact
 R0_X, R0_Y = 9.25, 32.2
@@ -456,17 +456,16 @@ def _draw_nmos(b: _Builder) -> None:
         b.hline(net, m1, y, x0, x1, w=0.26)
     b.vline("enhb", m2, ENHB_X, enhb_y, L1_Y + 0.3)
 
-    # substrate tie, marked ptap1 as the kit's ptap1 cell marks it
+    # substrate tie; the NMOS sources and the pnp collector rings tie the
+    # substrate to iovss too, so the CDL puts every body on iovss
     b.tap("iovss", TIE, "p")
     box = b.rect(*TIE)
     b.stack("iovss", box.center.x, box.center.y)
-    b.lay.add_portless(prim=b.prims["Substrate"], shape=box)
-    b.lay.layout.add_shape(layer=b.prims["TEXT"], net=None, shape=b.geo.Label(origin=box.center, text="sub!"))
 
     b.portless(b.tgo, *NMOS_TGO)
     b.report.pdkmaster("NMOS core MNA, MNB, MNC and the start-up row MSK, ME2, MSD, MSN, MND "
-                       "(sg13g2_hv_nmos, Cont, ThickGateOx box); ptap1-marked substrate tie "
-                       "(Activ, pSD, Cont, Substrate, sub! on TEXT)")
+                       "(sg13g2_hv_nmos, Cont, ThickGateOx box); substrate tie "
+                       "(Activ, pSD, Cont)")
 
 
 def _draw_pmos(b: _Builder) -> None:

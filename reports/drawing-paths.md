@@ -12,7 +12,7 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | frame: cell outline on prBoundary (189/4) | klayout.db | PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4 |
 | pnpMPA Q1 and Q2 (nine units in a column): the kit's SG13_dev PCell, w=0.7u l=2u, flattened | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no bipolar primitive; PDKMaster draws the Via1, Metal2 and Via2 wiring over the PCell's pin positions |
 | MIP (sg13g2_hv_pmos) in an NWell on vdd, with its NWell tie | pdkmaster | drawn by PDKMaster's layouter |
-| NMOS core MNA, MNB, MNC and the start-up row MSK, ME2, MSD, MSN, MND (sg13g2_hv_nmos, Cont, ThickGateOx box); ptap1-marked substrate tie (Activ, pSD, Cont, Substrate, sub! on TEXT) | pdkmaster | drawn by PDKMaster's layouter |
+| NMOS core MNA, MNB, MNC and the start-up row MSK, ME2, MSD, MSN, MND (sg13g2_hv_nmos, Cont, ThickGateOx box); substrate tie (Activ, pSD, Cont) | pdkmaster | drawn by PDKMaster's layouter |
 | PMOS area: NWell, ThickGateOx and pSD boxes and NWell ties; mirror row MPA, MPB, ME1, MPS (sg13g2_hv_pmos) with the pg gate bus | pdkmaster | drawn by PDKMaster's layouter |
 | Rppd R0 (0.5 x 16 um) and R1 (0.5 x 120 um) with their contacts | pdkmaster | drawn by PDKMaster's layouter |
 | Via1, Metal2 and Via2 over the pnpMPA pin positions: emitters to va and vb, base and collector rings to the iovss rail | pdkmaster | drawn by PDKMaster's layouter |
