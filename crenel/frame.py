@@ -84,8 +84,14 @@ class Frame:
                 shape=geo.Rect(left=0.0, bottom=rail.lo, right=self.width, top=rail.hi),
             )
 
-    def draw_outline(self, layout: db.Layout, cell: db.Cell) -> None:
+    def draw_outline(self, layout: db.Layout, cell: db.Cell, report=None) -> None:
         cell.shapes(layout.layer(*PR_BOUNDARY)).insert(self.outline())
+        if report is not None:
+            report.fallback(
+                "frame: cell outline on prBoundary (189/4)",
+                "PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells "
+                "and its LEF/DEF map (DIEAREA) use 189/4",
+            )
 
     def reference(self) -> tuple[db.Layout, db.Cell]:
         """The frame alone, drawn as a ring cell draws it."""

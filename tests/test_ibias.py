@@ -13,27 +13,18 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from kitmodels import NUM, kit_pnp, kit_rppd, models
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
 GDS = ROOT / "build" / "gds" / "crenel_ibias.gds"
 SIM = ROOT / "build" / "signoff"
 POLYRES = (128, 0)
-NUM = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
 BOLTZMANN_OVER_Q = 8.617333262e-5       # V/K
 Q2_UNITS = 8                            # Q2 is eight pnpMPA units, Q1 one
+PNP_AREA_PM2 = 1.4                      # emitter area of each unit (a=1.4p)
 OUTPUT_RATIO = 5                        # each output PMOS is five times MPB (and MPC)
-
-
-def models() -> Path:
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-
-def find(pattern: str, text: str, what: str) -> str:
-    m = re.search(pattern, text, re.M | re.S | re.I)
-    assert m, f"{what} not found"
-    return m.group(1)
 
 
 def printed(stdout: str, name: str) -> list[float]:
@@ -112,27 +103,6 @@ def value_at(folder: Path, row: str, where: str) -> float:
     return found[0]
 
 
-def kit_rppd() -> tuple[float, float, float]:
-    """(rsh ohm/sq at res_typ, rzspec ohm*m, width offset m) from the kit's model files."""
-    corner = (models() / "cornerRES.lib").read_text()
-    typ = find(r"^\.LIB\s+res_typ\s*$(.*?)^\.ENDL\s+res_typ\s*$", corner, "cornerRES.lib: .LIB res_typ")
-    rsh = float(find(rf"^\s*\.param\s+rsh_rppd\s*=\s*{NUM}", typ, "cornerRES.lib res_typ: rsh_rppd"))
-    mod = (models() / "resistors_mod.lib").read_text()
-    sub = find(r"^\.subckt\s+rppd\b(.*?)^\.ends", mod, "resistors_mod.lib: .subckt rppd")
-    rz = float(find(rf"\brzspec\s*=\s*{NUM}", sub, "rppd: rzspec"))
-    dw = float(find(rf"\bweff\s*=\s*w\s*\+\s*{NUM}", sub, "rppd: weff = w + offset"))
-    return rsh, rz, dw
-
-
-def kit_pnp() -> tuple[float, float]:
-    """(saturation current of one a=1.4p pnpMPA at hbt_typ, emission coefficient)."""
-    mod = (models() / "sg13g2_hbt_mod.lib").read_text(encoding="latin-1")
-    body = find(r"^(\.model\s+pnpMPA_mod\b.*?)^(?!\+)", mod, "sg13g2_hbt_mod.lib: .model pnpMPA_mod")
-    is_unit = float(find(rf"^\+\s*is\s*=\s*'{NUM}\*sgp_mpa_is'", body, "pnpMPA_mod: is"))
-    nf = float(find(rf"^\+\s*nf\s*=\s*{NUM}", body, "pnpMPA_mod: nf"))
-    return is_unit * 1.4, nf
-
-
 def drawn_rppd() -> dict[str, tuple[float, float]]:
     """(l, w) in m of the two PolyRes bodies, R0 the short one and R1 the long one."""
     assert GDS.is_file(), f"{GDS}: no layout; run `crenel layout crenel_ibias`"
@@ -152,7 +122,7 @@ def drawn_rppd() -> dict[str, tuple[float, float]]:
 
 def test_iout_against_hand_calculation():
     rsh, rz, dw = kit_rppd()
-    isat, nf = kit_pnp()
+    isat, nf = kit_pnp(PNP_AREA_PM2)
     resistance = {name: rsh * l / (w + dw) + 2 * rz / w for name, (l, w) in drawn_rppd().items()}
     vt = BOLTZMANN_OVER_Q * (27 + 273.15)
     # PTAT: equal emitter currents, so R0 carries nf VT ln 8; CTAT: vc follows va, Q1's Vbe

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import csv
-import os
 import re
 import shutil
 import subprocess
@@ -12,36 +11,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from kitmodels import NUM, kit_rppd
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 GDS = ROOT / "build" / "gds" / "crenel_term100.gds"
 VALUES = ROOT / "build" / "signoff" / "crenel.sim.term100_dc" / "spec" / "values.csv"
 BENCH = ROOT / "benches" / "term100_dc.sp"
 POLYRES = (128, 0)
-NUM = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
-
-
-def models() -> Path:
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-
-def find(pattern: str, text: str, what: str) -> str:
-    m = re.search(pattern, text, re.M | re.S | re.I)
-    assert m, f"{what} not found"
-    return m.group(1)
-
-
-def kit_rppd() -> tuple[float, float, float]:
-    """(rsh ohm/sq at res_typ, rzspec ohm*m, width offset m) as the kit's model files give them."""
-    corner = (models() / "cornerRES.lib").read_text()
-    typ = find(r"^\.LIB\s+res_typ\s*$(.*?)^\.ENDL\s+res_typ\s*$", corner, "cornerRES.lib: .LIB res_typ")
-    rsh = float(find(rf"^\s*\.param\s+rsh_rppd\s*=\s*{NUM}", typ, "cornerRES.lib res_typ: rsh_rppd"))
-    mod = (models() / "resistors_mod.lib").read_text()
-    sub = find(r"^\.subckt\s+rppd\b(.*?)^\.ends", mod, "resistors_mod.lib: .subckt rppd")
-    rz = float(find(rf"\brzspec\s*=\s*{NUM}", sub, "rppd: rzspec"))
-    dw = float(find(rf"\bweff\s*=\s*w\s*\+\s*{NUM}", sub, "rppd: weff = w + offset"))
-    return rsh, rz, dw
 
 
 def drawn_legs() -> list[tuple[float, float]]:

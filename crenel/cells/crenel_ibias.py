@@ -335,12 +335,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     top = ly.cell(NAME)
     _add_pnps(ly, top, report)
     _add_polyres(ly, top, b, report)
-    b.frame.draw_outline(ly, top)
-    report.fallback(
-        "frame: cell outline on prBoundary (189/4)",
-        "PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells "
-        "and its LEF/DEF map (DIEAREA) use 189/4",
-    )
+    b.frame.draw_outline(ly, top, report)
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
     return path, report
 

@@ -145,12 +145,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
         "the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS "
         "(res_derivations.lvs) and Magic's GDS reader need it to see an rppd",
     )
-    frame.draw_outline(ly, top)
-    report.fallback(
-        "frame: cell outline on prBoundary (189/4)",
-        "PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells "
-        "and its LEF/DEF map (DIEAREA) use 189/4",
-    )
+    frame.draw_outline(ly, top, report)
 
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
     return path, report
