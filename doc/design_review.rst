@@ -61,8 +61,14 @@ state.
 
 Rule for crenel_ibias: ``en`` active high at ``vdd`` levels; binding rows for
 start-up from an ``en`` edge with settled supplies, start-up on a slow supply
-ramp, and the disabled current, at 1.08/3.6 V too. Pending:
-``todo:case:review2_ibias_enable``.
+ramp, and the disabled current, at 1.08/3.6 V too.
+
+Built with crenel_ibias: ``en`` drives an inverter on ``vdd`` and an HV latch on
+``iovdd``, and the start-up circuit senses the core current rather than a
+supply edge. The rows ``ibias_startup_en_us``, ``ibias_startup_ramp_us`` and
+``ibias_ioff_ua`` are judged at every corner and temperature of the limits
+file. The 1.08/3.6 V point waits for the split-supply corners, which stay
+pending under ``todo:case:review2_split_supplies``.
 
 5. The converter's CML input level is undefined
 -----------------------------------------------
