@@ -3,11 +3,11 @@ Second review of the crenel plan
 
 Cases found by reading the plan ('Crenel: architecture') and its first-release
 specification; nothing was simulated for them. Each case below held for the
-plan as written. None of the parts it concerns is built yet (only
-crenel_term100 is), so no simulation could show it here; each rule goes into
-the part's description when the part is built, and until then stands in
-``signoff/pending`` as a ``todo:case:review2_*`` row, checked by
-``tests/test_pending.py`` through ``crenel/plan.py``.
+plan as written. When the cases were written, none of the parts they concern
+was built (only crenel_term100 was), so no simulation could show them; each
+rule goes into the part's description when the part is built, and until then
+stands in ``signoff/pending`` as a ``todo:case:review2_*`` row, checked by
+``tests/test_pending.py`` through ``crenel/plan.py``. Case 4 is now built.
 
 1. The driver is judged at 1.25 Gb/s only at the typical corner
 ---------------------------------------------------------------
