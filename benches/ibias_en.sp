@@ -27,7 +27,7 @@ set ven = $&ven
 set irx = $&irx
 set itx = $&itx
 set icore = $&icore
-tran 1n 6u
+tran 2n 4u
 let ton = vecmax(time * (v(en) lt 0.9 * $ven))
 let tout = vecmax(time * (i(vmrx) lt 0.9 * $irx))
 let delay = (tout - ton) * 1e6

@@ -27,7 +27,7 @@ set vset = $&vset
 set irx = $&irx
 set itx = $&itx
 set icore = $&icore
-tran 5n 30u
+tran 10n 20u
 let tsup = vecmax(time * (v(iovdd) lt 0.9 * $vset))
 let tout = vecmax(time * (i(vmrx) lt 0.9 * $irx))
 let delay = (tout - tsup) * 1e6

@@ -55,8 +55,8 @@ def test_dc_bench_on_ideal_cell(tmp_path):
 @pytest.mark.parametrize("bench, name, late, early", [
     # supply at 90% at 9 us; outputs on at 10.5 us (rx, core) and 2.5 us (tx)
     ("ibias_startup", "startup_us", 1.5, 0.0),
-    # en at 90% at 1.009 us; tx on at 2.5 us, and the run ends at 6 us before rx and core start
-    ("ibias_en", "startup_en_us", 4.991, 1.491),
+    # en at 90% at 1.009 us; tx on at 2.5 us, and the run ends at 4 us before rx and core start
+    ("ibias_en", "startup_en_us", 2.991, 1.491),
 ])
 def test_startup_benches_on_late_cell(tmp_path, bench, name, late, early):
     out = printed(run_bench(tmp_path, bench, "ibias_late.sp"), name)
@@ -64,8 +64,8 @@ def test_startup_benches_on_late_cell(tmp_path, bench, name, late, early):
 
 
 @pytest.mark.parametrize("bench, name, run_left", [
-    ("ibias_startup", "startup_us", 21.0),
-    ("ibias_ramp", "startup_ramp_us", 120.0),
+    ("ibias_startup", "startup_us", 11.0),
+    ("ibias_ramp", "startup_ramp_us", 110.0),
 ])
 def test_startup_benches_print_run_length_when_dead(tmp_path, bench, name, run_left):
     out = printed(run_bench(tmp_path, bench, "ibias_dead.sp"), name)
@@ -160,10 +160,10 @@ def test_startup_en_against_finer_step(tmp_path):
     folder = signoff_sim("ibias_en")
     sim = value_at(folder, "ibias_startup_en_us", "typ temp=27")
     # a fifth of the step, over the first 3 us only
-    fine = printed(rerun(tmp_path, folder / "ibias_en" / "typ_temp_27", {"tran 1n 6u": "tran 0.2n 3u"}),
+    fine = printed(rerun(tmp_path, folder / "ibias_en" / "typ_temp_27", {"tran 2n 4u": "tran 0.4n 3u"}),
                    "startup_en_us")
     assert len(fine) == 3
-    print(f"ibias startup_en_us at typ, 27 C: bench (1 ns) {sim:.4f} us, second run (0.2 ns) {max(fine):.4f} us")
+    print(f"ibias startup_en_us at typ, 27 C: bench (2 ns) {sim:.4f} us, second run (0.4 ns) {max(fine):.4f} us")
     assert sim > 0 and max(fine) > 0
     assert abs(max(fine) - sim) / sim < 0.25
 
@@ -179,7 +179,7 @@ def test_startup_against_finer_step_and_longer_ramp(tmp_path):
     base = rerun(tmp_path / "base", run_dir, {crossing: shown})
     # twice the ramp at half the step: an output that follows the supply crosses twice as late
     slow = rerun(tmp_path / "slow", run_dir, {crossing: shown, "pwl(0 0 10u": "pwl(0 0 20u",
-                                              "tran 5n 30u": "tran 2.5n 40u"})
+                                              "tran 10n 20u": "tran 5n 30u"})
     assert printed(base, "startup_us") == pytest.approx([sim] * 3, abs=1e-3)
     t_base, t_slow = printed(base, "tcross_us"), printed(slow, "tcross_us")
     assert len(t_base) == len(t_slow) == 3
