@@ -10,9 +10,9 @@ import subprocess
 import time
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from drawn import polyres_boxes
 from kitmodels import NUM, kit_pnp, kit_rppd, models
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
 GDS = ROOT / "build" / "gds" / "crenel_ibias.gds"
 SIM = ROOT / "build" / "signoff"
-POLYRES = (128, 0)
 BOLTZMANN_OVER_Q = 8.617333262e-5       # V/K
 Q2_UNITS = 8                            # Q2 is eight pnpMPA units, Q1 one
 PNP_AREA_PM2 = 1.4                      # emitter area of each unit (a=1.4p)
@@ -104,19 +103,9 @@ def value_at(folder: Path, row: str, where: str) -> float:
 
 
 def drawn_rppd() -> dict[str, tuple[float, float]]:
-    """(l, w) in m of the two PolyRes bodies, R0 the short one and R1 the long one."""
-    assert GDS.is_file(), f"{GDS}: no layout; run `crenel layout crenel_ibias`"
-    ly = db.Layout()
-    ly.read(str(GDS))
-    top = ly.cell("crenel_ibias")
-    bodies = []
-    for poly in db.Region(top.begin_shapes_rec(ly.layer(*POLYRES))).merged().each():
-        assert poly.is_box(), f"PolyRes shape {poly} is not a box"
-        box = poly.bbox()
-        length, width = max(box.width(), box.height()), min(box.width(), box.height())
-        bodies.append((length * ly.dbu * 1e-6, width * ly.dbu * 1e-6))
+    """(l, w) in m of the two rppd bodies, R0 the short one and R1 the long one."""
+    bodies = sorted((max(x, y), min(x, y)) for x, y in polyres_boxes(GDS, "crenel_ibias"))
     assert len(bodies) == 2, f"{GDS}: {len(bodies)} PolyRes bodies, not 2"
-    bodies.sort()
     return {"R0": bodies[0], "R1": bodies[1]}
 
 

@@ -8,9 +8,9 @@ import subprocess
 import time
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from drawn import polyres_boxes
 from kitmodels import NUM, kit_rppd
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,21 +18,11 @@ CASES = ROOT / "tests" / "cases"
 GDS = ROOT / "build" / "gds" / "crenel_term100.gds"
 VALUES = ROOT / "build" / "signoff" / "crenel.sim.term100_dc" / "spec" / "values.csv"
 BENCH = ROOT / "benches" / "term100_dc.sp"
-POLYRES = (128, 0)
 
 
 def drawn_legs() -> list[tuple[float, float]]:
-    """(l, w) in m of each PolyRes box of the drawn layout: current along x, width along y."""
-    assert GDS.is_file(), f"{GDS}: no layout; run `crenel layout crenel_term100`"
-    ly = db.Layout()
-    ly.read(str(GDS))
-    top = ly.cell("crenel_term100")
-    legs = []
-    for poly in db.Region(top.begin_shapes_rec(ly.layer(*POLYRES))).merged().each():
-        assert poly.is_box(), f"PolyRes shape {poly} is not a box"
-        box = poly.bbox()
-        legs.append((box.width() * ly.dbu * 1e-6, box.height() * ly.dbu * 1e-6))
-    return legs
+    """(l, w) in m of each leg: current along x, width along y."""
+    return polyres_boxes(GDS, "crenel_term100")
 
 
 def test_rdiff_simulated_against_hand_calculation():
