@@ -1,5 +1,5 @@
-# crenel: `make` runs the main job (venv, layouts, LEF, reports, signoff);
-# `make test` runs the tests and signoff, and prints the pending list.
+# crenel: `make` runs the main job (venv, layouts, LEF, reports, signoff, datasheets);
+# `make test` runs the tests and signoff, checks the datasheets, and prints the pending list.
 SHELL := /bin/bash
 PY ?= python3
 VENV := .venv
@@ -10,9 +10,9 @@ STATS := $(VPY) -m crenel.runstats
 CELLS := crenel_term100 crenel_ibias
 CONFIGS := signoff/crenel.toml
 
-.PHONY: all venv layout lef lef-update reports spec signoff test pytest stats clean
+.PHONY: all venv layout lef lef-update reports spec signoff datasheets datasheets-check test pytest stats clean
 
-all: signoff reports
+all: signoff reports datasheets
 
 $(VENV)/.done: requirements.txt pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -41,8 +41,20 @@ spec: venv
 	$(CRENEL) spec
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; OPEN (all failures pending) exits 0.
+# Its printed verdict and the commit go into build/signoff/NAME.run.json for the datasheets.
 signoff: lef spec
-	@for c in $(CONFIGS); do $(STATS) run $$c -- signoff run $$c || exit 1; done
+	@set -o pipefail; for c in $(CONFIGS); do \
+	  out=build/$$(basename $$c .toml).signoff.out; \
+	  $(STATS) run $$c -- signoff run $$c | tee $$out || exit 1; \
+	  $(CRENEL) datasheet $$c --record $$out || exit 1; \
+	done
+
+datasheets: signoff
+	@for c in $(CONFIGS); do $(CRENEL) datasheet $$c || exit 1; done
+
+# Committed datasheets against this run's values.
+datasheets-check: signoff
+	@for c in $(CONFIGS); do $(CRENEL) datasheet $$c --check || exit 1; done
 
 pytest: lef
 	$(STATS) run pytest -- $(VPY) -m pytest -q
@@ -50,7 +62,7 @@ pytest: lef
 stats:
 	@$(STATS) summary $(CONFIGS)
 
-test: pytest signoff
+test: pytest signoff datasheets-check
 	@$(MAKE) --no-print-directory stats
 	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 

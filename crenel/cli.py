@@ -15,6 +15,7 @@ COMMANDS = {
     "layout": ("crenel.layout", "draw cells into build/gds/CELL.gds"),
     "lef": ("crenel.lef", "write lef/CELL.lef from the drawn layout"),
     "report": ("crenel.report", "write reports/drawing-paths.md from build/reports/drawing.json"),
+    "datasheet": ("crenel.datasheet", "write datasheets/CELL.md from a signoff run's measured values"),
 }
 
 

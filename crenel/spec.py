@@ -35,7 +35,7 @@ TOP_OPTIONAL = ("config", "figures", "termination_ohm", "bias_current_ua", "swin
                 "target_rate_gbps", "width_goal")
 NOMINAL_FIELDS = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps")
 FIGURE_REQUIRED = ("name", "bench", "unit", "about", "binding")
-FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason")
+FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason", "note")
 NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
 
 
@@ -141,14 +141,14 @@ def awaiting(limits: dict) -> list[str]:
 
 
 def read_spec(path: Path) -> dict:
-    """Check one spec and return {cell, short, config, width_goal, figures: [{..., line}]}."""
+    """Check one spec and return {cell, short, about, config, ring, width_goal, figures: [{..., line}]}."""
     s = _Spec(path)
     top = s.mapping(s.root, "the spec", TOP_REQUIRED, TOP_OPTIONAL)
     cell = s.name(top["cell"], "cell")
     if cell != path.stem:
         s.fail(top["cell"], f"cell '{cell}' differs from the file's name '{path.stem}'")
     short = s.name(top["short"], "short")
-    s.text(top["about"], "about")
+    about = s.text(top["about"], "about")
     config = DEFAULT_CONFIG
     if "config" in top:
         config = s.name(top["config"], "config")
@@ -182,7 +182,7 @@ def read_spec(path: Path) -> dict:
             s.fail(node, "figures must be a list of one or more figures")
         for item in node.value:
             figures.append(read_figure(s, item))
-    return {"cell": cell, "short": short, "config": config, "ring": ring,
+    return {"cell": cell, "short": short, "about": about, "config": config, "ring": ring,
             "width_goal": width_goal, "figures": figures}
 
 
@@ -224,6 +224,8 @@ def read_figure(s: _Spec, item) -> dict:
         fig["temps"] = sorted(temps)
     if narrowed:
         fig["reason"] = s.text(f["reason"], "reason")
+    if "note" in f:
+        fig["note"] = s.text(f["note"], "note")
     return fig
 
 

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import csv
-import math
 import os
 import re
 import shutil
@@ -12,18 +11,13 @@ from pathlib import Path
 
 import pytest
 
-from drawn import polyres_boxes
-from kitmodels import NUM, kit_pnp, kit_rppd, models
+from handcalc import hand_iout
+from kitmodels import NUM, models
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
-GDS = ROOT / "build" / "gds" / "crenel_ibias.gds"
 SIM = ROOT / "build" / "signoff"
-BOLTZMANN_OVER_Q = 8.617333262e-5       # V/K
-Q2_UNITS = 8                            # Q2 is eight pnpMPA units, Q1 one
-PNP_AREA_PM2 = 1.4                      # emitter area of each unit (a=1.4p)
-OUTPUT_RATIO = 5                        # each output PMOS is five times MPB (and MPC)
 
 
 def printed(stdout: str, name: str) -> list[float]:
@@ -102,27 +96,13 @@ def value_at(folder: Path, row: str, where: str) -> float:
     return found[0]
 
 
-def drawn_rppd() -> dict[str, tuple[float, float]]:
-    """(l, w) in m of the two rppd bodies, R0 the short one and R1 the long one."""
-    bodies = sorted((max(x, y), min(x, y)) for x, y in polyres_boxes(GDS, "crenel_ibias"))
-    assert len(bodies) == 2, f"{GDS}: {len(bodies)} PolyRes bodies, not 2"
-    return {"R0": bodies[0], "R1": bodies[1]}
-
-
 def test_iout_against_hand_calculation():
-    rsh, rz, dw = kit_rppd()
-    isat, nf = kit_pnp(PNP_AREA_PM2)
-    resistance = {name: rsh * l / (w + dw) + 2 * rz / w for name, (l, w) in drawn_rppd().items()}
-    vt = BOLTZMANN_OVER_Q * (27 + 273.15)
-    # PTAT: equal emitter currents, so R0 carries nf VT ln 8; CTAT: vc follows va, Q1's Vbe
-    iptat = nf * vt * math.log(Q2_UNITS) / resistance["R0"]
-    vbe = nf * vt * math.log(iptat / isat)
-    ictat = vbe / resistance["R1"]
-    hand = OUTPUT_RATIO * (iptat + ictat) * 1e6
+    calc = hand_iout()
+    hand, iptat, ictat, vbe = calc["iout_ua"], calc["iptat_ua"], calc["ictat_ua"], calc["vbe_v"]
 
     folder = signoff_sim("ibias_dc")
     sims = values_at(folder, "ibias_iout_ua", "typ temp=27")
-    print(f"ibias iout at typ, 27 C: hand {hand:.2f} uA (PTAT {iptat * 1e6:.2f}, CTAT {ictat * 1e6:.2f} "
+    print(f"ibias iout at typ, 27 C: hand {hand:.2f} uA (PTAT {iptat:.2f}, CTAT {ictat:.2f} "
           f"a branch, Vbe {vbe:.3f} V), signoff sim {min(sims):.2f} to {max(sims):.2f} uA")
     for sim in sims:
         assert abs(sim - hand) / hand < 0.10

@@ -112,6 +112,10 @@ def test_case_forms_make_their_rows(tmp_path):
         "x_v_pad_stretch",
         "x_step_crossings", "x_step_crossings_150c", "x_ramp_crossings", "x_ramp_crossings_150c"])
     assert rows["x_rate_gbps"]["corners"] == ["typ"] and rows["x_rate_gbps"]["reason"]
+    assert "note" not in rows["x_r_ohm"] and "datasheet note" not in (tmp_path / "crenel.limits.toml").read_text()
+    [r_ohm] = [f for f in spec.read_spec(Path("tests/cases/spec_forms/crenel_x.yaml"))["figures"]
+               if f["name"] == "r_ohm"]
+    assert r_ohm["note"] == "a datasheet note, which no limits row carries"
     assert rows["x_rate_gbps_stretch"]["corners"] == ["typ"]
     assert rows["x_rate_gbps"]["at"] == {"temp": [-40, 27, 125]}
     assert rows["x_v_pad_stretch"] == {

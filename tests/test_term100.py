@@ -10,27 +10,17 @@ from pathlib import Path
 
 import pytest
 
-from drawn import polyres_boxes
-from kitmodels import NUM, kit_rppd
+from handcalc import hand_rdiff
+from kitmodels import NUM
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-GDS = ROOT / "build" / "gds" / "crenel_term100.gds"
 VALUES = ROOT / "build" / "signoff" / "crenel.sim.term100_dc" / "spec" / "values.csv"
 BENCH = ROOT / "benches" / "term100_dc.sp"
 
 
-def drawn_legs() -> list[tuple[float, float]]:
-    """(l, w) in m of each leg: current along x, width along y."""
-    return polyres_boxes(GDS, "crenel_term100")
-
-
 def test_rdiff_simulated_against_hand_calculation():
-    rsh, rz, dw = kit_rppd()
-    legs = drawn_legs()
-    assert len(legs) == 2 and legs[0] == legs[1], legs
-    l, w = legs[0]
-    hand = 2 * (rsh * l / (w + dw) + 2 * rz / w)
+    hand = hand_rdiff()
 
     exe = shutil.which("signoff")
     assert exe, "the signoff command is missing"

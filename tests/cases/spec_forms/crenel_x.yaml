@@ -12,6 +12,7 @@ figures:
     about: a resistance at every corner and temperature
     binding: {min: 85, max: 115}
     stretch: {min: 90, max: 110}
+    note: a datasheet note, which no limits row carries
   - name: rate_gbps
     bench: x_rate
     unit: Gb/s

@@ -1,0 +1,493 @@
+"""`crenel datasheet`: datasheets/CELL.md from one signoff run's measured values."""
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from crenel import plan
+from crenel.errors import InputError
+from crenel.spec import CORNERS, CORNER_NAMES, HOT, TEMPS, awaiting, read_spec, write_atomic
+
+TYP = "typ"
+COLUMNS = ("row", "where", "value", "unit")
+WHERE = re.compile(r"([a-z][a-z0-9_]*) temp=(-?\d+)\Z")
+OUT = Path("datasheets")
+CHECK_OUT = Path("build/datasheets")
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    corner: str
+    temp: int
+    value: float
+    unit: str
+    line: int
+
+
+@dataclass
+class Run:
+    """What the page says of the run that measured it."""
+    config: str
+    name: str
+    commit: str
+    changed: list[str]
+    date: str
+    verdict: str
+    values: Path
+    figures: dict[str, float] = field(default_factory=dict)
+
+
+@dataclass
+class Point:
+    worst: float
+    typ: float | None
+    met: bool
+
+
+@dataclass
+class Line:
+    fig: dict
+    limits: dict
+    points: dict[int, Point] = field(default_factory=dict)
+    hot: float | None = None
+    goal: dict | None = None
+    goal_points: dict[int, Point] = field(default_factory=dict)
+    pending: str | None = None
+
+
+# values.csv
+
+def read_values(path: Path) -> list[Value]:
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, None, "no values: run signoff first (make signoff)")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeError) as err:
+        raise InputError(path, None, f"cannot read: {err}") from None
+    if not text.strip():
+        raise InputError(path, None, "empty file")
+    rows = list(csv.reader(text.splitlines()))
+    header = [h.strip() for h in rows[0]]
+    missing = [c for c in COLUMNS if c not in header]
+    if missing:
+        raise InputError(path, 1, f"missing column {', '.join(missing)} (the header is "
+                                  f"'{','.join(header)}')")
+    col = {c: header.index(c) for c in COLUMNS}
+    values = []
+    for n, fields in enumerate(rows[1:], start=2):
+        if not fields or not "".join(fields).strip():
+            continue
+        if len(fields) != len(header):
+            raise InputError(path, n, f"unparsed row: {len(fields)} fields, the header has "
+                                      f"{len(header)}")
+        row, where, number, unit = (fields[col[c]].strip() for c in COLUMNS)
+        if not row:
+            raise InputError(path, n, "unparsed row: no row name")
+        m = WHERE.match(where)
+        if not m:
+            raise InputError(path, n, f"unparsed row {row}: where '{where}' is not 'CORNER temp=T'")
+        try:
+            value = float(number)
+        except ValueError:
+            raise InputError(path, n, f"unparsed row {row}: value '{number}' is no number") from None
+        if not math.isfinite(value):
+            raise InputError(path, n, f"unparsed row {row}: value '{number}' is not finite")
+        values.append(Value(row, m.group(1), int(m.group(2)), value, unit, n))
+    if not values:
+        raise InputError(path, None, "holds a header and no values")
+    return values
+
+
+# judging
+
+def worst(values: list[float], limits: dict) -> float:
+    """The value nearest its limit or past it: greatest under a maximum, least
+    over a minimum, and for a range the one with less margin to its nearer bound."""
+    low, high = limits.get("min"), limits.get("max")
+    if low is not None and high is not None:
+        return min(values, key=lambda v: (min(v - low, high - v), v))
+    if high is not None:
+        return max(values)
+    if low is not None:
+        return min(values)
+    raise ValueError("no limit")
+
+
+def within(value: float, limits: dict) -> bool:
+    return limits.get("min", -math.inf) <= value <= limits.get("max", math.inf)
+
+
+def limit_text(limits: dict) -> str:
+    low, high = limits.get("min"), limits.get("max")
+    if low is not None and high is not None:
+        return f"exactly {number(low)}" if low == high else f"{number(low)} to {number(high)}"
+    return f"at most {number(high)}" if high is not None else f"at least {number(low)}"
+
+
+def number(value: float) -> str:
+    text = f"{value:.4g}"
+    return "0" if text == "-0" else text
+
+
+def _points(name: str, values: list[Value], limits: dict, corners: list[str], temps: list[int],
+            where: Path) -> dict[int, Point]:
+    expected = {(c, t) for c in corners for t in temps}
+    for v in values:
+        if (v.corner, v.temp) not in expected:
+            raise InputError(where, v.line, f"row {name} at {v.corner} temp={v.temp} is not a "
+                                            "point of its spec: the run and the spec differ")
+    points = {}
+    for t in temps:
+        at = [v for v in values if v.temp == t]
+        if not at:
+            raise InputError(where, None, f"row {name}: temperature {t} C is absent")
+        for c in corners:
+            if not any(v.corner == c for v in at):
+                raise InputError(where, None, f"row {name}: no value at {c} temp={t}")
+        typ = [v.value for v in at if v.corner == TYP]
+        all_values = [v.value for v in at]
+        points[t] = Point(worst(all_values, limits), worst(typ, limits) if typ else None,
+                          all(within(v, limits) for v in all_values))
+    return points
+
+
+def judge_figure(spec: dict, fig: dict, spec_path: Path, by_row: dict[str, list[Value]],
+                 values_path: Path, pending: dict[str, str], config_name: str) -> Line:
+    """One figure's line, from the run's values of the cell's rows (by row name)."""
+    name = f"{spec['short']}_{fig['row']}"
+    hot_name, goal_name = f"{name}_{HOT}c", f"{name}_stretch"
+    sources = awaiting(fig["binding"])
+    if sources:
+        raise InputError(spec_path, fig["line"], f"figure {fig['name']} has no limit yet: "
+                                                 + "; ".join(sources))
+    limits = {k: fig["binding"][k] for k in ("min", "max") if k in fig["binding"]}
+    line = Line(fig, limits, goal=fig.get("stretch"))
+
+    if name not in by_row:
+        key = f"{config_name}:spec:{name}"
+        if key not in pending:
+            raise InputError(values_path, None, f"row {name} (figure {fig['name']} of {spec_path}) "
+                                                f"has no values and no pending row {key}")
+        for other in (hot_name, goal_name):
+            if other in by_row:
+                raise InputError(values_path, by_row[other][0].line,
+                                 f"row {other} has values but {name} has none")
+        line.pending = pending[key]
+        return line
+
+    for v in by_row[name]:
+        if v.unit != fig["unit"]:
+            raise InputError(values_path, v.line,
+                             f"row {name} is in {v.unit}, its spec ({spec_path}) says {fig['unit']}")
+    corners = fig.get("corners", CORNER_NAMES)
+    temps = fig.get("temps", TEMPS)
+    line.points = _points(name, by_row[name], limits, corners, temps, values_path)
+
+    if "temps" not in fig:
+        hot = _points(hot_name, by_row.get(hot_name, []), limits, [TYP], [HOT], values_path)
+        line.hot = hot[HOT].worst
+    elif hot_name in by_row:
+        raise InputError(values_path, by_row[hot_name][0].line,
+                         f"row {hot_name}: its figure runs at {temps} only")
+
+    if line.goal is not None:
+        line.goal_points = _points(goal_name, by_row.get(goal_name, []), line.goal, corners,
+                                   temps, values_path)
+    elif goal_name in by_row:
+        raise InputError(values_path, by_row[goal_name][0].line,
+                         f"row {goal_name}: {spec_path} gives no stretch limit")
+    return line
+
+
+def rows_by_name(spec: dict, values: list[Value]) -> dict[str, list[Value]]:
+    by_row: dict[str, list[Value]] = {}
+    for v in values:
+        if v.row.startswith(spec["short"] + "_"):
+            by_row.setdefault(v.row, []).append(v)
+    return by_row
+
+
+def judge(spec: dict, spec_path: Path, values: list[Value], values_path: Path,
+          pending: dict[str, str], config_name: str) -> list[Line]:
+    """One line a figure of the spec; a row of the cell that no figure makes fails."""
+    by_row = rows_by_name(spec, values)
+    lines = [judge_figure(spec, fig, spec_path, by_row, values_path, pending, config_name)
+             for fig in spec["figures"]]
+    known = set()
+    for fig in spec["figures"]:
+        name = f"{spec['short']}_{fig['row']}"
+        known |= {name, f"{name}_{HOT}c", f"{name}_stretch"}
+    for row, found in sorted(by_row.items()):
+        if row not in known:
+            raise InputError(values_path, found[0].line, f"row {row} has no limit in {spec_path}")
+    return lines
+
+
+# the page
+
+def _cell(text: str) -> str:
+    return text.replace("|", "\\|")
+
+
+def _judged(p: Point) -> str:
+    typ = f" ({number(p.typ)})" if p.typ is not None else ""
+    return f"{number(p.worst)}{typ}, {'met' if p.met else 'missed'}"
+
+
+def render(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> str:
+    cell = spec["cell"]
+    state = f" with uncommitted changes to {', '.join(run.changed)}" if run.changed else ""
+    out = [f"Generated by `crenel datasheet` from {run.values.as_posix()} and "
+           f"{spec_path.as_posix()}: do not edit; rebuild with `make datasheets`.", "",
+           f"# {cell}", "", _cell(spec["about"][0].upper() + spec["about"][1:]) + ".", ""]
+    if spec["ring"]:
+        width, area = run.figures[f"{cell}_width_um"], run.figures[f"{cell}.area_um2"]
+        out += [f"The cell is {number(width)} um wide in the ring ({number(area)} um2).", ""]
+    out += ["## Run", "",
+            "Every figure below was measured by signoff on the extracted layout in this run.", "",
+            "| | |", "|---|---|",
+            f"| configuration | `{run.config}` |",
+            f"| commit | `{run.commit}`{state} |",
+            f"| date | {run.date} |",
+            f"| verdict | {_cell(run.verdict)} |", "",
+            "## Conditions", "",
+            "| corner | process | vdd (V) | vddio (V) | res, cap |", "|---|---|---|---|---|"]
+    for c in CORNERS:
+        out.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['params']['vddio']} | "
+                   f"{c.get('res', 'typical')} |")
+    out += ["",
+            "Each temperature column gives the worst value over the corners, then the typ "
+            "corner's value in brackets, then whether the limit is met. Where a bench prints "
+            "a figure several times at one point (each output, for example), the worst of them "
+            "is given. The worst value is the greatest under a maximum, the least over a "
+            "minimum, and for a range the one nearest either bound. The 150 C column is the "
+            "typ corner alone, for information, and is never judged.", "",
+            "## Figures", "",
+            f"| figure | limit | unit | {' | '.join(f'{t} C' for t in TEMPS)} | "
+            f"{HOT} C (information only) |",
+            "|---|---|---|" + "---|" * (len(TEMPS) + 1)]
+    measured = [ln for ln in lines if ln.pending is None]
+    for ln in measured:
+        cols = [_judged(ln.points[t]) if t in ln.points else "not run" for t in TEMPS]
+        hot = number(ln.hot) if ln.hot is not None else "not run"
+        out.append(f"| `{ln.fig['name']}`: {_cell(ln.fig['about'])} | {limit_text(ln.limits)} | "
+                   f"{ln.fig['unit']} | {' | '.join(cols)} | {hot} |")
+    notes = []
+    for ln in measured:
+        if "reason" in ln.fig:
+            corners = ", ".join(ln.fig.get("corners", CORNER_NAMES))
+            temps = ", ".join(f"{t} C" for t in ln.fig.get("temps", TEMPS))
+            notes.append(f"`{ln.fig['name']}` runs at {corners} and {temps} only, because "
+                         f"{ln.fig['reason']}.")
+        if "note" in ln.fig:
+            notes.append(f"`{ln.fig['name']}`: {ln.fig['note']}")
+    if notes:
+        out += [""] + [f"- {n}" for n in notes]
+    goals = [ln for ln in measured if ln.goal is not None]
+    if goals:
+        out += ["", "## Goals", "",
+                "Goals are tighter than the limits. Signoff prints them and never fails a cell on them.", "",
+                f"| figure | goal | unit | {' | '.join(f'{t} C' for t in TEMPS)} |",
+                "|---|---|---|" + "---|" * len(TEMPS)]
+        for ln in goals:
+            cols = [_judged(ln.goal_points[t]) if t in ln.goal_points else "not run" for t in TEMPS]
+            out.append(f"| `{ln.fig['name']}` | {limit_text(ln.goal)} | {ln.fig['unit']} | "
+                       f"{' | '.join(cols)} |")
+    waiting = [ln for ln in lines if ln.pending is not None]
+    if waiting:
+        out += ["", "## Not measured yet", "",
+                "These figures are in the specification and have no value in this run. Each "
+                "stands in `signoff/pending` with its reason.", "",
+                "| figure | limit | unit | reason |", "|---|---|---|---|"]
+        for ln in waiting:
+            out.append(f"| `{ln.fig['name']}`: {_cell(ln.fig['about'])} | "
+                       f"{limit_text(ln.limits)} | {ln.fig['unit']} | {_cell(ln.pending)} |")
+    return "\n".join(out) + "\n"
+
+
+# runs
+
+def config_of(path: Path) -> tuple[str, list[str]]:
+    """The configuration's name and the cells that its [library] lists."""
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise InputError(path, None, "no such configuration") from None
+    except (OSError, UnicodeError, tomllib.TOMLDecodeError) as err:
+        raise InputError(path, None, f"cannot read: {err}") from None
+    cells = data.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(c, str) for c in cells):
+        raise InputError(path, None, "[library] cells is not a list of cell names")
+    return data.get("name", path.stem), cells
+
+
+def _git(*args: str) -> str:
+    try:
+        done = subprocess.run(["git", *args], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise InputError(Path("."), None, f"git {' '.join(args)} failed: {err}") from None
+    return done.stdout
+
+
+def _sha256(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def record(config: Path, output: Path) -> Path:
+    """Write build/signoff/NAME.run.json for the run that just ended, from its
+    printed output (whose last line is the verdict) and the tree it ran on."""
+    name, _ = config_of(config)
+    report = Path("build/signoff") / name / "report.json"
+    if not report.is_file():
+        raise InputError(report, None, "no report: signoff did not finish")
+    try:
+        printed = [ln for ln in output.read_text(encoding="utf-8").splitlines() if ln.strip()]
+    except (OSError, UnicodeError) as err:
+        raise InputError(output, None, f"cannot read: {err}") from None
+    if not printed or not printed[-1].startswith("SIGNOFF "):
+        raise InputError(output, None, "its last line is no signoff verdict")
+    changed = [ln[3:] for ln in _git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    data = {"config": config.as_posix(), "name": name,
+            "commit": _git("rev-parse", "HEAD").strip(), "changed": changed,
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "verdict": printed[-1].strip(), "report_sha256": _sha256(report)}
+    out = report.parent.with_name(f"{name}.run.json")
+    write_atomic(out, json.dumps(data, indent=1) + "\n")
+    return out
+
+
+def read_run(config: Path) -> Run:
+    name, _ = config_of(config)
+    folder = Path("build/signoff") / name
+    stamp = folder.with_name(f"{name}.run.json")
+    report = folder / "report.json"
+    if not stamp.is_file():
+        raise InputError(stamp, None, "no record of the run: run signoff through `make signoff`")
+    if not report.is_file():
+        raise InputError(report, None, "no report: run signoff first (make signoff)")
+    try:
+        data = json.loads(stamp.read_text(encoding="utf-8"))
+        figures = json.loads(report.read_text(encoding="utf-8")).get("figures", {})
+    except (OSError, UnicodeError, json.JSONDecodeError) as err:
+        raise InputError(stamp, None, f"cannot read the run: {err}") from None
+    keys = ("config", "commit", "changed", "date", "verdict", "report_sha256")
+    if not isinstance(data, dict) or any(k not in data for k in keys):
+        raise InputError(stamp, None, f"not a record of a run (it needs {', '.join(keys)})")
+    if data["report_sha256"] != _sha256(report):
+        raise InputError(stamp, None, f"records another run than {report}: run `make signoff`")
+    if data["config"] != config.as_posix():
+        raise InputError(stamp, None, f"records a run of {data['config']}, not {config}")
+    values = {}
+    for key, figure in figures.items():
+        value = figure.get("value") if isinstance(figure, dict) else figure
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            values[key] = float(value)
+    return Run(data["config"], name, data["commit"], data["changed"], data["date"],
+               data["verdict"], folder / "spec" / "values.csv", values)
+
+
+def page(cell: str, specs: Path, run: Run, values: list[Value], pending: dict[str, str]) -> str:
+    spec_path = specs / f"{cell}.yaml"
+    spec = read_spec(spec_path)
+    if spec["ring"]:
+        for key in (f"{cell}_width_um", f"{cell}.area_um2"):
+            if key not in run.figures:
+                raise InputError(run.values.parent.parent / "report.json", None,
+                                 f"no figure {key}: the run was not a whole one")
+    lines = judge(spec, spec_path, values, run.values, pending, run.name)
+    return render(spec, spec_path, lines, run)
+
+
+def pending_reasons(path: Path) -> dict[str, str]:
+    return {row.key: row.reason for row in plan.read_pending(path)}
+
+
+# stale datasheets
+
+TABLE_ROW = re.compile(r"^\| `")
+NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:e[+-]?\d+)?")
+
+
+def _same(committed: str, built: str) -> bool:
+    """Equal, or numbers that differ by no more than one unit in the committed
+    value's last printed digit."""
+    if committed == built:
+        return True
+    a, b = NUMBER.split(committed), NUMBER.split(built)
+    if a != b:
+        return False
+    for x, y in zip(NUMBER.findall(committed), NUMBER.findall(built)):
+        mantissa = x.split("e")[0]
+        places = len(mantissa.split(".")[1]) if "." in mantissa else 0
+        exponent = int(x.split("e")[1]) if "e" in x else 0
+        if abs(float(x) - float(y)) > 10.0 ** (exponent - places) * (1 + 1e-9):
+            return False
+    return True
+
+
+def stale(committed: Path, built: str) -> list[str]:
+    """The figure rows of a committed datasheet that a new page does not repeat."""
+    if not committed.is_file():
+        return [f"{committed}: missing"]
+    old = [ln for ln in committed.read_text(encoding="utf-8").splitlines() if TABLE_ROW.match(ln)]
+    new = [ln for ln in built.splitlines() if TABLE_ROW.match(ln)]
+    problems = []
+    for n in range(max(len(old), len(new))):
+        a = old[n] if n < len(old) else "(none)"
+        b = new[n] if n < len(new) else "(none)"
+        if not _same(a, b):
+            problems.append(f"{committed}: table row '{a}' now reads '{b}'")
+    return problems
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="crenel datasheet", description=__doc__.splitlines()[0])
+    ap.add_argument("config", type=Path, help="the signoff configuration whose run to read")
+    ap.add_argument("cells", nargs="*", help="cells (default: every cell of the configuration)")
+    ap.add_argument("--specs", type=Path, default=Path("specs"))
+    ap.add_argument("--pending", type=Path, default=plan.PENDING)
+    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--record", type=Path, metavar="OUTPUT",
+                    help="record the run that just ended, from signoff's printed OUTPUT")
+    ap.add_argument("--check", action="store_true",
+                    help=f"write into {CHECK_OUT} and fail where datasheets/ no longer match")
+    args = ap.parse_intermixed_args(argv)
+
+    if args.record:
+        print(f"crenel datasheet: recorded {record(args.config, args.record)}", file=sys.stderr)
+        return 0
+    _, listed = config_of(args.config)
+    cells = args.cells or listed
+    for cell in cells:
+        if cell not in listed:
+            raise InputError(args.config, None, f"cell {cell} is not in its [library] cells")
+    run = read_run(args.config)
+    values = read_values(run.values)
+    pending = pending_reasons(args.pending)
+    out = CHECK_OUT if args.check else args.out
+    problems = []
+    for cell in cells:
+        text = page(cell, args.specs, run, values, pending)
+        write_atomic(out / f"{cell}.md", text)
+        print(f"crenel datasheet: wrote {out / f'{cell}.md'}", file=sys.stderr)
+        if args.check:
+            problems += stale(args.out / f"{cell}.md", text)
+    for problem in problems:
+        print(f"crenel datasheet: stale: {problem}", file=sys.stderr)
+    if problems:
+        print("crenel datasheet: the committed datasheets differ from this run; "
+              "rebuild them with `make datasheets` and commit them", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,430 @@
+"""`crenel datasheet`: judging, worst values, bad runs, and the committed datasheets."""
+from __future__ import annotations
+
+import csv
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from crenel import datasheet
+from crenel.errors import InputError
+from crenel.spec import CORNER_NAMES, HOT, TEMPS, read_spec
+from handcalc import hand_iout, hand_rdiff
+
+ROOT = Path(__file__).resolve().parent.parent
+SPECS = ROOT / "specs"
+CASES = ROOT / "tests" / "cases"
+FIXTURE = ROOT / "tests" / "fixtures" / "crenel_values.csv"
+PENDING = ROOT / "signoff" / "pending"
+DATASHEETS = ROOT / "datasheets"
+RUN_CELLS = ("crenel_term100", "crenel_ibias")
+
+
+def spec_of(cell: str) -> tuple[dict, Path]:
+    path = SPECS / f"{cell}.yaml"
+    return read_spec(path), path
+
+
+def figure(spec: dict, name: str) -> dict:
+    found = [f for f in spec["figures"] if f["name"] == name]
+    assert len(found) == 1, f"{spec['cell']} has no figure {name}"
+    return found[0]
+
+
+def write_csv(path: Path, rows: list[tuple]) -> Path:
+    with path.open("w", newline="") as handle:
+        out = csv.writer(handle, lineterminator="\n")
+        out.writerow(("row", "where", "value", "unit", "netlist"))
+        for row, corner, temp, value, unit in rows:
+            out.writerow((row, f"{corner} temp={temp}", repr(value), unit, "layout"))
+    return path
+
+
+def figure_rows(spec: dict, fig: dict, value_at) -> list[tuple]:
+    """Every row signoff writes for one figure; value_at(row, corner, temp) gives each value."""
+    name = f"{spec['short']}_{fig['row']}"
+    corners = fig.get("corners", CORNER_NAMES)
+    temps = fig.get("temps", TEMPS)
+    rows = []
+    for row in (name, f"{name}_stretch") if "stretch" in fig else (name,):
+        rows += [(row, c, t, value_at(row, c, t), fig["unit"]) for c in corners for t in temps]
+    if "temps" not in fig:
+        rows.append((f"{name}_{HOT}c", "typ", HOT, value_at(f"{name}_{HOT}c", "typ", HOT), fig["unit"]))
+    return rows
+
+
+def pending_for(spec: dict, keep: str) -> dict[str, str]:
+    """A pending row for every figure of the spec but one."""
+    return {f"{spec['config']}:spec:{spec['short']}_{f['row']}": "not measured in this case"
+            for f in spec["figures"] if f["name"] != keep}
+
+
+def run_for(values: Path, cell: str, width: float = 5.0) -> datasheet.Run:
+    return datasheet.Run("signoff/crenel.toml", "crenel", "0" * 40, [], "2026-01-01 00:00 UTC",
+                         "SIGNOFF OPEN crenel", values,
+                         {f"{cell}_width_um": width, f"{cell}.area_um2": width * 180})
+
+
+def figure_table_rows(text: str) -> list[str]:
+    body = text.split("## Figures", 1)[1].split("\n## ", 1)[0]
+    return [ln for ln in body.splitlines() if ln.startswith("| `")]
+
+
+# --- just past a limit at one temperature ----------------------------------
+
+PAST = tomllib.loads((CASES / "datasheet_past_limit.toml").read_text())["case"]
+
+
+def swing_and_current() -> set[tuple[str, str]]:
+    found = set()
+    for path in sorted(SPECS.glob("*.yaml")):
+        spec = read_spec(path)
+        for fig in spec["figures"]:
+            if "swing" in fig["name"] or fig["unit"] in ("uA", "mA", "nA"):
+                found.add((spec["cell"], fig["name"]))
+    return found
+
+
+def test_every_swing_and_current_figure_has_one_case():
+    cases = [(c["cell"], c["figure"]) for c in PAST]
+    assert len(cases) == len(set(cases))
+    assert set(cases) == swing_and_current()
+
+
+@pytest.mark.parametrize("case", PAST, ids=[f"{c['cell']}-{c['figure']}" for c in PAST])
+def test_just_past_the_limit_at_one_temperature(tmp_path, case):
+    spec, spec_path = spec_of(case["cell"])
+    fig = figure(spec, case["figure"])
+    name = f"{spec['short']}_{fig['row']}"
+    assert case["temp"] in fig.get("temps", TEMPS) and case["corner"] in fig.get("corners", CORNER_NAMES)
+
+    def value_at(row, corner, temp):
+        hit = row in (name, f"{name}_stretch") and (corner, temp) == (case["corner"], case["temp"])
+        return case["past"] if hit else case["inside"]
+
+    values_path = write_csv(tmp_path / "values.csv", figure_rows(spec, fig, value_at))
+    values = datasheet.read_values(values_path)
+    line = datasheet.judge_figure(spec, fig, spec_path, datasheet.rows_by_name(spec, values),
+                                  values_path, {}, spec["config"])
+    for temp, point in line.points.items():
+        assert point.met == (temp != case["temp"]), (temp, point)
+        assert point.worst == (case["past"] if temp == case["temp"] else case["inside"])
+    typ = line.points[case["temp"]].typ
+    assert typ == (case["past"] if case["corner"] == "typ" else case["inside"])
+    assert line.hot == case["inside"]
+
+    text = datasheet.render(spec, spec_path, [line], run_for(values_path, spec["cell"]))
+    [row] = figure_table_rows(text)
+    cells = [c.strip() for c in row.strip("|").split("|")]
+    judged = dict(zip(TEMPS, cells[3:3 + len(TEMPS)]))
+    assert [t for t, c in judged.items() if c.endswith("missed")] == [case["temp"]], row
+    assert judged[case["temp"]].startswith(datasheet.number(case["past"])), row
+
+
+def test_hot_value_past_the_limit_changes_no_verdict(tmp_path):
+    spec, spec_path = spec_of("crenel_ibias")
+    fig = figure(spec, "iout_ua")
+    values_path = write_csv(tmp_path / "values.csv",
+                            figure_rows(spec, fig, lambda row, c, t: 130.0 if t == HOT else 100.0))
+    values = datasheet.read_values(values_path)
+    line = datasheet.judge_figure(spec, fig, spec_path, datasheet.rows_by_name(spec, values),
+                                  values_path, {}, "crenel")
+    assert all(p.met for p in line.points.values())
+    assert all(p.met for p in line.goal_points.values())
+    assert line.hot == 130.0
+    text = datasheet.render(spec, spec_path, [line], run_for(values_path, "crenel_ibias"))
+    [row] = figure_table_rows(text)
+    assert "missed" not in row and row.rstrip(" |").endswith("130")
+
+
+# --- the worst value, in both orders --------------------------------------
+
+@pytest.mark.parametrize("limits, values, expected", [
+    ({"max": 150}, (31.0, 35.0), 35.0),
+    ({"min": 1.25}, (2.5, 1.6), 1.6),
+    ({"min": 80, "max": 120}, (83.8, 111.0), 83.8),
+    ({"min": 80, "max": 120}, (85.0, 118.0), 118.0),
+    ({"min": 85, "max": 115}, (80.0, 116.0), 80.0),
+])
+def test_worst_in_both_orders(limits, values, expected):
+    assert datasheet.worst(list(values), limits) == expected
+    assert datasheet.worst(list(reversed(values)), limits) == expected
+
+
+def two_corner_rows(spec: dict, fig: dict, low: float, high: float, order: int) -> list[tuple]:
+    """slow at `low`, fast at `high`, typ at the middle, and the typ and 150 C points
+    each printed twice (low and high); `order` reverses the lines."""
+    middle = (low + high) / 2
+    rows = []
+    for row in figure_rows(spec, fig, lambda r, c, t: {"slow": low, "fast": high}.get(c, middle)):
+        if row[1] == "typ":
+            rows += [row[:3] + (low,) + row[4:], row[:3] + (high,) + row[4:]]
+        else:
+            rows.append(row)
+    return rows[::-1] if order else rows
+
+
+@pytest.mark.parametrize("order", (0, 1))
+@pytest.mark.parametrize("cell, name, low, high, worst", [
+    ("crenel_ibias", "isupply_ua", 30.0, 40.0, 40.0),
+    ("crenel_term100", "rdiff_ohm", 88.0, 108.0, 88.0),
+    ("crenel_term100", "rdiff_ohm", 95.0, 112.0, 112.0),
+])
+def test_worst_over_corners_in_both_orders(tmp_path, order, cell, name, low, high, worst):
+    spec, spec_path = spec_of(cell)
+    fig = figure(spec, name)
+    values_path = write_csv(tmp_path / "values.csv", two_corner_rows(spec, fig, low, high, order))
+    values = datasheet.read_values(values_path)
+    line = datasheet.judge_figure(spec, fig, spec_path, datasheet.rows_by_name(spec, values),
+                                  values_path, {}, "crenel")
+    for point in line.points.values():
+        assert (point.worst, point.typ) == (worst, worst)
+    assert line.hot == worst
+
+
+# --- bad runs --------------------------------------------------------------
+
+def fixture_lines() -> list[str]:
+    return FIXTURE.read_text().splitlines()
+
+
+def term100_page(tmp_path: Path, lines: list[str] | None, pending: dict | None = None) -> str:
+    values_path = tmp_path / "values.csv"
+    if lines is not None:
+        values_path.write_text("\n".join(lines) + ("\n" if lines else ""))
+    spec, spec_path = spec_of("crenel_term100")
+    values = datasheet.read_values(values_path)
+    pending = {"crenel:spec:term100_em_ratio": "not measured"} if pending is None else pending
+    lines_ = datasheet.judge(spec, spec_path, values, values_path, pending, "crenel")
+    return datasheet.render(spec, spec_path, lines_, run_for(values_path, "crenel_term100"))
+
+
+def edit(match: str, new: str) -> list[str]:
+    """The fixture with `match` replaced by `new` in the first line that holds it."""
+    lines = fixture_lines()
+    n = next((i for i, ln in enumerate(lines) if match in ln), None)
+    assert n is not None, f"{FIXTURE} has no line with '{match}'"
+    lines[n] = lines[n].replace(match, new, 1)
+    return lines
+
+
+def test_fixture_page_is_made(tmp_path):
+    rows = figure_table_rows(term100_page(tmp_path, fixture_lines()))
+    assert [r.split("`")[1] for r in rows] == ["rdiff_ohm", "leg_ratio"]
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(InputError, match=r"values\.csv: no values"):
+        term100_page(tmp_path, None)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([], r"values\.csv: empty file"),
+    (["row,where,value,unit,netlist"], r"values\.csv: holds a header and no values"),
+])
+def test_empty_values_fail(tmp_path, lines, message):
+    with pytest.raises(InputError, match=message):
+        term100_page(tmp_path, lines)
+
+
+def without_column(column: str) -> list[str]:
+    rows = list(csv.reader(fixture_lines()))
+    drop = rows[0].index(column)
+    return [",".join(r[:drop] + r[drop + 1:]) for r in rows]
+
+
+GARBLED = [
+    ("missing unit column", lambda: without_column("unit"), r"values\.csv:1: missing column unit"),
+    ("missing where column", lambda: without_column("where"), r"values\.csv:1: missing column where"),
+    ("value no number", lambda: edit(",102.259,", ",1O2.259,"),
+     r"values\.csv:186: unparsed row term100_rdiff_ohm: value '1O2\.259' is no number"),
+    ("value not finite", lambda: edit("term100_leg_ratio,typ temp=27,1.0,", "term100_leg_ratio,typ temp=27,nan,"),
+     r"values\.csv:206: unparsed row term100_leg_ratio: value 'nan' is not finite"),
+    ("where garbled", lambda: edit("term100_rdiff_ohm,typ temp=-40", "term100_rdiff_ohm,typ t=-40"),
+     r"values\.csv:186: unparsed row term100_rdiff_ohm: where 'typ t=-40'"),
+    ("field missing", lambda: edit("term100_leg_ratio,typ temp=27,1.0,ratio,layout", "term100_leg_ratio,typ temp=27,1.0,ratio"),
+     r"values\.csv:206: unparsed row: 4 fields"),
+]
+
+
+@pytest.mark.parametrize("lines, message", [(g[1], g[2]) for g in GARBLED], ids=[g[0] for g in GARBLED])
+def test_garbled_values_fail(tmp_path, lines, message):
+    with pytest.raises(InputError, match=message):
+        term100_page(tmp_path, lines())
+
+
+def test_absent_temperature_fails(tmp_path):
+    lines = [ln for ln in fixture_lines() if not ln.startswith("term100_rdiff_ohm,") or "temp=125," not in ln]
+    with pytest.raises(InputError, match=r"values\.csv: row term100_rdiff_ohm: temperature 125 C is absent"):
+        term100_page(tmp_path, lines)
+
+
+def test_absent_hot_temperature_fails(tmp_path):
+    lines = [ln for ln in fixture_lines() if not ln.startswith("term100_leg_ratio_150c,")]
+    with pytest.raises(InputError, match=r"values\.csv: row term100_leg_ratio_150c: temperature 150 C is absent"):
+        term100_page(tmp_path, lines)
+
+
+def test_absent_corner_fails(tmp_path):
+    lines = [ln for ln in fixture_lines() if not ln.startswith("term100_rdiff_ohm,fast temp=27,")]
+    with pytest.raises(InputError, match=r"values\.csv: row term100_rdiff_ohm: no value at fast temp=27"):
+        term100_page(tmp_path, lines)
+
+
+def test_point_outside_the_spec_fails(tmp_path):
+    lines = fixture_lines() + ["term100_rdiff_ohm,typ temp=85,100.0,ohm,layout"]
+    with pytest.raises(InputError, match=rf"values\.csv:{len(lines)}: row term100_rdiff_ohm at typ temp=85"):
+        term100_page(tmp_path, lines)
+
+
+def test_row_without_limit_fails(tmp_path):
+    lines = fixture_lines() + ["term100_vcm_mv,typ temp=27,600,mV,layout"]
+    with pytest.raises(InputError, match=rf"values\.csv:{len(lines)}: row term100_vcm_mv has no limit"):
+        term100_page(tmp_path, lines)
+
+
+def test_figure_without_limit_fails(tmp_path):
+    spec, spec_path = spec_of("crenel_rx")
+    fig = figure(spec, "hbm_pad_v")
+    with pytest.raises(InputError, match=rf"crenel_rx\.yaml:{fig['line']}: figure hbm_pad_v has no limit yet"):
+        datasheet.judge_figure(spec, fig, spec_path, {}, tmp_path / "values.csv", {}, "crenel")
+
+
+def test_unit_differing_from_spec_fails(tmp_path):
+    with pytest.raises(InputError, match=r"values\.csv:\d+: row term100_rdiff_ohm is in kohm"):
+        term100_page(tmp_path, edit(",ohm,", ",kohm,"))
+
+
+def test_figure_with_no_values_and_no_pending_row_fails(tmp_path):
+    with pytest.raises(InputError, match=r"values\.csv: row term100_em_ratio .* no pending row crenel:spec:term100_em_ratio"):
+        term100_page(tmp_path, fixture_lines(), pending={})
+
+
+# --- the committed datasheets ----------------------------------------------
+
+def test_printed_worst_equals_values_csv():
+    with FIXTURE.open() as handle:
+        rows = [r for r in csv.DictReader(handle)
+                if r["row"] == "ibias_isupply_ua" and r["where"].endswith(" temp=125")]
+    assert {r["where"].split()[0] for r in rows} == set(CORNER_NAMES)
+    direct = max(float(r["value"]) for r in rows)
+    typ = max(float(r["value"]) for r in rows if r["where"].startswith("typ "))
+    spec, spec_path = spec_of("crenel_ibias")
+    values = datasheet.read_values(FIXTURE)
+    line = datasheet.judge_figure(spec, figure(spec, "isupply_ua"), spec_path,
+                                  datasheet.rows_by_name(spec, values), FIXTURE, {}, "crenel")
+    assert (line.points[125].worst, line.points[125].typ) == (direct, typ)
+    [row] = [r for r in figure_table_rows((DATASHEETS / "crenel_ibias.md").read_text())
+             if r.startswith("| `isupply_ua`")]
+    cells = [c.strip() for c in row.strip("|").split("|")]
+    assert cells[3 + TEMPS.index(125)] == f"{datasheet.number(direct)} ({datasheet.number(typ)}), met"
+
+
+@pytest.mark.parametrize("cell", RUN_CELLS)
+def test_committed_datasheet_equals_its_run(cell):
+    """The fixture is the values.csv of the run that each committed datasheet names."""
+    spec, spec_path = spec_of(cell)
+    values = datasheet.read_values(FIXTURE)
+    pending = datasheet.pending_reasons(PENDING)
+    lines = datasheet.judge(spec, spec_path.relative_to(ROOT), values, FIXTURE, pending, "crenel")
+    committed = (DATASHEETS / f"{cell}.md").read_text()
+    built = datasheet.render(spec, spec_path.relative_to(ROOT), lines, run_for(FIXTURE, cell))
+    assert figure_table_rows(committed) == figure_table_rows(built)
+    assert datasheet.stale(DATASHEETS / f"{cell}.md", built) == []
+    assert re.search(r"^\| commit \| `[0-9a-f]{40}` \|$", committed, re.M), "not a run of a commit"
+    assert re.search(r"^\| verdict \| SIGNOFF (PASS|OPEN) ", committed, re.M)
+
+
+def table_value(cell: str, name: str, temp: int) -> tuple[float, float]:
+    """(worst, typ) of a figure at one temperature in a committed datasheet."""
+    [row] = [r for r in figure_table_rows((DATASHEETS / f"{cell}.md").read_text())
+             if r.startswith(f"| `{name}`")]
+    text = [c.strip() for c in row.strip("|").split("|")][3 + TEMPS.index(temp)]
+    m = re.match(r"(\S+) \((\S+)\), (met|missed)$", text)
+    assert m, text
+    return float(m.group(1)), float(m.group(2))
+
+
+def test_rdiff_against_hand_calculation():
+    hand = hand_rdiff()
+    _, typ = table_value("crenel_term100", "rdiff_ohm", 27)
+    print(f"term100 rdiff at typ, 27 C: hand {hand:.2f} ohm, datasheet {typ} ohm")
+    assert abs(typ - hand) / hand < 0.10
+
+
+def test_iout_against_hand_calculation():
+    hand = hand_iout()["iout_ua"]
+    _, typ = table_value("crenel_ibias", "iout_ua", 27)
+    print(f"ibias iout at typ, 27 C: hand {hand:.2f} uA, datasheet {typ} uA")
+    assert abs(typ - hand) / hand < 0.10
+
+
+# --- stale datasheets ------------------------------------------------------
+
+@pytest.mark.parametrize("committed, built, same", [
+    ("| `a` | 83.82 (94.74), met |", "| `a` | 83.82 (94.74), met |", True),
+    ("| `a` | 83.82 (94.74), met |", "| `a` | 83.83 (94.74), met |", True),
+    ("| `a` | 83.82 (94.74), met |", "| `a` | 83.81 (94.74), met |", True),
+    ("| `a` | 83.82 (94.74), met |", "| `a` | 83.84 (94.74), met |", False),
+    ("| `a` | 83.82 (94.74), met |", "| `a` | 83.80 (94.74), met |", False),
+    ("| `a` | 1.878e-06, met |", "| `a` | 1.879e-06, met |", True),
+    ("| `a` | 1.878e-06, met |", "| `a` | 1.880e-06, met |", False),
+    ("| `a` | 83.82 (94.74), met |", "| `a` | 83.82 (94.74), missed |", False),
+])
+def test_stale_rows(tmp_path, committed, built, same):
+    page = tmp_path / "page.md"
+    page.write_text(committed + "\n")
+    assert (datasheet.stale(page, built + "\n") == []) == same
+
+
+def test_stale_missing_page(tmp_path):
+    assert datasheet.stale(tmp_path / "none.md", "| `a` | 1 |\n") == [f"{tmp_path / 'none.md'}: missing"]
+
+
+# --- the run's record --------------------------------------------------------
+
+@pytest.fixture
+def run_tree(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "crenel.toml").write_text('[library]\ncells = ["crenel_term100"]\n')
+    folder = tmp_path / "build" / "signoff" / "crenel"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {
+        "crenel_term100_width_um": 5, "crenel_term100.area_um2": {"value": 900.0}}}))
+    monkeypatch.setattr(datasheet, "_git", lambda *a: "f" * 40 + "\n" if a[0] == "rev-parse" else "")
+    return tmp_path
+
+
+def test_record_and_read_run(run_tree):
+    out = run_tree / "printed.txt"
+    out.write_text("PASS  drc\nSIGNOFF OPEN crenel (not signed off): 5 passed\n\n")
+    datasheet.record(Path("signoff/crenel.toml"), out)
+    run = datasheet.read_run(Path("signoff/crenel.toml"))
+    assert (run.commit, run.changed) == ("f" * 40, [])
+    assert run.verdict == "SIGNOFF OPEN crenel (not signed off): 5 passed"
+    assert run.figures == {"crenel_term100_width_um": 5.0, "crenel_term100.area_um2": 900.0}
+
+
+def test_record_without_verdict_fails(run_tree):
+    out = run_tree / "printed.txt"
+    out.write_text("SIGNOFF OPEN crenel\nruntime 3 s\n")
+    with pytest.raises(InputError, match=r"printed\.txt: its last line is no signoff verdict"):
+        datasheet.record(Path("signoff/crenel.toml"), out)
+
+
+def test_run_after_its_record_fails(run_tree):
+    out = run_tree / "printed.txt"
+    out.write_text("SIGNOFF OPEN crenel\n")
+    datasheet.record(Path("signoff/crenel.toml"), out)
+    (run_tree / "build" / "signoff" / "crenel" / "report.json").write_text('{"verdict": "PASS"}')
+    with pytest.raises(InputError, match=r"crenel\.run\.json: records another run"):
+        datasheet.read_run(Path("signoff/crenel.toml"))
+
+
+def test_run_without_record_fails(run_tree):
+    with pytest.raises(InputError, match=r"crenel\.run\.json: no record of the run"):
+        datasheet.read_run(Path("signoff/crenel.toml"))

@@ -16,8 +16,9 @@ what is not built or not yet measured is on the pending list,
 
 ## Set-up and use
 
-    make         # venv, layouts (build/gds), LEF (build/lef), reports, limits, signoff
-    make test    # the tests (pytest) and signoff on every configuration, then the pending list
+    make         # venv, layouts (build/gds), LEF (build/lef), reports, limits, signoff, datasheets
+    make test    # the tests (pytest), signoff on every configuration, the datasheets
+                 # against that run, then the pending list
 
 Both need the tools of this machine on PATH: KLayout's Python module and
 ngspice, Magic and netgen (through signoff), the kit under `$PDK_ROOT`
@@ -37,12 +38,13 @@ signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
 ## Layout of the repository
 
     crenel/          ring.py (reads the sg13g2_io LEF), frame.py (rails, outline,
-                     edge zone), spec.py, lef.py, layout.py, report.py, cells/ (one
-                     generator a cell), cli.py (the `crenel` command)
+                     edge zone), spec.py, lef.py, layout.py, report.py, datasheet.py,
+                     cells/ (one generator a cell), cli.py (the `crenel` command)
     specs/           one YAML specification a cell; `crenel spec` writes
                      signoff/crenel.limits.toml (ring cells, demonstrator) and
                      signoff/crenel_core.limits.toml (converters) from them
     cdl/  lef/  benches/  reports/  docs/
+    datasheets/      one page a cell, generated from a signoff run (below)
     signoff/         configurations, generated limits, pending
     tests/           test_*.py; cases/ (inputs written here), fixtures/, faults/
     docs/review.md   what covers each finding of the design review of the plan
@@ -50,3 +52,18 @@ signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
 
 After a layout change, `make lef-update` copies the new abstracts into `lef/`
 and `make reports` rewrites `reports/drawing-paths.md`; commit both.
+
+## Datasheets
+
+Each cell's datasheet, `datasheets/CELL.md`, is written by `crenel datasheet`
+from the measured values of one signoff run (`spec/values.csv`) and the
+cell's spec. For every figure it gives the worst value over the corners at
+-40, 27 and 125 C, the typ corner's value beside it, the limit and whether it
+is met, and the typ corner at 150 C for information. The page names its run:
+the configuration, the commit, the date and signoff's verdict line.
+
+`make datasheets` runs signoff and rewrites the pages. Commit them from a run
+of a clean tree, so that the page names a commit that holds the whole design.
+`make test` builds the pages again from its own run into `build/datasheets`
+and fails where a committed figure no longer matches. The numbers may differ
+by one unit in their last printed digit.
