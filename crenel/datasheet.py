@@ -4,6 +4,7 @@ from __future__ import annotations
 import argparse
 import csv
 import datetime
+import fnmatch
 import hashlib
 import json
 import math
@@ -176,15 +177,16 @@ def judge_figure(spec: dict, fig: dict, spec_path: Path, by_row: dict[str, list[
     line = Line(fig, limits, goal=fig.get("stretch"))
 
     if name not in by_row:
-        key = f"{config_name}:spec:{name}"
-        if key not in pending:
+        reason = pending_reason(pending, config_name, name)
+        if reason is None:
             raise InputError(values_path, None, f"row {name} (figure {fig['name']} of {spec_path}) "
-                                                f"has no values and no pending row {key}")
+                                                f"has no values and no pending row "
+                                                f"{config_name}:spec:{name}")
         for other in (hot_name, goal_name):
             if other in by_row:
                 raise InputError(values_path, by_row[other][0].line,
                                  f"row {other} has values but {name} has none")
-        line.pending = pending[key]
+        line.pending = reason
         return line
 
     for v in by_row[name]:
@@ -408,6 +410,22 @@ def page(cell: str, specs: Path, run: Run, values: list[Value], pending: dict[st
                                  f"no figure {key}: the run was not a whole one")
     lines = judge(spec, spec_path, values, run.values, pending, run.name)
     return render(spec, spec_path, lines, run)
+
+
+def pending_reason(pending: dict[str, str], config_name: str, row: str) -> str | None:
+    """The reason of the pending row that covers a spec row, as signoff matches keys:
+    NAME:spec or NAME:spec:ITEM, with * in NAME and ITEM."""
+    exact = f"{config_name}:spec:{row}"
+    if exact in pending:
+        return pending[exact]
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) not in (2, 3) or parts[1] != "spec":
+            continue
+        if fnmatch.fnmatchcase(config_name, parts[0]) and (
+                len(parts) == 2 or fnmatch.fnmatchcase(row, parts[2])):
+            return reason
+    return None
 
 
 def pending_reasons(path: Path) -> dict[str, str]:

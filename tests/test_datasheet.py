@@ -298,6 +298,20 @@ def test_unit_differing_from_spec_fails(tmp_path):
         term100_page(tmp_path, edit(",ohm,", ",kohm,"))
 
 
+@pytest.mark.parametrize("key", ["crenel:spec:term100_em_ratio", "crenel:spec:term100_*",
+                                 "cren*:spec:term100_em_*", "crenel:spec"])
+def test_pending_row_covers_a_figure(tmp_path, key):
+    text = term100_page(tmp_path, fixture_lines(), pending={key: "case reason"})
+    assert "| `em_ratio`:" in text and "| case reason |" in text
+
+
+@pytest.mark.parametrize("key", ["crenel:spec:term100_rdiff_ohm", "crenel:lvs:term100_em_ratio",
+                                 "crenel_core:spec:term100_em_ratio", "todo:case:check-em"])
+def test_pending_row_of_another_item_covers_nothing(tmp_path, key):
+    with pytest.raises(InputError, match=r"no pending row crenel:spec:term100_em_ratio"):
+        term100_page(tmp_path, fixture_lines(), pending={key: "case reason"})
+
+
 def test_figure_with_no_values_and_no_pending_row_fails(tmp_path):
     with pytest.raises(InputError, match=r"values\.csv: row term100_em_ratio .* no pending row crenel:spec:term100_em_ratio"):
         term100_page(tmp_path, fixture_lines(), pending={})
