@@ -137,8 +137,20 @@ def limit_text(limits: dict) -> str:
     return f"at most {number(high)}" if high is not None else f"at least {number(low)}"
 
 
-def number(value: float) -> str:
-    text = f"{value:.4g}"
+def number(value: float, limits: dict | None = None, resolution: float | None = None) -> str:
+    """Rounded to the figure's resolution, or else to four significant digits;
+    more digits where the rounded value would sit on the other side of a limit."""
+    if resolution is not None:
+        places = max(0, -math.floor(math.log10(resolution)))
+        text = f"{round(value / resolution) * resolution:.{places}f}"
+        if float(text) == 0:
+            text = text.lstrip("-")
+        if limits is None or within(float(text), limits) == within(value, limits):
+            return text
+    for digits in range(4, 18):
+        text = f"{value:.{digits}g}"
+        if limits is None or within(float(text), limits) == within(value, limits):
+            break
     return "0" if text == "-0" else text
 
 
@@ -243,9 +255,9 @@ def _cell(text: str) -> str:
     return text.replace("|", "\\|")
 
 
-def _judged(p: Point) -> str:
-    typ = f" ({number(p.typ)})" if p.typ is not None else ""
-    return f"{number(p.worst)}{typ}, {'met' if p.met else 'missed'}"
+def _judged(p: Point, limits: dict, resolution: float | None) -> str:
+    typ = f" ({number(p.typ, limits, resolution)})" if p.typ is not None else ""
+    return f"{number(p.worst, limits, resolution)}{typ}, {'met' if p.met else 'missed'}"
 
 
 def render(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> str:
@@ -282,8 +294,10 @@ def render(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> str:
             "|---|---|---|" + "---|" * (len(TEMPS) + 1)]
     measured = [ln for ln in lines if ln.pending is None]
     for ln in measured:
-        cols = [_judged(ln.points[t]) if t in ln.points else "not run" for t in TEMPS]
-        hot = number(ln.hot) if ln.hot is not None else "not run"
+        step = ln.fig.get("resolution")
+        cols = [_judged(ln.points[t], ln.limits, step) if t in ln.points else "not run"
+                for t in TEMPS]
+        hot = number(ln.hot, None, step) if ln.hot is not None else "not run"
         out.append(f"| `{ln.fig['name']}`: {_cell(ln.fig['about'])} | {limit_text(ln.limits)} | "
                    f"{ln.fig['unit']} | {' | '.join(cols)} | {hot} |")
     notes = []
@@ -293,6 +307,9 @@ def render(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> str:
             temps = ", ".join(f"{t} C" for t in ln.fig.get("temps", TEMPS))
             notes.append(f"`{ln.fig['name']}` runs at {corners} and {temps} only, because "
                          f"{ln.fig['reason']}.")
+        if "resolution" in ln.fig:
+            notes.append(f"`{ln.fig['name']}` is given to {number(ln.fig['resolution'])} "
+                         f"{ln.fig['unit']}.")
         if "note" in ln.fig:
             notes.append(f"`{ln.fig['name']}`: {ln.fig['note']}")
     if notes:
@@ -304,7 +321,9 @@ def render(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> str:
                 f"| figure | goal | unit | {' | '.join(f'{t} C' for t in TEMPS)} |",
                 "|---|---|---|" + "---|" * len(TEMPS)]
         for ln in goals:
-            cols = [_judged(ln.goal_points[t]) if t in ln.goal_points else "not run" for t in TEMPS]
+            step = ln.fig.get("resolution")
+            cols = [_judged(ln.goal_points[t], ln.goal, step) if t in ln.goal_points
+                    else "not run" for t in TEMPS]
             out.append(f"| `{ln.fig['name']}` | {limit_text(ln.goal)} | {ln.fig['unit']} | "
                        f"{' | '.join(cols)} |")
     waiting = [ln for ln in lines if ln.pending is not None]

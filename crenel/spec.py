@@ -35,7 +35,7 @@ TOP_OPTIONAL = ("config", "figures", "termination_ohm", "bias_current_ua", "swin
                 "target_rate_gbps", "width_goal")
 NOMINAL_FIELDS = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps")
 FIGURE_REQUIRED = ("name", "bench", "unit", "about", "binding")
-FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason", "note")
+FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason", "note", "resolution")
 NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
 
 
@@ -226,6 +226,10 @@ def read_figure(s: _Spec, item) -> dict:
         fig["reason"] = s.text(f["reason"], "reason")
     if "note" in f:
         fig["note"] = s.text(f["note"], "note")
+    if "resolution" in f:
+        fig["resolution"] = s.number(f["resolution"], "resolution")
+        if fig["resolution"] <= 0:
+            s.fail(f["resolution"], "resolution must be above 0")
     return fig
 
 

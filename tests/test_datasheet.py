@@ -154,6 +154,28 @@ def test_worst_in_both_orders(limits, values, expected):
     assert datasheet.worst(list(reversed(values)), limits) == expected
 
 
+@pytest.mark.parametrize("value, limits, text", [
+    (83.8209, {"min": 80, "max": 120}, "83.82"),
+    (1.0200004, {"min": 0.98, "max": 1.02}, "1.0200004"),
+    (0.9799999, {"min": 0.98, "max": 1.02}, "0.9799999"),
+    (150.0004, {"max": 150}, "150.0004"),
+    (119.99996, {"max": 120}, "120"),
+    (-2.1e-12, None, "-2.1e-12"),
+])
+def test_printed_value_keeps_its_side_of_the_limit(value, limits, text):
+    assert datasheet.number(value, limits) == text
+
+
+@pytest.mark.parametrize("value, limits, text", [
+    (-2.187e-06, {"max": 1}, "0.000"),
+    (0.0018078, {"max": 1}, "0.002"),
+    (0.0004999, None, "0.000"),
+    (1.0004, {"max": 1}, "1.0004"),
+])
+def test_printed_value_at_its_resolution(value, limits, text):
+    assert datasheet.number(value, limits, 0.001) == text
+
+
 def two_corner_rows(spec: dict, fig: dict, low: float, high: float, order: int) -> list[tuple]:
     """slow at `low`, fast at `high`, typ at the middle, and the typ and 150 C points
     each printed twice (low and high); `order` reverses the lines."""

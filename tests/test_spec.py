@@ -115,7 +115,8 @@ def test_case_forms_make_their_rows(tmp_path):
     assert "note" not in rows["x_r_ohm"] and "datasheet note" not in (tmp_path / "crenel.limits.toml").read_text()
     [r_ohm] = [f for f in spec.read_spec(Path("tests/cases/spec_forms/crenel_x.yaml"))["figures"]
                if f["name"] == "r_ohm"]
-    assert r_ohm["note"] == "a datasheet note, which no limits row carries"
+    assert (r_ohm["note"], r_ohm["resolution"]) == ("a datasheet note, which no limits row carries", 0.5)
+    assert "resolution" not in rows["x_r_ohm"]
     assert rows["x_rate_gbps_stretch"]["corners"] == ["typ"]
     assert rows["x_rate_gbps"]["at"] == {"temp": [-40, 27, 125]}
     assert rows["x_v_pad_stretch"] == {
@@ -149,6 +150,7 @@ def test_case_forms_make_their_rows(tmp_path):
     ("spec_row_cell_width", 7, "is no ring cell"),
     ("spec_unknown_config", 5, "config 'crenel_io' is none of"),
     ("spec_swing_range", 6, "the range 900 to 500"),
+    ("spec_resolution_zero", 11, "resolution must be above 0"),
 ])
 def test_bad_spec_names_file_and_line(tmp_path, case, line, words):
     out = tmp_path / "crenel.limits.toml"

@@ -13,6 +13,7 @@ figures:
     binding: {min: 85, max: 115}
     stretch: {min: 90, max: 110}
     note: a datasheet note, which no limits row carries
+    resolution: 0.5
   - name: rate_gbps
     bench: x_rate
     unit: Gb/s
