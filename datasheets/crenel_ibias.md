@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel.toml` |
-| commit | `f4fa620bc0886891e1c989aa07145fdae095f8a7` |
-| date | 2026-12-20 19:07 UTC |
+| commit | `e94633e42048d5cfb481c3d3e1f9dd2bd24213a9` |
+| date | 2026-12-20 19:14 UTC |
 | verdict | SIGNOFF OPEN crenel (not signed off): 5 passed; open: spec, goals; not applicable: lock, faults |
 
 ## Conditions
@@ -33,11 +33,12 @@ Each temperature column gives the worst value over the corners, then the typ cor
 |---|---|---|---|---|---|---|
 | `iout_ua`: each of ib_rx, ib_tx and ib_core at two output voltages, six values, each judged | 80 to 120 | uA | 83.82 (94.74), met | 84.77 (95.69), met | 85.55 (96.45), met | 96.56 |
 | `isupply_ua`: the reference's own supply current, outputs excluded | at most 150 | uA | 31.46 (27.17), met | 33.26 (28.87), met | 35.78 (31.22), met | 31.8 |
-| `ioff_ua`: current from both supplies with en low | at most 1 | uA | 1.878e-06 (-2.187e-06), met | 1.682e-05 (-1.224e-06), met | 0.00181 (0.0007876), met | 0.003463 |
+| `ioff_ua`: current from both supplies with en low | at most 1 | uA | 0.000 (0.000), met | 0.000 (0.000), met | 0.002 (0.001), met | 0.003 |
 | `startup_us`: start-up on a 10 us supply ramp, from the supply's 90% to the outputs' 90% | at most 2 | us | 0 (0), met | 0 (0), met | 0 (0), met | 0 |
 | `startup_en_us`: start-up from an en edge with both supplies settled, from en's 90% to the outputs' 90% | at most 2 | us | 0.194 (0.09235), met | 0.19 (0.1043), met | 0.206 (0.1296), met | 0.1397 |
 | `startup_ramp_us`: start-up on a 1 ms supply ramp with en high, from the supply's 90% to the outputs' 90% | at most 2 | us | 0 (0), met | 0 (0), met | 0 (0), met | 0 |
 
+- `ioff_ua` is given to 0.001 uA.
 - `ioff_ua`: below 125 C the disabled current is at the simulator's floor of a few pA, where its sign means nothing.
 - `startup_us`: 0 means that the outputs reach 90% of their final value before the supply reaches 90% of its own.
 - `startup_ramp_us`: 0 means that the outputs reach 90% of their final value before the supply reaches 90% of its own.
@@ -50,7 +51,7 @@ Goals are tighter than the limits. Signoff prints them and never fails a cell on
 |---|---|---|---|---|---|
 | `iout_ua` | 90 to 110 | uA | 83.82 (94.74), missed | 84.77 (95.69), missed | 85.55 (96.45), missed |
 | `isupply_ua` | at most 75 | uA | 31.46 (27.17), met | 33.26 (28.87), met | 35.78 (31.22), met |
-| `ioff_ua` | at most 0.1 | uA | 1.878e-06 (-2.187e-06), met | 1.682e-05 (-1.224e-06), met | 0.00181 (0.0007876), met |
+| `ioff_ua` | at most 0.1 | uA | 0.000 (0.000), met | 0.000 (0.000), met | 0.002 (0.001), met |
 | `startup_us` | at most 0.5 | us | 0 (0), met | 0 (0), met | 0 (0), met |
 | `startup_en_us` | at most 0.5 | us | 0.194 (0.09235), met | 0.19 (0.1043), met | 0.206 (0.1296), met |
 | `startup_ramp_us` | at most 0.5 | us | 0 (0), met | 0 (0), met | 0 (0), met |

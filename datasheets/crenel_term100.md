@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel.toml` |
-| commit | `f4fa620bc0886891e1c989aa07145fdae095f8a7` |
-| date | 2026-12-20 19:07 UTC |
+| commit | `e94633e42048d5cfb481c3d3e1f9dd2bd24213a9` |
+| date | 2026-12-20 19:14 UTC |
 | verdict | SIGNOFF OPEN crenel (not signed off): 5 passed; open: spec, goals; not applicable: lock, faults |
 
 ## Conditions
