@@ -20,7 +20,7 @@ from crenel.errors import InputError
 from crenel.spec import CORNERS, CORNER_NAMES, HOT, TEMPS, awaiting, read_spec, write_atomic
 
 TYP = "typ"
-COLUMNS = ("row", "where", "value", "unit")
+COLUMNS = ("row", "where", "value", "unit", "netlist")
 WHERE = re.compile(r"([a-z][a-z0-9_]*) temp=(-?\d+)\Z")
 OUT = Path("datasheets")
 CHECK_OUT = Path("build/datasheets")
@@ -93,7 +93,7 @@ def read_values(path: Path) -> list[Value]:
         if len(fields) != len(header):
             raise InputError(path, n, f"unparsed row: {len(fields)} fields, the header has "
                                       f"{len(header)}")
-        row, where, number, unit = (fields[col[c]].strip() for c in COLUMNS)
+        row, where, number, unit, netlist = (fields[col[c]].strip() for c in COLUMNS)
         if not row:
             raise InputError(path, n, "unparsed row: no row name")
         m = WHERE.match(where)
@@ -105,6 +105,9 @@ def read_values(path: Path) -> list[Value]:
             raise InputError(path, n, f"unparsed row {row}: value '{number}' is no number") from None
         if not math.isfinite(value):
             raise InputError(path, n, f"unparsed row {row}: value '{number}' is not finite")
+        if netlist != "layout":
+            raise InputError(path, n, f"row {row} was simulated on the {netlist or 'unnamed'} "
+                                      "netlist, not the extracted layout")
         values.append(Value(row, m.group(1), int(m.group(2)), value, unit, n))
     if not values:
         raise InputError(path, None, "holds a header and no values")

@@ -267,6 +267,9 @@ GARBLED = [
      r"values\.csv:206: unparsed row term100_leg_ratio: value 'nan' is not finite"),
     ("where garbled", lambda: edit("term100_rdiff_ohm,typ temp=-40", "term100_rdiff_ohm,typ t=-40"),
      r"values\.csv:186: unparsed row term100_rdiff_ohm: where 'typ t=-40'"),
+    ("schematic netlist", lambda: edit("term100_leg_ratio,typ temp=27,1.0,ratio,layout", "term100_leg_ratio,typ temp=27,1.0,ratio,schematic"),
+     r"values\.csv:206: row term100_leg_ratio was simulated on the schematic netlist"),
+    ("missing netlist column", lambda: without_column("netlist"), r"values\.csv:1: missing column netlist"),
     ("field missing", lambda: edit("term100_leg_ratio,typ temp=27,1.0,ratio,layout", "term100_leg_ratio,typ temp=27,1.0,ratio"),
      r"values\.csv:206: unparsed row: 4 fields"),
 ]
