@@ -17,7 +17,8 @@ from pathlib import Path
 
 from crenel import plan
 from crenel.errors import InputError
-from crenel.spec import CORNERS, CORNER_NAMES, HOT, TEMPS, awaiting, read_spec, write_atomic
+from crenel.spec import (CORNERS, CORNER_NAMES, HOT, TEMPS, awaiting, read_spec, row_names,
+                         write_atomic)
 
 TYP = "typ"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -182,8 +183,7 @@ def _points(name: str, values: list[Value], limits: dict, corners: list[str], te
 def judge_figure(spec: dict, fig: dict, spec_path: Path, by_row: dict[str, list[Value]],
                  values_path: Path, pending: dict[str, str], config_name: str) -> Line:
     """One figure's line, from the run's values of the cell's rows (by row name)."""
-    name = f"{spec['short']}_{fig['row']}"
-    hot_name, goal_name = f"{name}_{HOT}c", f"{name}_stretch"
+    name, hot_name, goal_name = row_names(spec, fig)
     sources = awaiting(fig["binding"])
     if sources:
         raise InputError(spec_path, fig["line"], f"figure {fig['name']} has no limit yet: "
@@ -242,10 +242,7 @@ def judge(spec: dict, spec_path: Path, values: list[Value], values_path: Path,
     by_row = rows_by_name(spec, values)
     lines = [judge_figure(spec, fig, spec_path, by_row, values_path, pending, config_name)
              for fig in spec["figures"]]
-    known = set()
-    for fig in spec["figures"]:
-        name = f"{spec['short']}_{fig['row']}"
-        known |= {name, f"{name}_{HOT}c", f"{name}_stretch"}
+    known = {row for fig in spec["figures"] for row in row_names(spec, fig)}
     for row, found in sorted(by_row.items()):
         if row not in known:
             raise InputError(values_path, found[0].line, f"row {row} has no limit in {spec_path}")
@@ -403,9 +400,8 @@ def read_run(config: Path) -> Run:
         raise InputError(report, None, "no report: run signoff first (make signoff)")
     try:
         data = json.loads(stamp.read_text(encoding="utf-8"))
-        figures = json.loads(report.read_text(encoding="utf-8")).get("figures", {})
     except (OSError, UnicodeError, json.JSONDecodeError) as err:
-        raise InputError(stamp, None, f"cannot read the run: {err}") from None
+        raise InputError(stamp, None, f"cannot read: {err}") from None
     keys = ("config", "commit", "changed", "date", "verdict", "report_sha256")
     if not isinstance(data, dict) or any(k not in data for k in keys):
         raise InputError(stamp, None, f"not a record of a run (it needs {', '.join(keys)})")
@@ -413,6 +409,12 @@ def read_run(config: Path) -> Run:
         raise InputError(stamp, None, f"records another run than {report}: run `make signoff`")
     if data["config"] != config.as_posix():
         raise InputError(stamp, None, f"records a run of {data['config']}, not {config}")
+    try:
+        figures = json.loads(report.read_text(encoding="utf-8"))["figures"]
+    except (OSError, UnicodeError, json.JSONDecodeError, KeyError, TypeError) as err:
+        raise InputError(report, None, f"no figures: {err!r}") from None
+    if not isinstance(figures, dict):
+        raise InputError(report, None, "its figures are not a table")
     values = {}
     for key, figure in figures.items():
         value = figure.get("value") if isinstance(figure, dict) else figure

@@ -239,12 +239,18 @@ def read_figure(s: _Spec, item) -> dict:
 #   SHORT_ROW_stretch  the stretch limits, run as the binding row is
 # A binding bound still to come from a named run (min_from, max_from) leaves the
 # binding and 150 C rows out, and a comment stands in their place.
+def row_names(spec: dict, fig: dict) -> tuple[str, str, str]:
+    """The binding, 150 C and stretch row names of one figure."""
+    name = f"{spec['short']}_{fig['row']}"
+    return name, f"{name}_{HOT}c", f"{name}_stretch"
+
+
 def rows_of(spec: dict) -> list[tuple[dict, int]]:
     """The spec's [[spec]] rows, each with the line of its figure; a binding row
     that waits for its run is an {"awaiting": NAME} entry."""
     rows = []
     for fig in spec["figures"]:
-        name = f"{spec['short']}_{fig['row']}"
+        name, hot_name, goal_name = row_names(spec, fig)
         base = {"figure": f"{fig['bench']}.{fig['name']}", "unit": fig["unit"], "about": fig["about"]}
         narrow = {k: fig[k] for k in ("corners", "reason") if k in fig}
         temps = fig.get("temps", TEMPS)
@@ -255,11 +261,11 @@ def rows_of(spec: dict) -> list[tuple[dict, int]]:
             rows.append(({"name": name, **base, **fig["binding"], **narrow, "at": {"temp": temps}},
                          fig["line"]))
             if "temps" not in fig:
-                rows.append(({"name": f"{name}_{HOT}c", **base, **fig["binding"], "stretch": True,
+                rows.append(({"name": hot_name, **base, **fig["binding"], "stretch": True,
                               "corners": ["typ"], "reason": HOT_REASON, "at": {"temp": [HOT]}},
                              fig["line"]))
         if "stretch" in fig:
-            rows.append(({"name": f"{name}_stretch", **base, **fig["stretch"], "stretch": True,
+            rows.append(({"name": goal_name, **base, **fig["stretch"], "stretch": True,
                           **narrow, "at": {"temp": temps}}, fig["line"]))
     return rows
 

@@ -11,7 +11,7 @@ import pytest
 
 from crenel import datasheet
 from crenel.errors import InputError
-from crenel.spec import CORNER_NAMES, HOT, TEMPS, read_spec
+from crenel.spec import CORNER_NAMES, HOT, TEMPS, read_spec, row_names
 from handcalc import hand_iout, hand_rdiff
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,14 +45,14 @@ def write_csv(path: Path, rows: list[tuple]) -> Path:
 
 def figure_rows(spec: dict, fig: dict, value_at) -> list[tuple]:
     """Every row signoff writes for one figure; value_at(row, corner, temp) gives each value."""
-    name = f"{spec['short']}_{fig['row']}"
+    name, hot_name, goal_name = row_names(spec, fig)
     corners = fig.get("corners", CORNER_NAMES)
     temps = fig.get("temps", TEMPS)
     rows = []
-    for row in (name, f"{name}_stretch") if "stretch" in fig else (name,):
+    for row in (name, goal_name) if "stretch" in fig else (name,):
         rows += [(row, c, t, value_at(row, c, t), fig["unit"]) for c in corners for t in temps]
     if "temps" not in fig:
-        rows.append((f"{name}_{HOT}c", "typ", HOT, value_at(f"{name}_{HOT}c", "typ", HOT), fig["unit"]))
+        rows.append((hot_name, "typ", HOT, value_at(hot_name, "typ", HOT), fig["unit"]))
     return rows
 
 
@@ -98,11 +98,11 @@ def test_every_swing_and_current_figure_has_one_case():
 def test_just_past_the_limit_at_one_temperature(tmp_path, case):
     spec, spec_path = spec_of(case["cell"])
     fig = figure(spec, case["figure"])
-    name = f"{spec['short']}_{fig['row']}"
+    name, _, goal_name = row_names(spec, fig)
     assert case["temp"] in fig.get("temps", TEMPS) and case["corner"] in fig.get("corners", CORNER_NAMES)
 
     def value_at(row, corner, temp):
-        hit = row in (name, f"{name}_stretch") and (corner, temp) == (case["corner"], case["temp"])
+        hit = row in (name, goal_name) and (corner, temp) == (case["corner"], case["temp"])
         return case["past"] if hit else case["inside"]
 
     values_path = write_csv(tmp_path / "values.csv", figure_rows(spec, fig, value_at))
@@ -461,6 +461,15 @@ def test_run_after_its_record_fails(run_tree):
     datasheet.record(Path("signoff/crenel.toml"), out)
     (run_tree / "build" / "signoff" / "crenel" / "report.json").write_text('{"verdict": "PASS"}')
     with pytest.raises(InputError, match=r"crenel\.run\.json: records another run"):
+        datasheet.read_run(Path("signoff/crenel.toml"))
+
+
+def test_report_without_figures_fails(run_tree):
+    out = run_tree / "printed.txt"
+    out.write_text("SIGNOFF OPEN crenel\n")
+    (run_tree / "build" / "signoff" / "crenel" / "report.json").write_text('["garbled"]')
+    datasheet.record(Path("signoff/crenel.toml"), out)
+    with pytest.raises(InputError, match=r"report\.json: no figures"):
         datasheet.read_run(Path("signoff/crenel.toml"))
 
 
