@@ -31,12 +31,14 @@ HOT = 150
 HOT_REASON = "the 150 C column is information only"
 
 TOP_REQUIRED = ("cell", "short", "about", "supplies")
-TOP_OPTIONAL = ("config", "figures", "termination_ohm", "bias_current_ua", "swing_mv",
+TOP_OPTIONAL = ("config", "figures", "paths", "termination_ohm", "bias_current_ua", "swing_mv",
                 "target_rate_gbps", "width_goal")
 NOMINAL_FIELDS = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps")
 FIGURE_REQUIRED = ("name", "bench", "unit", "about", "binding")
 FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason", "note", "resolution")
+PATH_KEYS = ("pin", "terminal", "rated_ma")
 NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
+TERMINAL = re.compile(r"([A-Za-z][A-Za-z0-9_]*)\.([1-9][0-9]*)\Z")     # CDL element and node number
 
 
 class _Spec:
@@ -175,6 +177,17 @@ def read_spec(path: Path) -> dict:
     elif "width_goal" in top:
         s.fail(top["width_goal"], f"width_goal: a cell of {config} is no ring cell")
 
+    paths = []
+    if "paths" in top:
+        node = top["paths"]
+        if not isinstance(node, yaml.SequenceNode) or not node.value:
+            s.fail(node, "paths must be a list of one or more current paths")
+        for item in node.value:
+            current = read_path(s, item)
+            if any(p["pin"] == current["pin"] for p in paths):
+                s.fail(item, f"pin {current['pin']} has a current path already")
+            paths.append(current)
+
     figures = []
     if "figures" in top:
         node = top["figures"]
@@ -183,7 +196,21 @@ def read_spec(path: Path) -> dict:
         for item in node.value:
             figures.append(read_figure(s, item))
     return {"cell": cell, "short": short, "about": about, "config": config, "ring": ring,
-            "width_goal": width_goal, "figures": figures}
+            "width_goal": width_goal, "figures": figures, "paths": paths}
+
+
+def read_path(s: _Spec, item) -> dict:
+    """A current path: the pin, the device terminal it feeds (CDL element.node) and its rated mA."""
+    f = s.mapping(item, "a current path", PATH_KEYS, ())
+    terminal = s.text(f["terminal"], "terminal")
+    if not TERMINAL.match(terminal):
+        s.fail(f["terminal"], f"terminal '{terminal}' must be a CDL element and its node number, "
+                              "e.g. RP.1")
+    rated = s.number(f["rated_ma"], "rated_ma")
+    if rated <= 0:
+        s.fail(f["rated_ma"], "rated_ma must be above 0")
+    return {"pin": s.name(f["pin"], "pin"), "terminal": terminal, "rated_ma": rated,
+            "line": item.start_mark.line + 1}
 
 
 def read_figure(s: _Spec, item) -> dict:

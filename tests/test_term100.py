@@ -35,9 +35,9 @@ def test_rdiff_simulated_against_hand_calculation():
     sim = float(rows[0]["value"])
     # Known differences, of opposite sign: the extracted netlist sets
     # postsim=1, so the model takes rqrc = 4.5 ohm*um of each end's contact
-    # resistance out (4.5 ohm in all for four ends of 4 um legs), as the
+    # resistance out (1.7 ohm in all for four ends of 10.5 um legs), as the
     # extracted wiring carries it; and the extraction adds the straps' wiring
-    # (Rw* in the extracted netlist, about 2.8 ohm on each of inp and inn).
+    # (Rw* in the extracted netlist, about 1.2 ohm on each of inp and inn).
     print(f"term100 rdiff at typ, 27 C: hand {hand:.3f} ohm, signoff sim {sim:.3f} ohm")
     assert abs(sim - hand) / hand < 0.10
 

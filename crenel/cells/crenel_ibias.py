@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from crenel import draw
+from crenel.checks.em import CurrentPaths, record_path
 from crenel.frame import Frame, um
 from crenel.ring import Ring
 
@@ -323,6 +324,7 @@ def _pnp_y(index: int) -> float:
 def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     report = draw.DrawingReport(NAME)
     b = _Builder(ring, report)
+    b.paths = CurrentPaths(NAME)
     _draw_pnp_wiring(b)
     _draw_nmos(b)
     _draw_pmos(b)
@@ -337,6 +339,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     _add_polyres(ly, top, b, report)
     b.frame.draw_outline(ly, top, report)
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
+    b.paths.write(record_path(out_dir, NAME))
     return path, report
 
 
@@ -519,6 +522,9 @@ def _draw_pmos(b: _Builder) -> None:
         x = drains[0].x
         b.wire(out, m2, x - 0.15, drains[0].y - 0.15, x + 0.15, b.ring.height)
         b.wire(out, m2, x - 0.15, b.ring.height - 2.0, x + 0.15, b.ring.height, pin=True)
+        # the output's whole current: the strap above the last drain
+        b.paths.metal(out, "Metal2", (x - 0.15, max(s.y for s in drains), x + 0.15, b.ring.height), "y",
+                      "strap, last drain to top edge")
     b.wire("pgc", poly, OUT_AX[0] - 0.48, PGC_BUS_Y - 0.15, 10.95, PGC_BUS_Y + 0.15)
     b.poly_contact("pgc", 10.8, PGC_BUS_Y, along="x")
     b.hline("pgc", m1, PGC_BUS_Y, 10.8, PGC_UP_X, w=0.16)

@@ -1,26 +1,4 @@
-"""crenel_term100: the 100 ohm differential termination, a ring slice.
-
-Circuit (cdl/crenel_term100.cdl): two rppd legs, inp to vcm and vcm to inn,
-each w = 4 um, l = 0.5 um, over substrate tied to iovss by one ptap.
-
-Leg size.  The kit's rppd model (libs.tech/ngspice/models/resistors_mod.lib)
-gives R = rsh * l / (w + 6 nm) + 2 * 35 ohm*um / w, with rsh = 260 ohm/sq at
-res_typ.  Rppd.e sets l >= 0.5 um, so 50 ohm needs w = (260 * 0.5 + 70) / 50
-= 4 um: R = 32.45 + 17.5 = 49.95 ohm a leg.
-
-Floor plan (um, cell origin at the lower left; the slice is 5 um wide):
-  - the legs lie across the slice, current along x, side by side and mirror
-    images about x = 2.5: inp head | p body | shared vcm head | n body | inn head.
-    The two Rppd instances overlap at the vcm head so exactly that their
-    contact columns coincide (x = 2.5); the bodies stay 0.56 um apart (Sal.b 0.42).
-  - inp, vcm and inn rise on equal Metal2 straps to the top edge, where they
-    are the cell's pins; mirror symmetry keeps the two legs' wiring equal, which
-    the leg_ratio row (0.98 to 1.02) asks for.  Stacked legs would fit 4 um but
-    give the lower leg a strap about 5 um longer.
-  - one ptap under the iovss rail (y 126 to 134) ties the substrate below the
-    resistors to iovss through Via1 and Via2.
-  - x < 1 and x > 4 are the frame's edge zones: rails only.
-"""
+"""crenel_term100: the 100 ohm differential termination, a 10 um ring slice."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -28,16 +6,25 @@ from pathlib import Path
 import klayout.db as db
 
 from crenel import draw
+from crenel.checks.em import CurrentPaths, record_path
 from crenel.frame import Frame, um
 from crenel.ring import Ring
 
 NAME = "crenel_term100"
 LEF_CLASS = "PAD INOUT"
 PIN_DIRECTIONS = {"inp": "INOUT", "inn": "INOUT", "vcm": "INOUT"}
-WIDTH_UM = 5.0
-LEG_W_UM = 4.0
-LEG_L_UM = 0.5
-LEG_Y_UM = 176.0          # centre line of the legs
+# Legs: the kit's rppd model gives R = rsh * l / (w + 6 nm) + 2 * 35 ohm*um / w,
+# 49.5 ohm at typ (260 ohm/sq) for these.  w is set by current: 4.5 mA needs
+# 3.75 um at 1.2 mA/um, 7.5 um at half that, and the heads need 30 contacts
+# (0.15 mA each at half the process value), which a 10.5 um head holds.  l
+# centres rdiff between the corners (91 to 109 ohm at slow, fast and -40 to 125 C).
+WIDTH_UM = 10.0
+LEG_W_UM = 10.5
+LEG_L_UM = 1.73
+LEG_Y_UM = 172.5          # centre line of the legs
+# Straps: 4.5 mA needs 2.25 um of Metal2; three straps share the 8 um core.
+STRAP_W_UM = 2.5
+STRAP_GAP_UM = 0.25       # Mn.e: 0.24 between wide Metal2 lines
 TAP_Y_UM = 130.0          # centre of the substrate tie, inside the iovss rail 126 to 134
 POLYRES = (128, 0)        # PolyRes: the kit's resistor recognition layer
 
@@ -68,10 +55,12 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     nets["inn"].childports += rn.ports["port2"]
     layouter = cell.new_circuitlayouter()
 
+    # Legs across the slice, mirrored about its centre: inp head | p body | vcm
+    # head | n body | inn head.  The two Rppds overlap at the vcm head so that
+    # their contact columns coincide, and the mirror keeps both legs' wiring equal.
     # Rppd draws its length along y with port1 at the bottom; turned by 270
-    # degrees, port1 lies to the left.  Both legs run port1 to port2 left to
-    # right: inp -> vcm, vcm -> inn.
-    cont_off = 0.5 * LEG_L_UM + rppd.min_contact_space + 0.5 * cont.width   # 0.53 um
+    # degrees, port1 lies to the left.
+    cont_off = 0.5 * LEG_L_UM + rppd.min_contact_space + 0.5 * cont.width
     x_p, x_n = xc - cont_off, xc + cont_off
     lay_p = layouter.place(rp, x=x_p, y=LEG_Y_UM, rotation=geo.Rotation.R270)
     lay_n = layouter.place(rn, x=x_n, y=LEG_Y_UM, rotation=geo.Rotation.R270)
@@ -86,7 +75,11 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
         raise RuntimeError(f"Rppd heads are not in the order inp, vcm, inn: {heads}")
 
     # Straps: Via1 rows on each head, Metal2 from the head to the top edge (the pin).
-    strap_w = 0.5
+    # The straps share the core equally; each head lies under its own strap.
+    pitch = STRAP_W_UM + STRAP_GAP_UM
+    strap_x = {"inp": xc - pitch, "vcm": xc, "inn": xc + pitch}
+    legs = {"inp": x_p, "vcm": x_p, "inn": x_n}
+    paths = CurrentPaths(NAME)
     for name, head in heads.items():
         net = nets[name]
         layouter.add_wire(
@@ -95,10 +88,22 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
             bottom_enclosure="tall", top_enclosure="tall",
         )
         strap = geo.Rect(
-            left=head.center.x - strap_w / 2, bottom=head.bottom,
-            right=head.center.x + strap_w / 2, top=ring.height,
+            left=strap_x[name] - STRAP_W_UM / 2, bottom=head.bottom,
+            right=strap_x[name] + STRAP_W_UM / 2, top=ring.height,
         )
+        if not (strap.left <= head.left and head.right <= strap.right):
+            raise RuntimeError(f"the {name} head {head} is not under its strap {strap}")
         layouter.add_wire(net=net, wire=metal2, pin=metal2.pin, shape=strap)
+
+        # Each pin's whole current: strap, Via1 and Cont on its head, then the leg
+        head_box = (head.left, head.bottom, head.right, head.top)
+        paths.metal(name, "Metal2", (strap.left, strap.bottom, strap.right, strap.top), "y",
+                    "strap, head to top edge")
+        paths.cuts(name, "Via1", head_box, f"Via1 on the {name} head")
+        paths.cuts(name, "Cont", head_box, f"Cont on the {name} head")
+        leg = legs[name]
+        paths.rppd(name, (leg - LEG_L_UM / 2, LEG_Y_UM - LEG_W_UM / 2, leg + LEG_L_UM / 2,
+                          LEG_Y_UM + LEG_W_UM / 2), "x", f"rppd body {'rp' if leg == x_p else 'rn'}")
     report.pdkmaster("Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin")
 
     # Substrate tie: ptap (Activ in pSD) with Cont, Metal1, Via1, Metal2, Via2 up to the iovss rail.
@@ -148,5 +153,6 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     frame.draw_outline(ly, top, report)
 
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
+    paths.write(record_path(out_dir, NAME))
     return path, report
 

@@ -1,0 +1,349 @@
+"""`crenel check-em CELL ...`: drawn current paths against the process's maximum current densities."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from crenel.errors import InputError
+from crenel.frame import DRAWING, METAL_GDS, TEXT
+from crenel.spec import read_spec, write_atomic
+
+# SG13G2 Process Specification, sections 2.8 Rppd and 2.15 Maximum Current
+# Densities, all for 11 years at 105 C.  Lines: mA/um above the narrow range,
+# and a fixed mA up to its top width.
+LINE_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
+                  "TopMetal1": 15.0, "TopMetal2": 16.0, "rppd": 1.2}
+NARROW = {"Metal1": (0.36, 0.36), "Metal2": (0.3, 0.6), "Metal3": (0.3, 0.6),
+          "Metal4": (0.3, 0.6), "Metal5": (0.3, 0.6)}
+MIN_WIDTH_UM = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
+                "TopMetal1": 1.64, "TopMetal2": 2.0, "rppd": 0.5}
+CUT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
+          "TopVia1": 1.4, "TopVia2": 10.0}
+# The process values end at 105 C; at 125 C we hold half of them, as a goal.
+STRETCH = 0.5
+
+# The kit's GDS numbers (libs.tech/klayout/tech/sg13g2.map)
+CUT_GDS = {"Cont": 6, "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133}
+GATPOLY = (5, 0)
+POLYRES = (128, 0)
+
+KINDS = ("metal", "cuts", "rppd")
+FLOWS = ("x", "y")
+TERMINAL = re.compile(r"([A-Za-z][A-Za-z0-9_]*)\.([1-9][0-9]*)\Z")
+
+
+# What a generator records
+
+@dataclass
+class Region:
+    kind: str                                   # metal, cuts or rppd
+    layer: str                                  # the kit's name; "rppd" for a body
+    box: tuple[float, float, float, float]      # um: left, bottom, right, top
+    flow: str | None                            # x or y for metal and rppd
+    what: str
+
+
+class CurrentPaths:
+    """The regions that carry each pin's whole current, in order from the pin."""
+
+    def __init__(self, cell: str):
+        self.cell = cell
+        self.paths: dict[str, list[Region]] = {}
+
+    def _add(self, pin: str, region: Region) -> None:
+        self.paths.setdefault(pin, []).append(region)
+
+    def metal(self, pin: str, layer: str, box, flow: str, what: str) -> None:
+        self._add(pin, Region("metal", layer, tuple(box), flow, what))
+
+    def cuts(self, pin: str, layer: str, box, what: str) -> None:
+        self._add(pin, Region("cuts", layer, tuple(box), None, what))
+
+    def rppd(self, pin: str, box, flow: str, what: str) -> None:
+        self._add(pin, Region("rppd", "rppd", tuple(box), flow, what))
+
+    def write(self, out: Path) -> Path:
+        data = {"cell": self.cell,
+                "paths": {pin: [asdict(r) for r in regions] for pin, regions in self.paths.items()}}
+        write_atomic(out, json.dumps(data, indent=1) + "\n")
+        return out
+
+
+def record_path(gds_dir: Path, cell: str) -> Path:
+    return gds_dir / f"{cell}.em.json"
+
+
+def read_record(path: Path, cell: str) -> dict[str, list[Region]]:
+    if not path.is_file():
+        raise InputError(path, None, f"no record of current paths: run `crenel layout {cell}`")
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeError) as err:
+        raise InputError(path, None, f"cannot read: {err}") from None
+    except json.JSONDecodeError as err:
+        raise InputError(path, err.lineno, f"garbled JSON: {err.msg}") from None
+    if not isinstance(data, dict) or data.get("cell") != cell or not isinstance(data.get("paths"), dict):
+        raise InputError(path, None, f"not a record of {cell}'s current paths")
+    paths = {}
+    for pin, regions in data["paths"].items():
+        if not isinstance(regions, list) or not regions:
+            raise InputError(path, None, f"path {pin}: no regions")
+        paths[pin] = [_region(path, pin, r) for r in regions]
+    return paths
+
+
+def _region(path: Path, pin: str, raw) -> Region:
+    try:
+        region = Region(**raw)
+        box = tuple(float(v) for v in region.box)
+    except (TypeError, ValueError) as err:
+        raise InputError(path, None, f"path {pin}: garbled region {raw!r} ({err})") from None
+    known = {"metal": LINE_MA_PER_UM.keys() - {"rppd"}, "cuts": CUT_MA.keys(), "rppd": {"rppd"}}
+    if region.kind not in KINDS or region.layer not in known[region.kind]:
+        raise InputError(path, None, f"path {pin}: unknown region {region.kind} on {region.layer}")
+    if len(box) != 4 or not all(map(math.isfinite, box)) or box[0] >= box[2] or box[1] >= box[3]:
+        raise InputError(path, None, f"path {pin}: box {region.box} is not left, bottom, right, top")
+    if (region.kind == "cuts") != (region.flow is None) or (region.flow not in FLOWS + (None,)):
+        raise InputError(path, None, f"path {pin}: flow {region.flow!r} for a {region.kind} region")
+    region.box = box
+    return region
+
+
+# Process values
+
+def allowed_ma(layer: str, width_um: float) -> float:
+    """Current a line of this width may carry (105 C)."""
+    if width_um < MIN_WIDTH_UM[layer] - 1e-9:
+        return 0.0
+    density = LINE_MA_PER_UM[layer] * width_um
+    if layer in NARROW and width_um <= NARROW[layer][0] + 1e-9:
+        return max(NARROW[layer][1], density)
+    return density
+
+
+def needed_width(layer: str, current_ma: float) -> float:
+    """The narrowest line that carries current_ma (105 C)."""
+    if layer in NARROW and current_ma <= NARROW[layer][1]:
+        return MIN_WIDTH_UM[layer]
+    return max(MIN_WIDTH_UM[layer], current_ma / LINE_MA_PER_UM[layer])
+
+
+def needed_cuts(layer: str, current_ma: float) -> int:
+    return math.ceil(current_ma / CUT_MA[layer] - 1e-9)
+
+
+# Measured in the GDS
+
+class Drawn:
+    def __init__(self, gds: Path, cell: str):
+        if not gds.is_file():
+            raise InputError(gds, None, f"no layout: run `crenel layout {cell}`")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(gds))
+        except RuntimeError as err:
+            raise InputError(gds, None, f"not a readable layout: {err}") from None
+        self.top = self.layout.cell(cell)
+        if self.top is None:
+            raise InputError(gds, None, f"no cell {cell} in the layout")
+        self.gds = gds
+
+    def region(self, gds_layer: tuple[int, int]) -> db.Region:
+        index = self.layout.find_layer(*gds_layer)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def box(self, box) -> db.Box:
+        to_dbu = lambda v: int(round(v / self.layout.dbu))
+        return db.Box(*(to_dbu(v) for v in box))
+
+    def labels(self, text: str) -> list[tuple[str, db.Point]]:
+        found = []
+        for name, number in METAL_GDS.items():
+            index = self.layout.find_layer(number, TEXT)
+            if index is None:
+                continue
+            it = self.top.begin_shapes_rec(index)
+            while not it.at_end():
+                shape = it.shape()
+                if shape.is_text() and shape.text_string == text:
+                    placed = shape.text.transformed(it.trans())
+                    found.append((name, db.Point(placed.x, placed.y)))
+                it.next()
+        return found
+
+    def cross_section(self, region: db.Region, box: db.Box, flow: str) -> float:
+        """Narrowest width across the flow within box, in um (0 where a band is empty)."""
+        clipped = region & db.Region(box)
+        lo, hi = (box.bottom, box.top) if flow == "y" else (box.left, box.right)
+        cuts = {lo, hi}
+        for poly in clipped.each():
+            for point in poly.each_point_hull():
+                value = point.y if flow == "y" else point.x
+                if lo < value < hi:
+                    cuts.add(value)
+        edges = sorted(cuts)
+        narrowest = math.inf
+        for a, b in zip(edges, edges[1:]):
+            band = db.Box(box.left, a, box.right, b) if flow == "y" else db.Box(a, box.bottom, b, box.top)
+            narrowest = min(narrowest, (clipped & db.Region(band)).area() / (b - a))
+        return narrowest * self.layout.dbu
+
+    def count_cuts(self, layer: str, box: db.Box) -> int:
+        cuts = self.region((CUT_GDS[layer], DRAWING))
+        return sum(1 for poly in cuts.each() if box.contains(poly.bbox().p1) and box.contains(poly.bbox().p2))
+
+
+# The check
+
+@dataclass
+class Finding:
+    cell: str
+    pin: str
+    region: Region
+    drawn: float
+    needed: float
+    needed_stretch: float
+    ratio: float                 # rated current over the allowed one (105 C values)
+
+    @property
+    def met(self) -> bool:
+        return self.ratio <= 1.0 + 1e-9
+
+    @property
+    def stretch_met(self) -> bool:
+        return self.ratio <= STRETCH + 1e-9
+
+    def line(self) -> str:
+        r = self.region
+        if r.kind == "cuts":
+            drawn, needed = f"{self.drawn:.0f} cuts", f"{self.needed:.0f} (stretch {self.needed_stretch:.0f})"
+        else:
+            drawn, needed = f"{self.drawn:.3f} um", f"{self.needed:.3f} um (stretch {self.needed_stretch:.3f})"
+        margin = (self.drawn / self.needed - 1) * 100 if self.needed else math.inf
+        verdict = ("met" if self.met else "MISSED") + "; stretch " + ("met" if self.stretch_met else "missed")
+        return (f"{self.cell} {self.pin:7s} {r.layer:9s} {r.what:32s} drawn {drawn:>10s}  needs {needed:28s}"
+                f" margin {margin:+7.1f}%  current {self.ratio:.3f} of the process value  {verdict}")
+
+
+def worst(findings: list[Finding]) -> Finding:
+    """The finding with the highest current over its process value; the first of equals."""
+    top = findings[0]
+    for finding in findings[1:]:
+        if finding.ratio > top.ratio:
+            top = finding
+    return top
+
+
+def terminal_net(cdl: Path, cell: str, terminal: str) -> str:
+    """The net on a CDL element's node (element.node) within the cell's subcircuit."""
+    if not cdl.is_file():
+        raise InputError(cdl, None, "no schematic")
+    element, node = TERMINAL.match(terminal).groups()
+    inside = False
+    lines = cdl.read_text(encoding="utf-8").splitlines()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == cell
+        elif head == ".ENDS":
+            inside = False
+        elif inside and words[0].upper() == element.upper():
+            nodes = [w for w in words[1:] if "=" not in w]
+            if int(node) > len(nodes) - 1:          # the last word before parameters is the model
+                raise InputError(cdl, number, f"{element} has no node {node}")
+            return nodes[int(node) - 1]
+    raise InputError(cdl, None, f"no element {element} in subcircuit {cell}")
+
+
+def check_cell(cell: str, specs: Path, gds_dir: Path, cdl_dir: Path) -> list[Finding]:
+    spec_file = specs / f"{cell}.yaml"
+    spec = read_spec(spec_file)
+    if not spec["paths"]:
+        raise InputError(spec_file, None, "names no current path")
+    record_file = record_path(gds_dir, cell)
+    record = read_record(record_file, cell)
+    drawn = Drawn(gds_dir / f"{cell}.gds", cell)
+    rated = {p["pin"]: p for p in spec["paths"]}
+    for pin in record:
+        if pin not in rated:
+            raise InputError(spec_file, None, f"the layout records a current path for {pin}, "
+                                              "which the spec does not rate")
+
+    findings = []
+    for pin, path in rated.items():
+        if pin not in record:
+            raise InputError(spec_file, path["line"], f"the layout has no current path for pin {pin} "
+                                                      f"({record_file} records {', '.join(record) or 'none'})")
+        net = terminal_net(cdl_dir / f"{cell}.cdl", cell, path["terminal"])
+        if net != pin:
+            raise InputError(spec_file, path["line"], f"terminal {path['terminal']} is on net {net}, "
+                                                      f"not on pin {pin}")
+        regions = record[pin]
+        first = regions[0]
+        box = drawn.box(first.box)
+        if first.kind != "metal" or not any(layer == first.layer and box.contains(point)
+                                            for layer, point in drawn.labels(pin)):
+            raise InputError(record_file, None, f"path {pin} does not start at a {pin} label "
+                                                "on its first metal")
+        current = path["rated_ma"]
+        for region in regions:
+            findings.append(judge(cell, pin, region, current, drawn))
+    return findings
+
+
+def judge(cell: str, pin: str, region: Region, current: float, drawn: Drawn) -> Finding:
+    box = drawn.box(region.box)
+    if region.kind == "cuts":
+        count = drawn.count_cuts(region.layer, box)
+        ratio = current / (count * CUT_MA[region.layer]) if count else math.inf
+        return Finding(cell, pin, region, count, needed_cuts(region.layer, current),
+                       needed_cuts(region.layer, current / STRETCH), ratio)
+    if region.kind == "metal":
+        shapes = drawn.region((METAL_GDS[region.layer], DRAWING))
+    else:
+        shapes = drawn.region(GATPOLY) & drawn.region(POLYRES)
+    width = drawn.cross_section(shapes, box, region.flow)
+    allowed = allowed_ma(region.layer, width)
+    ratio = current / allowed if allowed else math.inf
+    return Finding(cell, pin, region, width, needed_width(region.layer, current),
+                   needed_width(region.layer, current / STRETCH), ratio)
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="crenel check-em", description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--specs", type=Path, default=Path("specs"))
+    ap.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of CELL.gds and CELL.em.json")
+    ap.add_argument("--cdl", type=Path, default=Path("cdl"))
+    ap.add_argument("--bench", action="store_true",
+                    help="print em_ratio for signoff, and exit 0 once every path is measured")
+    args = ap.parse_args(argv)
+
+    highest, misses = 0.0, 0
+    for cell in args.cells:
+        findings = check_cell(cell, args.specs, args.gds, args.cdl)
+        for finding in findings:
+            print(finding.line())
+        top = worst(findings)
+        missed = [f for f in findings if not f.met]
+        goals = sum(1 for f in findings if not f.stretch_met)
+        print(f"crenel check-em: {cell}: {len(findings)} regions; worst {top.ratio:.3f} of the process "
+              f"value ({top.pin}, {top.region.what}); {len(missed)} missed, {goals} past the stretch value",
+              file=sys.stderr)
+        highest, misses = max(highest, top.ratio), misses + len(missed)
+    if args.bench:
+        print(f"em_ratio = {highest:.4g}")
+        return 0
+    return 1 if misses else 0

@@ -1,0 +1,9 @@
+# Test case: inn is drawn as a current path but not rated here; crenel check-em must fail.
+cell: crenel_term100
+short: term100
+about: crenel_term100 with inn left out
+supplies: {vdd: 1.2, iovdd: 3.3}
+width_goal: no kit cell
+paths:
+  - {pin: inp, terminal: RP.1, rated_ma: 4.5}
+  - {pin: vcm, terminal: RP.2, rated_ma: 4.5}

@@ -1,0 +1,8 @@
+# Test case: a rated current of 0 (line 8); the spec must fail there.
+cell: crenel_term100
+short: term100
+about: a rated current of zero
+supplies: {vdd: 1.2, iovdd: 3.3}
+width_goal: no kit cell
+paths:
+  - {pin: inp, terminal: RP.1, rated_ma: 0}

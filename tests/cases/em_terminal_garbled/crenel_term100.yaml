@@ -1,0 +1,8 @@
+# Test case: a terminal without its node number (line 8); the spec must fail there.
+cell: crenel_term100
+short: term100
+about: a terminal that names no node
+supplies: {vdd: 1.2, iovdd: 3.3}
+width_goal: no kit cell
+paths:
+  - {pin: inp, terminal: RP, rated_ma: 4.5}
