@@ -4,13 +4,15 @@ SHELL := /bin/bash
 PY ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
-CRENEL := $(VENV)/bin/crenel
+# Run as a module from the project's root, so that a copy of the project (a
+# signoff fault) runs its own sources and not those the venv was installed from.
+CRENEL := $(VPY) -m crenel
 STATS := $(VPY) -m crenel.runstats
 # Ring cells drawn so far, and the signoff configurations.
 CELLS := crenel_term100 crenel_ibias
 CONFIGS := signoff/crenel.toml
 
-.PHONY: all venv layout lef lef-update reports spec signoff datasheets datasheets-check test pytest stats clean
+.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest stats clean
 
 all: signoff reports datasheets
 
@@ -40,6 +42,10 @@ reports: layout
 spec: venv
 	$(CRENEL) spec
 
+# Current paths of every ring cell against the process's current densities.
+check-em: layout
+	$(CRENEL) check-em $(CELLS)
+
 # signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; OPEN (all failures pending) exits 0.
 # Its printed verdict and the commit go into build/signoff/NAME.run.json for the datasheets.
 signoff: lef spec
@@ -62,7 +68,7 @@ pytest: lef
 stats:
 	@$(STATS) summary $(CONFIGS)
 
-test: pytest signoff datasheets-check
+test: pytest check-em signoff datasheets-check
 	@$(MAKE) --no-print-directory stats
 	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 

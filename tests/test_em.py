@@ -219,3 +219,21 @@ def test_command_fails_on_a_miss(work):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "vcm" in run.stdout and "MISSED" in run.stdout and "1 missed" in run.stderr
+
+
+# --- against the extraction ------------------------------------------------------
+
+def test_extracted_widths_agree(work):
+    em.cross_check(check(work), CASES / "em_extracted_ok.spice", CELL)
+
+
+@pytest.mark.parametrize("case, line, words", [
+    ("em_extracted_narrow.spice", None, "no extracted rppd of w=10.500u"),
+    ("em_extracted_other_cell.spice", None, "no subcircuit crenel_term100"),
+    ("em_extracted_no_width.spice", 3, "an rppd without w"),
+    ("em_extracted_missing.spice", None, "no extracted netlist"),
+])
+def test_extraction_that_disagrees_fails(work, case, line, words):
+    with pytest.raises(InputError) as err:
+        em.cross_check(check(work), CASES / case, CELL)
+    assert err.value.line == line and words in err.value.message

@@ -267,6 +267,40 @@ def terminal_net(cdl: Path, cell: str, terminal: str) -> str:
     raise InputError(cdl, None, f"no element {element} in subcircuit {cell}")
 
 
+def extracted_rppd_widths(netlist: Path, cell: str) -> list[float]:
+    """w in um of each rppd in the cell's subcircuit of an extracted netlist."""
+    if not netlist.is_file():
+        raise InputError(netlist, None, "no extracted netlist")
+    widths, inside, found = [], False, False
+    for number, line in enumerate(netlist.read_text(encoding="utf-8").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and "rppd" in words:
+            match = re.search(r"\bw=([0-9.eE+-]+)u\b", line)
+            if not match:
+                raise InputError(netlist, number, "an rppd without w in um")
+            widths.append(float(match.group(1)))
+    if not found:
+        raise InputError(netlist, None, f"no subcircuit {cell}")
+    return widths
+
+
+def cross_check(findings: list[Finding], netlist: Path, cell: str) -> None:
+    """Each rppd body measured here is an rppd of the same width in the extraction."""
+    widths = extracted_rppd_widths(netlist, cell)
+    for finding in findings:
+        if finding.region.kind == "rppd" and not any(abs(w - finding.drawn) < 0.0025 for w in widths):
+            raise InputError(netlist, None, f"{finding.pin}: no extracted rppd of w={finding.drawn:.3f}u "
+                                            f"(the extraction has {', '.join(map(str, widths)) or 'none'})")
+
+
 def check_cell(cell: str, specs: Path, gds_dir: Path, cdl_dir: Path) -> list[Finding]:
     spec_file = specs / f"{cell}.yaml"
     spec = read_spec(spec_file)
@@ -329,11 +363,15 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--cdl", type=Path, default=Path("cdl"))
     ap.add_argument("--bench", action="store_true",
                     help="print em_ratio for signoff, and exit 0 once every path is measured")
+    ap.add_argument("--netlist", type=Path,
+                    help="an extracted netlist whose rppd widths must equal the bodies measured here")
     args = ap.parse_args(argv)
 
     highest, misses = 0.0, 0
     for cell in args.cells:
         findings = check_cell(cell, args.specs, args.gds, args.cdl)
+        if args.netlist:
+            cross_check(findings, args.netlist, cell)
         for finding in findings:
             print(finding.line())
         top = worst(findings)
