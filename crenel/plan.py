@@ -18,8 +18,8 @@ Transcribed from the plan ('Crenel: architecture'):
 - 'Benches': the kit pad's HBM run (`kitpad_hbm`), whose figures are the
   binding limits of the pads' HBM rows.
 - 'Order of work': the step that builds each item.
-- The cases of the second review of the plan (doc/design_review.rst): each
-  rule that review adds to a part not built yet, as a case of that part.
+- The design review's second-round findings S1 to S5 (doc/design_review.rst):
+  each rule they add to a part not built yet, as a case of that part.
 
 The signoff check names of each kind are transcribed from `signoff help checks`.
 
@@ -240,7 +240,7 @@ PLAN: tuple[Item, ...] = (
     _case("klayout-only-path", 1,
           "the whole-cell klayout.db drawing path, taken and reported when PDKMaster cannot be installed",
           Files("crenel/draw_klayout.py")),
-    # The second review of the plan (doc/design_review.rst): rules for parts not built yet
+    # Design review, findings S1 to S5: rules for parts not built yet
     _case("review2_tx_every_corner", 5,
           "crenel_tx at 1.25 Gb/s judged at every corner and temperature: errors 0 and a "
           "horizontal eye of at least 0.5 UI at the far end; rising and falling delay limited apart",

@@ -1,85 +1,311 @@
-Second review of the crenel plan
-================================
+Design review
+=============
 
-Cases found by reading the plan ('Crenel: architecture') and its first-release
-specification; nothing was simulated for them. Each case below held for the
-plan as written. When the cases were written, none of the parts they concern
-was built (only crenel_term100 was), so no simulation could show them; each
-rule goes into the part's description when the part is built, and until then
-stands in ``signoff/pending`` as a ``todo:case:review2_*`` row, checked by
-``tests/test_pending.py`` through ``crenel/plan.py``. Case 4 is now built.
+This is the project's one record of the design review of the plan ('Design
+review of the crenel plan'). Each finding has a row that gives the case that
+failed, its severity, the fix, and what covers it today: a test, a signoff row
+or check, or a make target. Where nothing covers it yet, the row names the
+step of the plan that will build it ('Crenel: architecture', section Order of
+work) and its key in ``signoff/pending``.
 
-1. The driver is judged at 1.25 Gb/s only at the typical corner
----------------------------------------------------------------
+The figures in the failing-case column are the review's, from the finding of
+the same number. A ``todo:`` key leaves ``signoff/pending`` when its item is
+built, and the row here is updated in the same commit.
 
-The plan gives crenel_tx a rate row at ``typ`` only, and at ``slow`` and
-``fast`` only settled swing, a mean delay and currents. A level shifter that
-delays rising edges by 100 ps and falling ones by 800 ps has a mean of 450 ps
-(within 500 ps) and long runs still reach full swing, yet an isolated bit is
-nearly lost: every row passes and the link fails.
+The review graded R1 to R10 and R14 to R18 as serious and R19 as minor. It
+gave no grade to S1 to S5, R11 to R13, R20 and R21, so the grades given to
+those rows are the project's, not the review's.
 
-Rule for crenel_tx: binding rows at 1.25 Gb/s at every corner and
-temperature, bit errors 0 and a horizontal eye of at least 0.5 UI at the far
-end; rising and falling delay limited apart. Pending:
-``todo:case:review2_tx_every_corner``.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 24 28
 
-2. The corners always move both supplies together
--------------------------------------------------
-
-The plan's corners are ``typ`` (1.2/3.3 V), ``slow`` (ss, 1.08/3.0 V, res
-wcs) and ``fast`` (ff, 1.32/3.6 V, res bcs). The supplies are independent in a
-chip, so a level shifter whose 1.08 V NMOS gates must overcome HV PMOS with
-3.6 V of drive is never run at its worst, and ss MOS never meets low rppd,
-where a V/R bias current is highest and tail headroom least.
-
-Rule for crenel_ibias, crenel_rx and crenel_tx: binding corners ss and ff at
-vdd/iovdd 1.08/3.6 V and 1.32/3.0 V, and ss at 1.08/3.0 V with resistors at
-bcs. crenel_term100 holds no MOS; its rows already run at both rppd extremes
-(bcs at ``fast``, wcs at ``slow``). Pending: ``todo:case:review2_split_supplies``.
-
-3. Nothing stresses the receiver's and driver's pads with ESD
--------------------------------------------------------------
-
-The plan's HBM source is applied only to the supply clamps' rails. No row
-stresses ``padp`` or ``padn`` or sizes the primary diodes, so diodes drawn at
-the antenna size pass DRC and LVS and help speed, while a 2 kV strike puts
-about 1.33 A through them or into the driver's HV drains and back-termination.
-
-Rule for crenel_rx and crenel_tx: binding HBM rows for each pad, both
-polarities, against ``iovdd`` and ``iovss`` with the clamp present, limiting
-pad and gate voltages and the diode current per drawn width. Pending:
-``todo:case:review2_pad_hbm``.
-
-4. The bias cell's enable has no level, and no row switches it
---------------------------------------------------------------
-
-``en`` is a core-side pin of a cell on ``iovdd``; the plan states neither its
-level nor a row that toggles it. Driven from 1.2 V logic against a 3.6 V
-supply, an input PMOS keeps 2.5 V of gate drive, and a self-biased reference
-enabled after the supplies settle has no supply edge to leave its zero-current
-state.
-
-Rule for crenel_ibias: ``en`` active high at ``vdd`` levels; binding rows for
-start-up from an ``en`` edge with settled supplies, start-up on a slow supply
-ramp, and the disabled current, at 1.08/3.6 V too.
-
-Built with crenel_ibias: ``en`` drives an inverter on ``vdd`` and an HV latch on
-``iovdd``, and the start-up circuit senses the core current rather than a
-supply edge. The rows ``ibias_startup_en_us``, ``ibias_startup_ramp_us`` and
-``ibias_ioff_ua`` are judged at every corner and temperature of the limits
-file. The 1.08/3.6 V point waits for the split-supply corners, which stay
-pending under ``todo:case:review2_split_supplies``.
-
-5. The converter's CML input level is undefined
------------------------------------------------
-
-crenel_rx may deliver 300 mV differential, but crenel_cml2cmos's delay and
-duty rows name no input swing or common mode, and the receiver's rows are
-judged at its own output. The demonstrator checks the converted data at
-``typ`` only, so a receive path stuck at ss, -40 C and 1.08 V passes both
-cells.
-
-Rule for the converters and the demonstrator: one CML swing and common-mode
-range for every cell; crenel_cml2cmos judged at the limits of that range;
-errors and duty at ``Y`` when driven by the extracted crenel_rx, at every
-corner and temperature. Pending: ``todo:case:review2_cml_levels``.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1. Pre-driver on ``vdd`` cannot steer the HV output pair
+     - At ``slow`` and -40 C an ``sg13_hv_nmos`` needs about 0.96 V of gate
+       drive, so gates driven from 1.08 V leave the tail almost no headroom.
+       A pair wide enough to make up for it is too slow to drive in one bit.
+     - serious
+     - A level shifter to ``iovdd`` and an HV pre-driver with at least 2 V of
+       gate swing. ``tx_iovdd_ma`` is budgeted at 16 mA.
+     - Step 6 (crenel_tx): rows ``tx_swing_mv`` and ``tx_errors`` at ``slow``
+       and -40 C, and the headroom working in ``specs/crenel_tx.yaml``.
+       Pending under ``todo:cell:crenel_tx``.
+   * - R2. Receiver cannot take both input common modes
+     - With the loads on ``vdd``, a 2.9 V common mode puts the pair's source
+       above its drains, so it has no gain. At 1.2 V, ss and -40 C the
+       degenerated tail is left about 0.25 V.
+     - serious
+     - A first stage with loads on ``iovdd``, then a level-shifting stage to
+       CML on ``vdd``, with a PMOS pair added where 1.2 V needs one. The high
+       common mode is ``vddio`` - 0.3 V.
+     - Step 5 (crenel_rx, benches): row ``rx_errors`` at both common modes,
+       every corner and temperature, and the headroom working in
+       ``specs/crenel_rx.yaml``. Pending under ``todo:cell:crenel_rx``.
+   * - R3. Driver swing and current rows exclude each other
+     - At rppd's bcs corner the back-termination is 47 ohm, so 500 mV needs
+       10.6 mA of tail. The current row caps it near 11.8 mA, and a tail
+       mirrored from an 80 to 120 uA bias spans 1.5 to 1, so no mirror ratio
+       meets both rows.
+     - serious
+     - crenel_ibias makes V/R on rppd, so the tail tracks the
+       back-termination. Every bench that needs a bias uses the extracted
+       crenel_ibias.
+     - Now: row ``ibias_iout_ua`` at every corner and temperature, and
+       ``tests/test_ibias.py::test_iout_against_hand_calculation``. Step 6:
+       rows ``tx_swing_mv`` and ``tx_iovdd_ma`` with crenel_ibias in the
+       bench. Step 9: ``demo_tx_swing_mv`` and ``demo_iovdd_ma``. Pending
+       under ``todo:cell:crenel_tx`` and ``todo:cell:crenel_demo``.
+   * - R4. Clamp bench measured its own stimulus
+     - A current forced for 1 us makes the on-time read about 1 us for any RC,
+       so a doubled trigger resistor passes.
+     - serious
+     - Three benches: an HBM source for ``vclamp_v``, a supply step for
+       ``ton_us`` (timed as R16 sets out), and a slow ramp for ``ramp_ma`` and
+       ``leak_ua``.
+     - Step 4 (crenel_clamp33): benches ``clamp33_esd``, ``clamp33_trigger``
+       and ``clamp33_ramp``, and the fault ``clamp_r_times_two``, which must
+       fail ``spec:clamp33_ton_us``. Pending under ``todo:cell:crenel_clamp33``
+       and ``todo:fault:clamp_r_times_two``.
+   * - R5. Converter's bias had no source
+     - The demonstrator's crenel_ibias fed only rx and tx, so
+       crenel_cml2cmos's ``IB`` floats. Three 120 uA outputs also break a
+       300 uA supply limit.
+     - serious
+     - A third output ``ib_core`` for the converter. ``isupply_ua`` is the
+       reference's own current (at most 150 uA) and each output is judged
+       apart.
+     - Now: rows ``ibias_isupply_ua`` and ``ibias_iout_ua``, and
+       ``tests/test_ibias.py::test_dc_bench_on_ideal_cell``. Step 8:
+       crenel_cml2cmos. Step 9: ``demo_errors`` with the converter on
+       ``ib_core``. Pending under ``todo:cell:crenel_cml2cmos`` and
+       ``todo:cell:crenel_demo``.
+   * - R6. Ring reader and the kit's supply pads
+     - sg13g2_IOPadVdd's TopMetal2 supply rails are short stubs at the side
+       edges. A reader that insists all pads agree rejects the kit's LEF, and
+       one that merges shapes draws a rail across the pad span.
+     - serious
+     - A rail is a supply pin that spans the full width, read from the signal
+       pads and fillers. Supply pads are checked only at those heights, and
+       pad stubs are never rails.
+     - ``tests/test_ring.py``: ``test_lef_passes_with_the_values_in_its_text``
+       on the kit's LEF, and ``test_bad_case_fails_naming_file_and_line`` on
+       a rail moved, a net missing and garbled text.
+   * - R7. Heavy benches overran the time limits
+     - A full rate sweep of PRBS7 at every corner cost 3 to 11 CPU-hours for
+       the demonstrator alone, far past CI and signoff's 30-minute run limit.
+     - serious
+     - Budgets in CPU-minutes. One PRBS7 period at the target rate at each
+       point, the rate search at ``typ`` only, and the demonstrator at
+       ``typ`` only.
+     - Now: ``make test`` (target ``stats``, ``crenel/runstats.py``) prints
+       the CPU-minutes of each step, configuration and bench, tested in
+       ``tests/test_runstats.py``. Rows ``rx_rate_gbps``, ``tx_rate_gbps`` and
+       ``demo_*`` carry ``corners = ["typ"]`` with the reason. The heavy
+       benches come at steps 5, 6 and 9.
+   * - R8. KLayout LVS stand-in never gated CI
+     - ``make test`` ran only pytest and signoff, so a wrong diode area passed
+       in every cell with diodes. A ``tool:`` row under a signoff key that
+       does not fail would have had to go.
+     - serious
+     - ``make test`` runs ``make lvs-klayout``. A fault changes one
+       dantenna's ``p`` and must fail it. The row is keyed
+       ``crenel-own:lvs-klayout:diode_perimeter``.
+     - Step 5 (crenel_rx, the first cell with a diode): target
+       ``lvs-klayout`` and the fault ``diode_perimeter``. Pending under
+       ``todo:case:lvs-klayout`` and ``todo:fault:diode_perimeter``.
+   * - R9. Diodes written with ``a`` and ``p`` alone
+     - The kit's ngspice diode model sizes by ``w`` and ``l``, and signoff's
+       LVS compares area only through them. A diode given only ``a`` and
+       ``p`` simulates at the default size.
+     - serious
+     - The CDL gives ``w``, ``l``, ``a`` and ``p`` together.
+     - Step 5: the KLayout stand-in on every cell with diodes, and
+       ``crenel/geometry.py`` with its unit test. Step 10: the case
+       ``lvsdev_dant``. Pending under ``todo:case:lvs-klayout``,
+       ``todo:case:geometry`` and ``todo:case:lvsdev_dant``.
+   * - R10. Memory budget per process
+     - 8 GB a process with 8 parallel ngspice runs is 64 GB on a 24 GB
+       machine.
+     - serious
+     - 16 GB for the whole run.
+     - ``make test`` (target ``stats``) prints the greatest peak memory of
+       any step, tested in
+       ``tests/test_runstats.py::test_summary_takes_the_greatest_peak_and_sums_cpu``.
+       No test fails on the figure itself.
+   * - S1. Driver judged at the typical corner only
+     - A level shifter that delays rising edges far more than falling ones
+       keeps a fair mean delay and full swing, but an isolated bit nearly
+       vanishes. Every crenel_tx row still passes.
+     - serious
+     - ``tx_errors`` and ``tx_eye_ui`` at every corner and temperature.
+       Rising and falling delay are separate rows for every cell with a
+       delay.
+     - The rows are written (``tx_errors``, ``tx_eye_ui``,
+       ``tx_delay_rise_ps``, ``tx_delay_fall_ps``, and the rise and fall rows
+       of crenel_rx and the converters). Step 6 measures them. Pending under
+       ``todo:case:review2_tx_every_corner``.
+   * - S2. Supplies always moved together
+     - A level shifter sized at 1.08/3.0 V can stick at 1.08/3.6 V, and slow
+       MOS never met low rppd, where the bias is highest and headroom least.
+     - serious
+     - Six corners: ``shift_weak``, ``shift_strong`` and ``bias_high`` join
+       ``typ``, ``slow`` and ``fast``.
+     - ``crenel spec`` writes the six corners, tested in
+       ``tests/test_spec.py``. The bench rows of crenel_term100 and
+       crenel_ibias run at them in ``signoff/crenel_central.toml``, and the
+       other cells take them as they are built.
+   * - S3. No ESD stress on the pads
+     - Primary diodes drawn at antenna size pass DRC and LVS, then a 2 kV zap
+       puts 1.33 A through a sub-micron diode or into the driver's HV drains.
+     - serious
+     - A pad HBM bench on each rx and tx pad, both polarities, against both
+       rails, with extracted crenel_clamp33. crenel_clamp33 is built before
+       the pads.
+     - Steps 5 and 6: the ``hbm_*`` rows of crenel_rx and crenel_tx. Pending
+       under ``todo:case:review2_pad_hbm`` and ``todo:case:kitpad_hbm``.
+   * - S4. Bias enable had no level and was never switched
+     - ``en`` tied to ``iovdd`` passes in the bench. In a chip, ``en`` at
+       1.08 V under 3.6 V leaves an input PMOS on, and a reference enabled
+       after the supplies settle may stay at zero current.
+     - serious
+     - ``en`` is a core-side input at ``vdd`` levels, active high and
+       level-shifted in the cell. Start-up from an ``en`` edge, from a 1 ms
+       ramp, and the disabled current are rows.
+     - Rows ``ibias_startup_en_us``, ``ibias_startup_ramp_us`` and
+       ``ibias_ioff_ua`` at every corner and temperature (benches
+       ``benches/ibias_en.sp``, ``benches/ibias_ramp.sp`` and
+       ``benches/ibias_dc.sp``), and ``tests/test_ibias.py``:
+       ``test_startup_benches_on_late_cell``,
+       ``test_startup_benches_print_run_length_when_dead``,
+       ``test_startup_en_against_finer_step`` and
+       ``test_dc_bench_on_ideal_cell``.
+   * - S5. Core-side CML level undefined
+     - crenel_rx may deliver 300 mV while crenel_cml2cmos is tested with
+       600 mV at a convenient common mode. At ss and -40 C the converter
+       sticks and both cells pass.
+     - serious
+     - One core CML standard (300 to 800 mV p-p, common mode ``vdd`` - 0.25 V
+       to ``vdd`` - 0.05 V). The converter is judged at its four extremes and
+       crenel_rx at the converter's ``Y``.
+     - Rows ``rx_swing_mv``, ``rx_vcm_mv``, ``rx_y_errors`` and
+       ``rx_y_duty_pct`` are written. Step 5 measures them and step 8 builds
+       crenel_cml2cmos's bench. Pending under
+       ``todo:case:review2_cml_levels``.
+   * - R11. No path rated for its current
+     - crenel_term100 carried up to 4.5 mA through a Metal2 strap, vias and
+       contacts that the process specification rates at 1.0, 3.2 and 3.3 mA
+       (11 years at 105 C), and nothing measured it.
+     - serious
+     - Each current path is rated in its spec and sized to the process
+       specification's current densities. crenel_term100 is redrawn wider.
+     - ``crenel check-em`` (``crenel/checks/em.py``, tested in
+       ``tests/test_em.py``), run on every ring cell by ``make test`` through
+       the target ``check-em``. Row ``term100_em_ratio`` (bench
+       ``term100_check_em`` in ``signoff/crenel_central.toml``, binding at
+       most 1.0, stretch at most 0.5). Fault ``term100_strap_narrow``, whose
+       command runs ``crenel check-em``. Rows ``rx_em_ratio`` and
+       ``tx_em_ratio`` come at steps 5 and 6.
+   * - R12. CI budget did not fit a 2-core machine
+     - 200 CPU-minutes is 100 minutes on 2 cores, past the 60 minutes in
+       which CI must end.
+     - serious
+     - At most 100 CPU-minutes, with the estimate kept as a table in the plan.
+     - ``.ci/run`` prints the total CPU-minutes against the budget of 100
+       (``crenel/runstats.py``). No test fails on the figure itself.
+   * - R13. Pad HBM bench needed a later clamp
+     - crenel_rx's HBM rows need extracted crenel_clamp33, which was to be
+       built after it.
+     - minor
+     - crenel_clamp33 is built before the pads.
+     - The plan's order: crenel_clamp33 at step 4, crenel_rx at 5, crenel_tx
+       at 6. ``crenel/plan.py`` holds the same steps, and
+       ``tests/test_pending.py::test_real_todo_reasons_name_the_plan_step``
+       holds every ``todo:`` reason to them.
+   * - R14. Pad voltages cannot come from the antenna diode models
+     - The kit's dantenna and dpantenna are reverse-only models. Forward they
+       need thousands of volts to carry 1.33 A, so the HBM rows fail on every
+       design.
+     - serious
+     - Primary diodes sized by geometry (at least 116 um of perimeter per pad
+       and direction). The HBM bench uses the kit's forward ESD diode models
+       and is judged against sg13g2_IOPadIn.
+     - Steps 5 and 6: ``crenel check-esd`` with rows
+       ``rx_diode_perimeter_um`` and ``tx_diode_perimeter_um``, and the
+       ``hbm_*`` rows with their limits from the kit pad's run. Pending under
+       ``todo:case:check-esd`` and ``todo:case:kitpad_hbm``.
+   * - R15. Clamp limit left no room for the pads
+     - With the clamp at a 6.0 V limit the pad reads about 8.1 V, and 6.0 V on
+       ``iovdd`` is past the HV NMOS's drain breakdown.
+     - serious
+     - ``clamp33_vclamp_v`` at most 5.0 V binding and 4.0 V stretch.
+     - The rows are written. Step 4 measures them with bench
+       ``clamp33_esd``. Pending under ``todo:cell:crenel_clamp33``.
+   * - R16. Strong clamp collapsed the trigger bench
+     - A 10 ohm step source gives at most 330 mA, so a clamp strong enough for
+       the pads pulls the rail down and its gate never switches cleanly.
+       ``ton_us`` read wrong with or without the fault.
+     - serious
+     - The trigger step comes from 0.1 ohm, ``ton_us`` is timed on the clamp
+       current, and ``gate_crossings`` must be 1. The 10 ohm power-up is
+       judged for no oscillation and no latch-on.
+     - Step 4: rows ``clamp33_ton_us``, ``clamp33_trigger_gate_crossings``
+       and ``clamp33_ramp_gate_crossings``, and the fault
+       ``clamp_r_times_two``. Pending under ``todo:cell:crenel_clamp33`` and
+       ``todo:fault:clamp_r_times_two``.
+   * - R17. CI estimate was 118 CPU-minutes
+     - The rate search's runs, the 150 C twins and the clamp fault were on no
+       line of the estimate.
+     - serious
+     - Every run counted, the polarity fault on the ``typ`` rate row, and no
+       rate search in the demonstrator. The estimate is 99.5 with no margin.
+     - ``.ci/run`` prints the total CPU-minutes against 100
+       (``crenel/runstats.py``).
+   * - R18. HBM source was an ideal step
+     - Without the standard's inductor the rail spikes within picoseconds,
+       before any trigger can answer.
+     - serious
+     - One HBM source, 100 pF at 2 kV through 1.5 kohm and 7.5 uH, for every
+       ESD bench.
+     - Step 4: bench ``clamp33_esd``. Steps 5 and 6: the pad HBM benches.
+       Each says the source in its title. Pending under
+       ``todo:cell:crenel_clamp33`` and ``todo:case:review2_pad_hbm``.
+   * - R19. Start-up timing and the demonstrator's ``en``
+     - Timed from the start of a 1 ms ramp, any design reads at least 450 us,
+       and timed from its end a late start passes. The demonstrator had no
+       pin for ``en``.
+     - minor
+     - Start-up is timed from the ramping supply's 90%. ``en`` is a
+       demonstrator pin driven by its bench.
+     - Now: benches ``benches/ibias_startup.sp``, ``benches/ibias_en.sp`` and
+       ``benches/ibias_ramp.sp``, with rows ``ibias_startup_us``,
+       ``ibias_startup_en_us`` and ``ibias_startup_ramp_us``, and
+       ``tests/test_ibias.py::test_startup_benches_on_late_cell`` and
+       ``test_startup_against_finer_step_and_longer_ramp``. Step 9: the
+       demonstrator's ``en`` pin and its LVS. Pending under
+       ``todo:cell:crenel_demo``.
+   * - R20. CI must run the central cells first
+     - One configuration held every ring cell, so a broken clamp and a broken
+       receiver failed in the same run with no order.
+     - minor
+     - The central cells have their own configuration, run first.
+     - ``signoff/crenel_central.toml`` (with
+       ``signoff/crenel_central.limits.toml``) holds crenel_term100 and
+       crenel_ibias, and the other central cells as they come. ``make test``
+       runs it first and ``signoff/crenel.toml`` only when it passes. The
+       converters' configuration comes at step 8, pending under
+       ``todo:case:crenel_core.toml``.
+   * - R21. crenel_term100's LEF has no site and little OBS
+     - OpenROAD stops with ``ODB-0186`` on the unknown site
+       ``sg13g2_ioSite`` when the design's LEF is read first. The OBS covers
+       a small patch, so a router may use the slice.
+     - serious
+     - Every ring cell's LEF carries the kit's ``SITE sg13g2_ioSite`` block
+       and OBS over the whole cell on the layers the kit's cells block.
+     - ``crenel/lef.py`` writes both, tested in ``tests/test_lef.py``
+       together with an OpenROAD read of the LEF. Signoff's ``rebuilt``
+       holds ``lef/`` to a fresh build.

@@ -43,12 +43,12 @@ signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
     specs/           one YAML specification a cell; `crenel spec` writes
                      signoff/crenel.limits.toml (ring cells, demonstrator) and
                      signoff/crenel_core.limits.toml (converters) from them
-    cdl/  lef/  benches/  reports/  docs/
+    cdl/  lef/  benches/  reports/
     datasheets/      one page a cell, generated from a signoff run (below)
     signoff/         configurations, generated limits, pending
     tests/           test_*.py; cases/ (inputs written here), fixtures/, faults/
-    docs/review.md   what covers each finding of the design review of the plan
-    doc/design_review.rst   the second review's cases and the rules they add
+    doc/design_review.rst   the design review of the plan: one row a finding,
+                     with its fix and the test or step that covers it
 
 After a layout change, `make lef-update` copies the new abstracts into `lef/`
 and `make reports` rewrites `reports/drawing-paths.md`; commit both.
