@@ -18,8 +18,8 @@ Transcribed from the plan ('Crenel: architecture'):
 - 'Benches': the kit pad's HBM run (`kitpad_hbm`), whose figures are the
   binding limits of the pads' HBM rows.
 - 'Order of work': the step that builds each item.
-- The cases of the second review of the plan (doc/design_review.rst): each
-  rule that review adds to a part not built yet, as a case of that part.
+- The design review's second-round findings S1 to S5 (doc/design_review.rst):
+  each rule they add to a part not built yet, as a case of that part.
 
 The signoff check names of each kind are transcribed from `signoff help checks`.
 
@@ -177,9 +177,9 @@ PLAN: tuple[Item, ...] = (
     # 'The cells' and 'The frame'
     _cell("crenel_term100", 1, "ring slice: two rppd legs of 50 ohm with a centre tap"),
     _cell("crenel_ibias", 2, "ring slice: V/R current reference on iovdd, outputs ib_rx ib_tx ib_core"),
-    _cell("crenel_rx", 4, "ring cell, 2 pitches: differential receiver pad"),
-    _cell("crenel_tx", 5, "ring cell, 2 pitches: CML output driver pad"),
-    _cell("crenel_clamp33", 6, "ring slice: RC-triggered iovdd-iovss clamp"),
+    _cell("crenel_rx", 5, "ring cell, 2 pitches: differential receiver pad"),
+    _cell("crenel_tx", 6, "ring cell, 2 pitches: CML output driver pad"),
+    _cell("crenel_clamp33", 4, "ring slice: RC-triggered iovdd-iovss clamp"),
     _cell("crenel_clamp12", 7, "ring slice: RC-triggered vdd-vss clamp"),
     _cell("crenel_secprot", 7, "ring slice: secondary protection"),
     _cell("crenel_spacer1", 7, "ring slice: rails only, one pad pitch"),
@@ -189,11 +189,11 @@ PLAN: tuple[Item, ...] = (
     _cell("crenel_cmos2cml", 8, "row cell on CoreSite: 1.2 V CMOS in, CML pair out"),
     _cell("crenel_demo", 9, "the demonstrator segment"),
     # 'Faults' and 'LVS device handling'
-    _fault("tail_out_of_box", 4, "moves the receiver's tail NMOS out of its nBuLay box; must fail lvs:crenel_rx"),
-    _fault("dpantenna_on_ptap", 4, "ties a dpantenna cathode to a ptap1; must fail lvs:crenel_rx"),
-    _fault("rx_polarity", 4, "swaps the receiver's output pair; must fail spec:rx_errors"),
-    _fault("diode_perimeter", 4, "changes one dantenna's p; must fail the command make lvs-klayout"),
-    _fault("clamp_r_times_two", 6, "doubles the clamp's trigger rppd; must fail spec:clamp33_ton_us"),
+    _fault("tail_out_of_box", 5, "moves the receiver's tail NMOS out of its nBuLay box; must fail lvs:crenel_rx"),
+    _fault("dpantenna_on_ptap", 5, "ties a dpantenna cathode to a ptap1; must fail lvs:crenel_rx"),
+    _fault("rx_polarity", 5, "swaps the receiver's output pair; must fail spec:rx_rate_gbps"),
+    _fault("diode_perimeter", 5, "changes one dantenna's p; must fail the command make lvs-klayout"),
+    _fault("clamp_r_times_two", 4, "doubles the clamp's trigger rppd; must fail spec:clamp33_ton_us"),
     _fault("term100_strap_narrow", 3,
            "narrows one of crenel_term100's straps below its rated current's width; "
            "must fail the command crenel check-em"),
@@ -216,21 +216,21 @@ PLAN: tuple[Item, ...] = (
     _case("lvsdev.toml", 10, "signoff configuration of kind analog for the LVS device cases",
           Files("signoff/lvsdev.toml")),
     # 'Checks signoff does not make, and their stand-ins'; views
-    _case("lvs-klayout", 4, "the kit's KLayout LVS on every cell with a diode, run by make test",
+    _case("lvs-klayout", 5, "the kit's KLayout LVS on every cell with a diode, run by make test",
           MakeTarget("lvs-klayout")),
-    _case("check-oxide", 4, "crenel check-oxide: every MOS on a pad net is HV",
+    _case("check-oxide", 5, "crenel check-oxide: every MOS on a pad net is HV",
           Files("crenel/checks/oxide.py")),
-    _case("check-guards", 4, "crenel check-guards: each pad-facing device inside a closed tap ring",
+    _case("check-guards", 5, "crenel check-guards: each pad-facing device inside a closed tap ring",
           Files("crenel/checks/guards.py")),
     _case("check-em", 3, "crenel check-em: drawn cross-sections and cut counts of each rated path",
           Files("crenel/checks/em.py")),
-    _case("check-esd", 4, "crenel check-esd: primary diode perimeter on each pad, from the CDL",
+    _case("check-esd", 5, "crenel check-esd: primary diode perimeter on each pad, from the CDL",
           Files("crenel/checks/esd.py")),
-    _case("kitpad_hbm", 4,
+    _case("kitpad_hbm", 5,
           "the pad HBM bench run once on sg13g2_IOPadIn; its figures, with the run named, are the "
           "binding limits of the pads' hbm_pad_v and hbm_gate_v rows",
           LimitsNames(("rx_hbm_pad_v", "rx_hbm_gate_v", "tx_hbm_pad_v", "tx_hbm_gate_v"))),
-    _case("geometry", 4, "crenel/geometry.py: diode area and perimeter helper",
+    _case("geometry", 5, "crenel/geometry.py: diode area and perimeter helper",
           Files("crenel/geometry.py")),
     _case("datasheet", 3, "crenel datasheet: datasheets/CELL.md from spec/values.csv",
           Files("crenel/datasheet.py")),
@@ -240,8 +240,8 @@ PLAN: tuple[Item, ...] = (
     _case("klayout-only-path", 1,
           "the whole-cell klayout.db drawing path, taken and reported when PDKMaster cannot be installed",
           Files("crenel/draw_klayout.py")),
-    # The second review of the plan (doc/design_review.rst): rules for parts not built yet
-    _case("review2_tx_every_corner", 5,
+    # Design review, findings S1 to S5: rules for parts not built yet
+    _case("review2_tx_every_corner", 6,
           "crenel_tx at 1.25 Gb/s judged at every corner and temperature: errors 0 and a "
           "horizontal eye of at least 0.5 UI at the far end; rising and falling delay limited apart",
           AllOf((Files("crenel/cells/crenel_tx.py"),
@@ -250,7 +250,7 @@ PLAN: tuple[Item, ...] = (
           "binding corners where the supplies move apart for crenel_ibias, crenel_rx, crenel_tx: "
           "ss and ff at vdd/iovdd 1.08/3.6 V and 1.32/3.0 V, and ss at 1.08/3.0 V with res bcs",
           LimitsNames(("ss_lv_hv", "ss_hv_lv", "ff_lv_hv", "ff_hv_lv", "ss_res_bcs"))),
-    _case("review2_pad_hbm", 4,
+    _case("review2_pad_hbm", 5,
           "HBM rows on each crenel_rx and crenel_tx pad, both polarities, against iovdd and iovss "
           "with the clamp present: pad and gate voltages; primary diode perimeter on each pad",
           AllOf((Files("crenel/cells/crenel_rx.py"), Files("crenel/cells/crenel_tx.py"),
