@@ -1,7 +1,9 @@
-"""`crenel lef`: the committed abstract, its rails against the ring reader, its pins, and bad layouts."""
+"""`crenel lef`: the committed abstracts, their site and OBS against the kit, and bad layouts."""
 from __future__ import annotations
 
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,10 +14,11 @@ import pytest
 from crenel.cells import crenel_term100 as term100
 from crenel.errors import InputError
 from crenel.frame import METAL_GDS, PIN, PR_BOUNDARY, TEXT, um
-from crenel.lef import abstract
+from crenel.lef import abstract, check, read_kit
 from crenel.ring import NETS, Rail, read_ring
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
 COMMITTED = ROOT / "lef" / f"{term100.NAME}.lef"
 RING = read_ring()
 
@@ -100,12 +103,14 @@ def test_missing_gds_fails_naming_it(tmp_path):
     assert err.value.path == str(gds)
 
 
-def one_pin_gds(tmp_path, label_x_um):
-    """A cell 'x' with one Metal2 pin shape x 1 to 2 um and its label at x = label_x_um."""
+def one_pin_gds(tmp_path, label_x_um, metal3_top_um=None):
+    """A ring-high cell 'x' with one Metal2 pin shape x 1 to 2 um and its label at x = label_x_um."""
     ly = db.Layout()
     ly.dbu = 0.001
     cell = ly.create_cell("x")
-    cell.shapes(ly.layer(*PR_BOUNDARY)).insert(db.Box(0, 0, um(3), um(3)))
+    cell.shapes(ly.layer(*PR_BOUNDARY)).insert(db.Box(0, 0, um(3), um(RING.height)))
+    if metal3_top_um is not None:
+        cell.shapes(ly.layer(METAL_GDS["Metal3"], 0)).insert(db.Box(um(1), um(170), um(2), um(metal3_top_um)))
     m2 = METAL_GDS["Metal2"]
     cell.shapes(ly.layer(m2, 0)).insert(db.Box(um(1), um(1), um(2), um(2)))
     cell.shapes(ly.layer(m2, PIN)).insert(db.Box(um(1), um(1), um(2), um(2)))
@@ -134,3 +139,82 @@ def test_garbled_gds_fails_naming_it(tmp_path):
     with pytest.raises(InputError, match="not a readable layout") as err:
         abstract(gds, "x", "PAD INOUT", {})
     assert err.value.path == str(gds)
+
+
+@pytest.mark.parametrize("top_um, fails", [(178.0, False), (178.005, True)])   # the kit's Metal3 OBS ends at 178
+def test_metal_past_the_kits_obs_and_on_no_pin_fails(tmp_path, top_um, fails):
+    gds = one_pin_gds(tmp_path, 1.5, metal3_top_um=top_um)
+    if not fails:
+        assert "RECT 0.000 0.000 3.000 178.000" in abstract(gds, "x", "PAD INOUT", {})
+        return
+    with pytest.raises(InputError, match="outside the kit's Metal3 OBS") as err:
+        abstract(gds, "x", "PAD INOUT", {})
+    assert err.value.path == str(gds)
+
+
+# Site block and OBS against the kit
+
+@pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("*.lef")), ids=lambda p: p.name)
+def test_committed_lef_holds_the_kits_site_and_obs(lef):
+    assert check(lef) == [lef.stem]
+
+
+def test_case_ok_passes():
+    assert check(CASES / "lef_ring_ok.lef") == ["case_ring"]
+
+
+@pytest.mark.parametrize("case, line, message", [
+    ("lef_no_site.lef", None, "no SITE sg13g2_ioSite block"),
+    ("lef_site_size.lef", 9, "'SIZE 1.00 BY 181.00 ;', the kit has 'SIZE 1.00 BY 180.00 ;'"),
+    ("lef_obs_no_via2.lef", 27, "no OBS on Via2"),
+    ("lef_obs_short.lef", 29, "Metal1 is 0.000 0.000 2.000 179.999"),
+    ("lef_obs_narrow.lef", 41, "TopMetal2 is 0.000 8.500 1.999 132.500"),
+    ("lef_obs_over.lef", 33, "Metal3 is 0.000 0.000 2.000 180.000"),
+    ("lef_garbled.lef", 35, "expected 4 numbers"),
+])
+def test_case_fails_at_its_line(case, line, message):
+    path = CASES / case
+    with pytest.raises(InputError) as err:
+        check(path)
+    assert (err.value.path, err.value.line) == (str(path), line)
+    assert message in err.value.message
+
+
+def test_missing_lef_fails_naming_it(tmp_path):
+    with pytest.raises(InputError, match="no such file") as err:
+        check(tmp_path / "absent.lef")
+    assert err.value.path == str(tmp_path / "absent.lef")
+
+
+def test_kit_fillers_that_disagree_fail(tmp_path):
+    kit = CASES / "ring_trimmed_ok.lef"
+    trimmed, full = read_kit(kit), read_kit()
+    assert (trimmed.site, trimmed.height, trimmed.obs) == (full.site, full.height, full.obs)
+    lines = kit.read_text().split("\n")
+    macro = lines.index("MACRO sg13g2_Filler400")
+    at = lines.index("      RECT 0.000 8.500 2.000 132.500 ;", macro)
+    lines[at] = "      RECT 0.000 0.000 2.000 132.500 ;"
+    path = tmp_path / "kit.lef"
+    path.write_text("\n".join(lines))
+    with pytest.raises(InputError, match="sg13g2_Filler400: height or OBS") as err:
+        read_kit(path)
+    assert err.value.line == macro + 1
+
+
+def test_openroad_reads_the_ring_lefs_ahead_of_the_kits(tmp_path):
+    # ORFS reads TECH_LEF, SC_LEF, then ADDITIONAL_LEFS, where a design's own
+    # LEFs come before the platform's sg13g2_io.lef.
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref"
+    lefs = [kit / "sg13g2_stdcell/lef/sg13g2_tech.lef", kit / "sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+            ROOT / "lef/crenel_term100.lef", ROOT / "lef/crenel_ibias.lef", kit / "sg13g2_io/lef/sg13g2_io.lef"]
+    script = tmp_path / "read.tcl"
+    script.write_text("".join(f"read_lef {lef}\n" for lef in lefs) + "".join(
+        f"puts \"site {name} [[[[ord::get_db] findMaster {name}] getSite] getName]\"\n"
+        for name in ("crenel_term100", "crenel_ibias")))
+    run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True)
+    out = run.stdout + run.stderr
+    assert run.returncode == 0, out
+    assert not re.search(r"WARNING|ERROR|Error", out), out
+    assert "site crenel_term100 sg13g2_ioSite" in out and "site crenel_ibias sg13g2_ioSite" in out
