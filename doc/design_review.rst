@@ -202,14 +202,19 @@ those rows are the project's, not the review's.
        (11 years at 105 C), and nothing measured it.
      - serious
      - Each current path is rated in its spec and sized to the process
-       specification's current densities. crenel_term100 is redrawn wider.
-     - ``crenel check-em`` (``crenel/checks/em.py``, tested in
-       ``tests/test_em.py``), run on every ring cell by ``make test`` through
-       the target ``check-em``. Row ``term100_em_ratio`` (bench
-       ``term100_check_em`` in ``signoff/crenel_central.toml``, binding at
-       most 1.0, stretch at most 0.5). Fault ``term100_strap_narrow``, whose
-       command runs ``crenel check-em``. Rows ``rx_em_ratio`` and
-       ``tx_em_ratio`` come at steps 5 and 6.
+       specification's current densities. crenel_term100 is redrawn from 5 to
+       10 um: 2.5 um straps, 10.5 um legs with 31 contacts and 25 vias a head.
+       crenel_ibias's three outputs are rated at 0.12 mA.
+     - ``crenel check-em`` (``crenel/checks/em.py``), run on every ring cell
+       by ``make test`` through the target ``check-em``. Its tests in
+       ``tests/test_em.py``: a strap, a cut set and an rppd body each just
+       past and just inside its limit, the strap's needed width against the
+       hand figure of 2.25 um, and bad specs, records and netlists. Row
+       ``term100_em_ratio`` (bench ``term100_check_em`` in
+       ``signoff/crenel_central.toml``, binding at most 1.0, stretch at most
+       0.5). Fault ``term100_strap_narrow``, whose command runs ``crenel
+       check-em``. Rows ``rx_em_ratio`` and ``tx_em_ratio`` come at steps 5
+       and 6.
    * - R12. CI budget did not fit a 2-core machine
      - 200 CPU-minutes is 100 minutes on 2 cores, past the 60 minutes in
        which CI must end.
@@ -300,12 +305,17 @@ those rows are the project's, not the review's.
        converters' configuration comes at step 8, pending under
        ``todo:case:crenel_core.toml``.
    * - R21. crenel_term100's LEF has no site and little OBS
-     - OpenROAD stops with ``ODB-0186`` on the unknown site
-       ``sg13g2_ioSite`` when the design's LEF is read first. The OBS covers
-       a small patch, so a router may use the slice.
+     - Read after the tech LEF and before the kit's I/O LEF, as ORFS orders
+       them, the LEF gives ``ODB-0186`` (unknown site ``sg13g2_ioSite``). The
+       OBS covers a small patch, so a router may use the slice.
      - serious
-     - Every ring cell's LEF carries the kit's ``SITE sg13g2_ioSite`` block
-       and OBS over the whole cell on the layers the kit's cells block.
-     - ``crenel/lef.py`` writes both, tested in ``tests/test_lef.py``
-       together with an OpenROAD read of the LEF. Signoff's ``rebuilt``
-       holds ``lef/`` to a fresh build.
+     - Every ring cell's LEF carries the kit's ``SITE sg13g2_ioSite`` block,
+       and OBS across the whole cell width on each layer and height that the
+       kit's fillers block (Metal1, Metal2, Via1 and Via2 over the full
+       height, Metal3 to TopMetal1 up to 178 um, TopMetal2 from 8.5 to
+       132.5 um).
+     - ``crenel/lef.py`` writes both, read from the kit's LEF.
+       ``tests/test_lef.py``: ``test_committed_lef_holds_the_kits_site_and_obs``,
+       the failing cases of ``test_case_fails_at_its_line`` (no site block
+       among them), and ``test_openroad_reads_the_ring_lefs_ahead_of_the_kits``.
+       Signoff's ``rebuilt`` holds ``lef/`` to a fresh build.
