@@ -6,9 +6,10 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 CRENEL := $(VENV)/bin/crenel
 STATS := $(VPY) -m crenel.runstats
-# Ring cells drawn so far, and the signoff configurations.
+# Ring cells drawn so far
 CELLS := crenel_term100 crenel_ibias
-CONFIGS := signoff/crenel.toml
+# Signoff configurations in the order they run: the central cells first
+CONFIGS := signoff/crenel_central.toml signoff/crenel.toml
 
 .PHONY: all venv layout lef lef-update reports spec signoff datasheets datasheets-check test pytest stats clean
 
@@ -41,6 +42,7 @@ spec: venv
 	$(CRENEL) spec
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; OPEN (all failures pending) exits 0.
+# A configuration runs only when the one before it exited 0.
 # Its printed verdict and the commit go into build/signoff/NAME.run.json for the datasheets.
 signoff: lef spec
 	@set -o pipefail; for c in $(CONFIGS); do \

@@ -9,8 +9,8 @@ Transcribed from the plan ('Crenel: architecture'):
 - 'LVS device handling': the LVS device cases (`lvsdev_m2`, `lvsdev_ng2`,
   `lvsdev_hvn`, `lvsdev_hvp`, `lvsdev_dant`).  Each is one small cell and one
   case; it is listed once, as a case, so that one item has one pending row.
-- 'Sign-off': the configurations besides `signoff/crenel.toml`
-  (`crenel_core.toml`, `lvsdev.toml`).
+- 'Sign-off': the configurations besides `signoff/crenel_central.toml` and
+  `signoff/crenel.toml` (`crenel_core.toml`, `lvsdev.toml`).
 - 'Checks signoff does not make, and their stand-ins', 'LVS device handling'
   and 'Views of each cell': the own checks and views that stand in for what
   signoff does not judge (`lvs-klayout`, `check-oxide`, `check-guards`,
@@ -36,8 +36,8 @@ An item exists when its rule finds it in the repository:
 - `liberty`: at least one file `lib/crenel_core_*.lib`.
 - `klayout-only-path`: `crenel/draw_klayout.py`.
 - `kitpad_hbm`: the binding HBM rows of crenel_rx and crenel_tx in
-  `signoff/crenel.limits.toml`, which `crenel spec` writes only once the specs
-  give their limits as numbers;
+  `signoff/crenel_central.limits.toml`, which `crenel spec` writes only once
+  the specs give their limits as numbers;
 - a second-review case: every binding spec row and corner that it names in
   the limits files and, where it names rows, the generator of each cell they
   judge.  Rows alone do not make such a case, since `crenel spec` writes every
@@ -115,7 +115,7 @@ class LimitsNames:
     """Exists when every name is a binding [[spec]] row or a [[corner]] of the limits file."""
 
     names: tuple[str, ...]
-    limits: str = "signoff/crenel.limits.toml"
+    limits: str = "signoff/crenel_central.limits.toml"
 
     def exists(self, root: Path) -> bool:
         import tomllib
@@ -247,9 +247,10 @@ PLAN: tuple[Item, ...] = (
           AllOf((Files("crenel/cells/crenel_tx.py"),
                  LimitsNames(("tx_errors", "tx_eye_ui", "tx_delay_rise_ps", "tx_delay_fall_ps"))))),
     _case("review2_split_supplies", 2,
-          "binding corners where the supplies move apart for crenel_ibias, crenel_rx, crenel_tx: "
-          "ss and ff at vdd/iovdd 1.08/3.6 V and 1.32/3.0 V, and ss at 1.08/3.0 V with res bcs",
-          LimitsNames(("ss_lv_hv", "ss_hv_lv", "ff_lv_hv", "ff_hv_lv", "ss_res_bcs"))),
+          "binding corners where the supplies move apart for the central cells: shift_weak "
+          "(sf, vdd/iovdd 1.08/3.6 V), shift_strong (fs, 1.32/3.0 V) and bias_high (ss, "
+          "1.08/3.0 V, res and cap bcs)",
+          LimitsNames(("shift_weak", "shift_strong", "bias_high"))),
     _case("review2_pad_hbm", 4,
           "HBM rows on each crenel_rx and crenel_tx pad, both polarities, against iovdd and iovss "
           "with the clamp present: pad and gate voltages; primary diode perimeter on each pad",
@@ -282,7 +283,8 @@ def item(kind: str, name: str, plan: tuple[Item, ...] = PLAN) -> Item | None:
 # --- signoff's keys --------------------------------------------------------
 
 # Configurations of the plan's 'Sign-off' and their kinds.
-CONFIGS = {"crenel": "analog", "crenel_core": "cells", "lvsdev": "analog"}
+CONFIGS = {"crenel_central": "analog", "crenel": "analog", "crenel_core": "cells",
+           "lvsdev": "analog"}
 
 # Checks of each kind, from `signoff help checks`.
 CHECKS = {

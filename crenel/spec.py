@@ -15,14 +15,23 @@ from crenel.errors import InputError
 
 KIT = "ihp-sg13g2"
 # Configurations that take spec rows, and signoff's kind of each.
-CONFIGS = {"crenel": "analog", "crenel_core": "cells"}
+CONFIGS = {"crenel_central": "analog", "crenel": "analog", "crenel_core": "cells"}
 DEFAULT_CONFIG = "crenel"
+
+# The supplies move apart in a chip, so the shifters' and the bias's skews get
+# corners of their own besides slow and fast.
 CORNERS = [
     {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vddio": 3.3}},
     {"name": "slow", "process": "ss", "vdd": 1.08, "temp": 27, "res": "wcs", "cap": "wcs",
      "params": {"vddio": 3.0}},
     {"name": "fast", "process": "ff", "vdd": 1.32, "temp": 27, "res": "bcs", "cap": "bcs",
      "params": {"vddio": 3.6}},
+    {"name": "shift_weak", "process": "sf", "vdd": 1.08, "temp": 27, "res": "wcs", "cap": "wcs",
+     "params": {"vddio": 3.6}},
+    {"name": "shift_strong", "process": "fs", "vdd": 1.32, "temp": 27, "res": "bcs", "cap": "bcs",
+     "params": {"vddio": 3.0}},
+    {"name": "bias_high", "process": "ss", "vdd": 1.08, "temp": 27, "res": "bcs", "cap": "bcs",
+     "params": {"vddio": 3.0}},
 ]
 CORNER_NAMES = [c["name"] for c in CORNERS]
 NOMINAL = {"vdd": 1.2, "iovdd": 3.3}          # the typ corner's supplies

@@ -72,10 +72,10 @@ def signoff_sim(bench: str) -> Path:
     exe = shutil.which("signoff")
     assert exe, "the signoff command is missing"
     start = time.time()
-    run = subprocess.run([exe, "sim", "signoff/crenel.toml", bench, "--corner", "typ"],
+    run = subprocess.run([exe, "sim", "signoff/crenel_central.toml", bench, "--corner", "typ"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    folder = SIM / f"crenel.sim.{bench}" / "spec"
+    folder = SIM / f"crenel_central.sim.{bench}" / "spec"
     values = folder / "values.csv"
     assert values.is_file() and values.stat().st_mtime >= start - 1, f"{values} was not written by this run"
     return folder

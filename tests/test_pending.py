@@ -225,7 +225,8 @@ def test_every_key_kind_parses():
     rows = plan.read_pending(CASES / "pending_keys.txt")
     assert [r.key for r in rows] == [
         "todo:cell:crenel_rx", "todo:fault:rx_polarity", "todo:case:crenel_core.toml",
-        "crenel:spec:term100_rdiff_ohm", "crenel_core:liberty", "crenel-slow:drc",
+        "crenel:spec:demo_errors", "crenel_central:goals:crenel_rx_width_um",
+        "crenel_core:liberty", "crenel-slow:drc",
         "lvsdev:lvs:lvsdev_*", "crenel*:goals", "crenel-own:lvs-klayout:diode_perimeter"]
     assert rows[-1].reason.startswith("tool: ")
 

@@ -15,8 +15,20 @@ from crenel.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff"
-CONFIGS = ("crenel", "crenel_core")
+CONFIGS = ("crenel_central", "crenel", "crenel_core")
+RING_CONFIGS = ("crenel_central", "crenel")
 CASES = ROOT / "tests" / "cases"
+CENTRAL = ("crenel_term100", "crenel_ibias", "crenel_rx", "crenel_tx", "crenel_clamp33")
+
+# The plan's corners: name, process, vdd, vddio, res and cap (None: typical)
+PLAN_CORNERS = [
+    ("typ", "tt", 1.2, 3.3, None, None),
+    ("slow", "ss", 1.08, 3.0, "wcs", "wcs"),
+    ("fast", "ff", 1.32, 3.6, "bcs", "bcs"),
+    ("shift_weak", "sf", 1.08, 3.6, "wcs", "wcs"),
+    ("shift_strong", "fs", 1.32, 3.0, "bcs", "bcs"),
+    ("bias_high", "ss", 1.08, 3.0, "bcs", "bcs"),
+]
 
 
 @pytest.fixture(autouse=True)
@@ -57,20 +69,47 @@ def test_signoff_validate_reads_limits(config):
     assert "are valid" in run.stdout
 
 
+def corner_table(corners: list[dict]) -> list[tuple]:
+    return [(c["name"], c["process"], c["vdd"], c["params"]["vddio"], c.get("res"), c.get("cap"))
+            for c in corners]
+
+
+def test_corners_are_the_plans_six():
+    assert corner_table(spec.CORNERS) == PLAN_CORNERS
+    assert spec.CORNER_NAMES == [c[0] for c in PLAN_CORNERS]
+    assert all(c["temp"] == 27 and set(c["params"]) == {"vddio"} for c in spec.CORNERS)
+    typ = spec.CORNERS[0]
+    assert (typ["vdd"], typ["params"]["vddio"]) == (spec.NOMINAL["vdd"], spec.NOMINAL["iovdd"])
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_every_limits_file_holds_the_six_corners(config):
+    doc = tomllib.loads(limits_of(config).read_text())
+    assert corner_table(doc["corner"]) == PLAN_CORNERS
+
+
+def test_central_cells_have_their_own_configuration():
+    for path in sorted((ROOT / "specs").glob("*.yaml")):
+        config = yaml.safe_load(path.read_text()).get("config", "crenel")
+        assert (config == "crenel_central") == (path.stem in CENTRAL), path.name
+    central = limits_of("crenel_central").read_text()
+    others = limits_of("crenel").read_text()
+    for cell in CENTRAL:
+        assert f"# {cell}, from specs/{cell}.yaml" in central and f"# {cell}," not in others
+    assert "# crenel_demo, from specs/crenel_demo.yaml" in others
+
+
 def test_rows_carry_the_specs_limits():
     made = {c: set() for c in CONFIGS}
     docs = {c: tomllib.loads(limits_of(c).read_text()) for c in CONFIGS}
-    assert docs["crenel"]["kind"] == "analog" and docs["crenel_core"]["kind"] == "cells"
-    for doc in docs.values():
-        assert [c["name"] for c in doc["corner"]] == ["typ", "slow", "fast"]
-        assert [c["process"] for c in doc["corner"]] == ["tt", "ss", "ff"]
+    assert [docs[c]["kind"] for c in CONFIGS] == ["analog", "analog", "cells"]
     for path in sorted((ROOT / "specs").glob("*.yaml")):
         cell = yaml.safe_load(path.read_text())
         config = cell.get("config", "crenel")
         doc = docs[config]
         rows = {r["name"]: r for r in doc["spec"]}
         goal = {"figure": f"{cell['cell']}_width_um", "value": f"{cell['cell']}.area_um2 / 180"}
-        assert (goal in doc.get("goal", [])) == (config == "crenel")
+        assert (goal in doc.get("goal", [])) == (config in RING_CONFIGS)
         for fig in cell.get("figures", []):
             name = f"{cell['short']}_{fig.get('row', fig['name'])}"
             temps = fig.get("temps", [-40, 27, 125])

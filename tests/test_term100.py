@@ -15,7 +15,7 @@ from kitmodels import NUM
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-VALUES = ROOT / "build" / "signoff" / "crenel.sim.term100_dc" / "spec" / "values.csv"
+VALUES = ROOT / "build" / "signoff" / "crenel_central.sim.term100_dc" / "spec" / "values.csv"
 BENCH = ROOT / "benches" / "term100_dc.sp"
 
 
@@ -25,7 +25,7 @@ def test_rdiff_simulated_against_hand_calculation():
     exe = shutil.which("signoff")
     assert exe, "the signoff command is missing"
     start = time.time()
-    run = subprocess.run([exe, "sim", "signoff/crenel.toml", "term100_dc", "--corner", "typ"],
+    run = subprocess.run([exe, "sim", "signoff/crenel_central.toml", "term100_dc", "--corner", "typ"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert VALUES.is_file() and VALUES.stat().st_mtime >= start - 1, f"{VALUES} was not written by this run"

@@ -28,12 +28,34 @@ Debian packages it uses.
 
 ## Sign-off
 
-`signoff run signoff/crenel.toml` judges the ring cells: the kit's DRC, LVS,
-extraction, the LEF abstracts, the specification rows on the extracted
-netlists at every corner and temperature, and the committed views against
-rebuilt ones. Its **last line is the verdict**, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
-`make test` fails on `SIGNOFF FAIL` or `ERROR`.
+`signoff run signoff/crenel_central.toml` judges the central cells
+(crenel_term100 and crenel_ibias so far; crenel_rx, crenel_tx and
+crenel_clamp33 join it as they are drawn): the kit's DRC, LVS, extraction, the
+LEF abstracts, the specification rows on the extracted netlists at every corner
+and temperature, and the committed views against rebuilt ones.
+`signoff/crenel.toml` holds the other ring cells and the demonstrator; none is
+drawn yet, so its run judges only their specification rows, each on the
+pending list. `make` and `make test` run the central cells first and the
+others only when that run exits 0.
+
+Signoff's **last line is the verdict**, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failing item is on the pending list; `make test`
+fails on `SIGNOFF FAIL` or `ERROR`.
+
+Every binding row runs at six corners and at -40, 27 and 125 C. The 150 C
+twin of each row runs at typ only and is information.
+
+| corner | process | vdd (V) | vddio (V) | res, cap |
+|---|---|---|---|---|
+| typ | tt | 1.2 | 3.3 | typical |
+| slow | ss | 1.08 | 3.0 | wcs |
+| fast | ff | 1.32 | 3.6 | bcs |
+| shift_weak | sf | 1.08 | 3.6 | wcs |
+| shift_strong | fs | 1.32 | 3.0 | bcs |
+| bias_high | ss | 1.08 | 3.0 | bcs |
+
+`.ci/run` ends with the whole run's CPU-minutes against the CI budget of
+100 CPU-minutes, and says "over budget" when the run went past it.
 
 ## Layout of the repository
 
@@ -41,8 +63,9 @@ signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
                      edge zone), spec.py, lef.py, layout.py, report.py, datasheet.py,
                      cells/ (one generator a cell), cli.py (the `crenel` command)
     specs/           one YAML specification a cell; `crenel spec` writes
-                     signoff/crenel.limits.toml (ring cells, demonstrator) and
-                     signoff/crenel_core.limits.toml (converters) from them
+                     signoff/crenel_central.limits.toml (central cells),
+                     signoff/crenel.limits.toml (other ring cells, demonstrator)
+                     and signoff/crenel_core.limits.toml (converters) from them
     cdl/  lef/  benches/  reports/  docs/
     datasheets/      one page a cell, generated from a signoff run (below)
     signoff/         configurations, generated limits, pending
@@ -57,10 +80,11 @@ and `make reports` rewrites `reports/drawing-paths.md`; commit both.
 
 Each cell's datasheet, `datasheets/CELL.md`, is written by `crenel datasheet`
 from the measured values of one signoff run (`spec/values.csv`) and the
-cell's spec. For every figure it gives the worst value over the corners at
+cell's spec. For every figure it gives the worst value over the six corners at
 -40, 27 and 125 C, the typ corner's value beside it, the limit and whether it
 is met, and the typ corner at 150 C for information. The page names its run:
-the configuration, the commit, the date and signoff's verdict line.
+the configuration, the commit, the date and signoff's verdict line, and lists
+the corners. A configuration whose `[library]` lists no cell has no page.
 
 `make datasheets` runs signoff and rewrites the pages. Commit them from a run
 of a clean tree, so that the page names a commit that holds the whole design.
