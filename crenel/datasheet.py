@@ -277,12 +277,12 @@ def render(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> str:
             f"| date | {run.date} |",
             f"| verdict | {_cell(run.verdict)} |", "",
             "## Conditions", "",
-            "| corner | process | vdd (V) | vddio (V) | res, cap |", "|---|---|---|---|---|"]
+            "| corner | process | vdd (V) | vddio (V) | res | cap |", "|---|---|---|---|---|---|"]
     for c in CORNERS:
         out.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['params']['vddio']} | "
-                   f"{c.get('res', 'typical')} |")
+                   f"{c.get('res', 'typical')} | {c.get('cap', 'typical')} |")
     out += ["",
-            "Each temperature column gives the worst value over the corners, then the typ "
+            "Each temperature column gives the worst value over the corners above, then the typ "
             "corner's value in brackets, then whether the limit is met. Where a bench prints "
             "a figure several times at one point (each output, for example), the worst of them "
             "is given. The worst value is the greatest under a maximum, the least over a "
@@ -349,7 +349,7 @@ def config_of(path: Path) -> tuple[str, list[str]]:
     except (OSError, UnicodeError, tomllib.TOMLDecodeError) as err:
         raise InputError(path, None, f"cannot read: {err}") from None
     cells = data.get("library", {}).get("cells")
-    if not isinstance(cells, list) or not cells or not all(isinstance(c, str) for c in cells):
+    if not isinstance(cells, list) or not all(isinstance(c, str) and c for c in cells):
         raise InputError(path, None, "[library] cells is not a list of cell names")
     return data.get("name", path.stem), cells
 
@@ -516,6 +516,9 @@ def main(argv: list[str]) -> int:
         if cell not in listed:
             raise InputError(args.config, None, f"cell {cell} is not in its [library] cells")
     run = read_run(args.config)
+    if not cells:
+        print(f"crenel datasheet: {args.config} lists no cell, so it has no page", file=sys.stderr)
+        return 0
     values = read_values(run.values)
     pending = pending_reasons(args.pending)
     out = CHECK_OUT if args.check else args.out

@@ -11,13 +11,13 @@ import pytest
 
 from crenel import datasheet
 from crenel.errors import InputError
-from crenel.spec import CORNER_NAMES, HOT, TEMPS, read_spec, row_names
+from crenel.spec import CORNER_NAMES, CORNERS, HOT, TEMPS, read_spec, row_names
 from handcalc import hand_iout, hand_rdiff
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = ROOT / "specs"
 CASES = ROOT / "tests" / "cases"
-FIXTURE = ROOT / "tests" / "fixtures" / "crenel_values.csv"
+FIXTURE = ROOT / "tests" / "fixtures" / "crenel_central_values.csv"
 PENDING = ROOT / "signoff" / "pending"
 DATASHEETS = ROOT / "datasheets"
 RUN_CELLS = ("crenel_term100", "crenel_ibias")
@@ -63,8 +63,8 @@ def pending_for(spec: dict, keep: str) -> dict[str, str]:
 
 
 def run_for(values: Path, cell: str, width: float = 5.0) -> datasheet.Run:
-    return datasheet.Run("signoff/crenel.toml", "crenel", "0" * 40, [], "2026-01-01 00:00 UTC",
-                         "SIGNOFF OPEN crenel", values,
+    return datasheet.Run("signoff/crenel_central.toml", "crenel_central", "0" * 40, [],
+                         "2026-01-01 00:00 UTC", "SIGNOFF OPEN crenel_central", values,
                          {f"{cell}_width_um": width, f"{cell}.area_um2": width * 180})
 
 
@@ -131,7 +131,7 @@ def test_hot_value_past_the_limit_changes_no_verdict(tmp_path):
                             figure_rows(spec, fig, lambda row, c, t: 130.0 if t == HOT else 100.0))
     values = datasheet.read_values(values_path)
     line = datasheet.judge_figure(spec, fig, spec_path, datasheet.rows_by_name(spec, values),
-                                  values_path, {}, "crenel")
+                                  values_path, {}, spec["config"])
     assert all(p.met for p in line.points.values())
     assert all(p.met for p in line.goal_points.values())
     assert line.hot == 130.0
@@ -176,12 +176,14 @@ def test_printed_value_at_its_resolution(value, limits, text):
     assert datasheet.number(value, limits, 0.001) == text
 
 
-def two_corner_rows(spec: dict, fig: dict, low: float, high: float, order: int) -> list[tuple]:
-    """slow at `low`, fast at `high`, typ at the middle, and the typ and 150 C points
-    each printed twice (low and high); `order` reverses the lines."""
+def two_corner_rows(spec: dict, fig: dict, low: float, high: float, order: int,
+                    corners: tuple[str, str]) -> list[tuple]:
+    """One corner at `low`, another at `high`, every other corner at the middle, and the
+    typ and 150 C points each printed twice (low and high); `order` reverses the lines."""
     middle = (low + high) / 2
+    at = dict(zip(corners, (low, high)))
     rows = []
-    for row in figure_rows(spec, fig, lambda r, c, t: {"slow": low, "fast": high}.get(c, middle)):
+    for row in figure_rows(spec, fig, lambda r, c, t: at.get(c, middle)):
         if row[1] == "typ":
             rows += [row[:3] + (low,) + row[4:], row[:3] + (high,) + row[4:]]
         else:
@@ -190,18 +192,21 @@ def two_corner_rows(spec: dict, fig: dict, low: float, high: float, order: int) 
 
 
 @pytest.mark.parametrize("order", (0, 1))
+@pytest.mark.parametrize("corners", [("slow", "fast"), ("bias_high", "shift_weak"),
+                                     ("shift_strong", "bias_high")])
 @pytest.mark.parametrize("cell, name, low, high, worst", [
     ("crenel_ibias", "isupply_ua", 30.0, 40.0, 40.0),
     ("crenel_term100", "rdiff_ohm", 88.0, 108.0, 88.0),
     ("crenel_term100", "rdiff_ohm", 95.0, 112.0, 112.0),
 ])
-def test_worst_over_corners_in_both_orders(tmp_path, order, cell, name, low, high, worst):
+def test_worst_over_corners_in_both_orders(tmp_path, order, corners, cell, name, low, high, worst):
     spec, spec_path = spec_of(cell)
     fig = figure(spec, name)
-    values_path = write_csv(tmp_path / "values.csv", two_corner_rows(spec, fig, low, high, order))
+    values_path = write_csv(tmp_path / "values.csv",
+                            two_corner_rows(spec, fig, low, high, order, corners))
     values = datasheet.read_values(values_path)
     line = datasheet.judge_figure(spec, fig, spec_path, datasheet.rows_by_name(spec, values),
-                                  values_path, {}, "crenel")
+                                  values_path, {}, spec["config"])
     for point in line.points.values():
         assert (point.worst, point.typ) == (worst, worst)
     assert line.hot == worst
@@ -219,17 +224,29 @@ def term100_page(tmp_path: Path, lines: list[str] | None, pending: dict | None =
         values_path.write_text("\n".join(lines) + ("\n" if lines else ""))
     spec, spec_path = spec_of("crenel_term100")
     values = datasheet.read_values(values_path)
-    pending = {"crenel:spec:term100_em_ratio": "not measured"} if pending is None else pending
-    lines_ = datasheet.judge(spec, spec_path, values, values_path, pending, "crenel")
+    pending = {"crenel_central:spec:term100_em_ratio": "not measured"} if pending is None else pending
+    lines_ = datasheet.judge(spec, spec_path, values, values_path, pending, "crenel_central")
     return datasheet.render(spec, spec_path, lines_, run_for(values_path, "crenel_term100"))
 
 
-def edit(match: str, new: str) -> list[str]:
-    """The fixture with `match` replaced by `new` in the first line that holds it."""
+def first_line(start: str) -> int:
+    """The 1-based number of the fixture's first line that starts with `start`."""
+    n = next((i for i, ln in enumerate(fixture_lines(), start=1) if ln.startswith(start)), None)
+    assert n is not None, f"{FIXTURE} has no line starting '{start}'"
+    return n
+
+
+def edit(start: str, column: int, new: str) -> list[str]:
+    """The fixture with one field of its first line that starts with `start` set to `new`
+    (None drops the field)."""
     lines = fixture_lines()
-    n = next((i for i, ln in enumerate(lines) if match in ln), None)
-    assert n is not None, f"{FIXTURE} has no line with '{match}'"
-    lines[n] = lines[n].replace(match, new, 1)
+    n = first_line(start) - 1
+    fields = lines[n].split(",")
+    if new is None:
+        del fields[column]
+    else:
+        fields[column] = new
+    lines[n] = ",".join(fields)
     return lines
 
 
@@ -258,26 +275,28 @@ def without_column(column: str) -> list[str]:
     return [",".join(r[:drop] + r[drop + 1:]) for r in rows]
 
 
+RDIFF = "term100_rdiff_ohm,typ temp=-40,"
+LEG = "term100_leg_ratio,typ temp=27,"
 GARBLED = [
-    ("missing unit column", lambda: without_column("unit"), r"values\.csv:1: missing column unit"),
-    ("missing where column", lambda: without_column("where"), r"values\.csv:1: missing column where"),
-    ("value no number", lambda: edit(",102.259,", ",1O2.259,"),
-     r"values\.csv:186: unparsed row term100_rdiff_ohm: value '1O2\.259' is no number"),
-    ("value not finite", lambda: edit("term100_leg_ratio,typ temp=27,1.0,", "term100_leg_ratio,typ temp=27,nan,"),
-     r"values\.csv:206: unparsed row term100_leg_ratio: value 'nan' is not finite"),
-    ("where garbled", lambda: edit("term100_rdiff_ohm,typ temp=-40", "term100_rdiff_ohm,typ t=-40"),
-     r"values\.csv:186: unparsed row term100_rdiff_ohm: where 'typ t=-40'"),
-    ("schematic netlist", lambda: edit("term100_leg_ratio,typ temp=27,1.0,ratio,layout", "term100_leg_ratio,typ temp=27,1.0,ratio,schematic"),
-     r"values\.csv:206: row term100_leg_ratio was simulated on the schematic netlist"),
-    ("missing netlist column", lambda: without_column("netlist"), r"values\.csv:1: missing column netlist"),
-    ("field missing", lambda: edit("term100_leg_ratio,typ temp=27,1.0,ratio,layout", "term100_leg_ratio,typ temp=27,1.0,ratio"),
-     r"values\.csv:206: unparsed row: 4 fields"),
+    ("missing unit column", lambda: without_column("unit"), lambda: r"values\.csv:1: missing column unit"),
+    ("missing where column", lambda: without_column("where"), lambda: r"values\.csv:1: missing column where"),
+    ("value no number", lambda: edit(RDIFF, 2, "1O2.259"),
+     lambda: rf"values\.csv:{first_line(RDIFF)}: unparsed row term100_rdiff_ohm: value '1O2\.259' is no number"),
+    ("value not finite", lambda: edit(LEG, 2, "nan"),
+     lambda: rf"values\.csv:{first_line(LEG)}: unparsed row term100_leg_ratio: value 'nan' is not finite"),
+    ("where garbled", lambda: edit(RDIFF, 1, "typ t=-40"),
+     lambda: rf"values\.csv:{first_line(RDIFF)}: unparsed row term100_rdiff_ohm: where 'typ t=-40'"),
+    ("schematic netlist", lambda: edit(LEG, 4, "schematic"),
+     lambda: rf"values\.csv:{first_line(LEG)}: row term100_leg_ratio was simulated on the schematic netlist"),
+    ("missing netlist column", lambda: without_column("netlist"), lambda: r"values\.csv:1: missing column netlist"),
+    ("field missing", lambda: edit(LEG, 4, None),
+     lambda: rf"values\.csv:{first_line(LEG)}: unparsed row: 4 fields"),
 ]
 
 
 @pytest.mark.parametrize("lines, message", [(g[1], g[2]) for g in GARBLED], ids=[g[0] for g in GARBLED])
 def test_garbled_values_fail(tmp_path, lines, message):
-    with pytest.raises(InputError, match=message):
+    with pytest.raises(InputError, match=message()):
         term100_page(tmp_path, lines())
 
 
@@ -293,10 +312,31 @@ def test_absent_hot_temperature_fails(tmp_path):
         term100_page(tmp_path, lines)
 
 
-def test_absent_corner_fails(tmp_path):
-    lines = [ln for ln in fixture_lines() if not ln.startswith("term100_rdiff_ohm,fast temp=27,")]
-    with pytest.raises(InputError, match=r"values\.csv: row term100_rdiff_ohm: no value at fast temp=27"):
+@pytest.mark.parametrize("corner", ["fast", "bias_high"])
+def test_absent_corner_fails(tmp_path, corner):
+    lines = [ln for ln in fixture_lines() if not ln.startswith(f"term100_rdiff_ohm,{corner} temp=27,")]
+    with pytest.raises(InputError, match=rf"values\.csv: row term100_rdiff_ohm: no value at {corner} temp=27"):
         term100_page(tmp_path, lines)
+
+
+def test_fixture_holds_every_corner():
+    with FIXTURE.open() as handle:
+        where = {r["where"] for r in csv.DictReader(handle) if r["row"] == "term100_rdiff_ohm"}
+    assert where == {f"{c} temp={t}" for c in CORNER_NAMES for t in TEMPS}
+
+
+def test_conditions_table_lists_every_corner(tmp_path):
+    text = term100_page(tmp_path, fixture_lines())
+    body = text.split("## Conditions", 1)[1].split("\n## ", 1)[0]
+    rows = [ln for ln in body.splitlines() if ln.startswith("| ") and not ln.startswith("| corner")]
+    assert rows == [
+        "| typ | tt | 1.2 | 3.3 | typical | typical |",
+        "| slow | ss | 1.08 | 3.0 | wcs | wcs |",
+        "| fast | ff | 1.32 | 3.6 | bcs | bcs |",
+        "| shift_weak | sf | 1.08 | 3.6 | wcs | wcs |",
+        "| shift_strong | fs | 1.32 | 3.0 | bcs | bcs |",
+        "| bias_high | ss | 1.08 | 3.0 | bcs | bcs |"]
+    assert len(rows) == len(CORNERS)
 
 
 def test_point_outside_the_spec_fails(tmp_path):
@@ -315,30 +355,33 @@ def test_figure_without_limit_fails(tmp_path):
     spec, spec_path = spec_of("crenel_rx")
     fig = figure(spec, "hbm_pad_v")
     with pytest.raises(InputError, match=rf"crenel_rx\.yaml:{fig['line']}: figure hbm_pad_v has no limit yet"):
-        datasheet.judge_figure(spec, fig, spec_path, {}, tmp_path / "values.csv", {}, "crenel")
+        datasheet.judge_figure(spec, fig, spec_path, {}, tmp_path / "values.csv", {}, "crenel_central")
 
 
 def test_unit_differing_from_spec_fails(tmp_path):
     with pytest.raises(InputError, match=r"values\.csv:\d+: row term100_rdiff_ohm is in kohm"):
-        term100_page(tmp_path, edit(",ohm,", ",kohm,"))
+        term100_page(tmp_path, edit(RDIFF, 3, "kohm"))
 
 
-@pytest.mark.parametrize("key", ["crenel:spec:term100_em_ratio", "crenel:spec:term100_*",
-                                 "cren*:spec:term100_em_*", "crenel:spec"])
+@pytest.mark.parametrize("key", ["crenel_central:spec:term100_em_ratio",
+                                 "crenel_central:spec:term100_*", "cren*:spec:term100_em_*",
+                                 "crenel_central:spec"])
 def test_pending_row_covers_a_figure(tmp_path, key):
     text = term100_page(tmp_path, fixture_lines(), pending={key: "case reason"})
     assert "| `em_ratio`:" in text and "| case reason |" in text
 
 
-@pytest.mark.parametrize("key", ["crenel:spec:term100_rdiff_ohm", "crenel:lvs:term100_em_ratio",
-                                 "crenel_core:spec:term100_em_ratio", "todo:case:check-em"])
+@pytest.mark.parametrize("key", ["crenel_central:spec:term100_rdiff_ohm",
+                                 "crenel_central:lvs:term100_em_ratio",
+                                 "crenel:spec:term100_em_ratio", "crenel_core:spec:term100_em_ratio",
+                                 "todo:case:check-em"])
 def test_pending_row_of_another_item_covers_nothing(tmp_path, key):
-    with pytest.raises(InputError, match=r"no pending row crenel:spec:term100_em_ratio"):
+    with pytest.raises(InputError, match=r"no pending row crenel_central:spec:term100_em_ratio"):
         term100_page(tmp_path, fixture_lines(), pending={key: "case reason"})
 
 
 def test_figure_with_no_values_and_no_pending_row_fails(tmp_path):
-    with pytest.raises(InputError, match=r"values\.csv: row term100_em_ratio .* no pending row crenel:spec:term100_em_ratio"):
+    with pytest.raises(InputError, match=r"values\.csv: row term100_em_ratio .* no pending row crenel_central:spec:term100_em_ratio"):
         term100_page(tmp_path, fixture_lines(), pending={})
 
 
@@ -354,7 +397,7 @@ def test_printed_worst_equals_values_csv():
     spec, spec_path = spec_of("crenel_ibias")
     values = datasheet.read_values(FIXTURE)
     line = datasheet.judge_figure(spec, figure(spec, "isupply_ua"), spec_path,
-                                  datasheet.rows_by_name(spec, values), FIXTURE, {}, "crenel")
+                                  datasheet.rows_by_name(spec, values), FIXTURE, {}, "crenel_central")
     assert (line.points[125].worst, line.points[125].typ) == (direct, typ)
     [row] = [r for r in figure_table_rows((DATASHEETS / "crenel_ibias.md").read_text())
              if r.startswith("| `isupply_ua`")]
@@ -368,13 +411,15 @@ def test_committed_datasheet_equals_its_run(cell):
     spec, spec_path = spec_of(cell)
     values = datasheet.read_values(FIXTURE)
     pending = datasheet.pending_reasons(PENDING)
-    lines = datasheet.judge(spec, spec_path.relative_to(ROOT), values, FIXTURE, pending, "crenel")
+    lines = datasheet.judge(spec, spec_path.relative_to(ROOT), values, FIXTURE, pending,
+                            "crenel_central")
     committed = (DATASHEETS / f"{cell}.md").read_text()
     built = datasheet.render(spec, spec_path.relative_to(ROOT), lines, run_for(FIXTURE, cell))
     assert figure_table_rows(committed) == figure_table_rows(built)
     assert datasheet.stale(DATASHEETS / f"{cell}.md", built) == []
     assert re.search(r"^\| commit \| `[0-9a-f]{40}` \|$", committed, re.M), "not a run of a commit"
-    assert re.search(r"^\| verdict \| SIGNOFF (PASS|OPEN) ", committed, re.M)
+    assert re.search(r"^\| verdict \| SIGNOFF (PASS|OPEN) crenel_central ", committed, re.M)
+    assert "| configuration | `signoff/crenel_central.toml` |" in committed
 
 
 def table_value(cell: str, name: str, temp: int) -> tuple[float, float]:
@@ -476,3 +521,29 @@ def test_report_without_figures_fails(run_tree):
 def test_run_without_record_fails(run_tree):
     with pytest.raises(InputError, match=r"crenel\.run\.json: no record of the run"):
         datasheet.read_run(Path("signoff/crenel.toml"))
+
+
+def test_configuration_without_cells_writes_no_page(run_tree, capsys):
+    (run_tree / "signoff" / "crenel.toml").write_text("[library]\ncells = []\n")
+    (run_tree / "build" / "signoff" / "crenel" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n")
+    out = run_tree / "printed.txt"
+    out.write_text("SIGNOFF OPEN crenel (not signed off): 0 passed; open: spec, goals\n")
+    datasheet.record(Path("signoff/crenel.toml"), out)
+    for extra in ([], ["--check"]):
+        assert datasheet.main(["signoff/crenel.toml", "--out", "pages"] + extra) == 0
+    assert not (run_tree / "pages").exists() and not (run_tree / "build" / "datasheets").exists()
+    assert "lists no cell, so it has no page" in capsys.readouterr().err
+
+
+def test_configuration_without_cells_still_needs_its_run(run_tree):
+    (run_tree / "signoff" / "crenel.toml").write_text("[library]\ncells = []\n")
+    with pytest.raises(InputError, match=r"crenel\.run\.json: no record of the run"):
+        datasheet.main(["signoff/crenel.toml"])
+
+
+@pytest.mark.parametrize("cells", ['"crenel_term100"', '[""]', "[1]"])
+def test_garbled_cells_list_fails(run_tree, cells):
+    (run_tree / "signoff" / "crenel.toml").write_text(f"[library]\ncells = {cells}\n")
+    with pytest.raises(InputError, match=r"\[library\] cells is not a list of cell names"):
+        datasheet.main(["signoff/crenel.toml"])

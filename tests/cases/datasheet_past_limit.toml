@@ -29,7 +29,7 @@ inside = 0.999
 cell = "crenel_cml2cmos"
 figure = "ivdd_ua"
 temp = -40
-corner = "fast"
+corner = "shift_strong"
 past = 300.1
 inside = 299.9
 
@@ -45,7 +45,7 @@ inside = 300.1
 cell = "crenel_cmos2cml"
 figure = "ivdd_ua"
 temp = 125
-corner = "slow"
+corner = "shift_weak"
 past = 500.1
 inside = 499.9
 
@@ -69,7 +69,7 @@ inside = 21.99
 cell = "crenel_ibias"
 figure = "iout_ua"
 temp = 125
-corner = "fast"
+corner = "bias_high"
 past = 120.1
 inside = 119.9
 
@@ -85,7 +85,7 @@ inside = 149.9
 cell = "crenel_ibias"
 figure = "ioff_ua"
 temp = 27
-corner = "slow"
+corner = "shift_weak"
 past = 1.001
 inside = 0.999
 
@@ -117,7 +117,7 @@ inside = 0.999
 cell = "crenel_secprot"
 figure = "leak_na"
 temp = 125
-corner = "fast"
+corner = "shift_weak"
 past = 100.1
 inside = 99.9
 
@@ -125,7 +125,7 @@ inside = 99.9
 cell = "crenel_tx"
 figure = "swing_mv"
 temp = -40
-corner = "slow"
+corner = "shift_strong"
 past = 900.1
 inside = 899.9
 
@@ -133,7 +133,7 @@ inside = 899.9
 cell = "crenel_tx"
 figure = "iovdd_ma"
 temp = 27
-corner = "fast"
+corner = "bias_high"
 past = 16.01
 inside = 15.99
 
