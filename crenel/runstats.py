@@ -1,8 +1,10 @@
-"""Wall time, CPU-minutes and peak memory of the build's steps (the plan's budgets, R7 and R10).
+"""Wall time, CPU-minutes and peak memory of the build's steps, against the CI budget.
 
     python -m crenel.runstats run LABEL -- CMD ...   run CMD, record its figures in build/stats/
     python -m crenel.runstats summary [CONFIG ...]   print every recorded step, and each bench
                                                      of each configuration's last signoff run
+    python -m crenel.runstats ci -- CMD ...          run CMD (the whole CI job) and print its
+                                                     CPU-minutes against the budget
 
 `run` measures CMD and all its descendants: wall time; CPU time (user + system
 of the whole tree, from the kernel's rusage of waited-for children); peak
@@ -26,6 +28,8 @@ import tomllib
 from pathlib import Path
 
 STATS = Path("build/stats")
+BUDGET_CPU_MIN = 100
+MEMORY_GB = 16
 
 
 def _tree_rss_kb(root: int) -> int:
@@ -51,9 +55,10 @@ def _tree_rss_kb(root: int) -> int:
     return total
 
 
-def run(label: str, cmd: list[str]) -> int:
+def measure(label: str, cmd: list[str]) -> dict:
+    """Run CMD and return its record: exit code, wall seconds, CPU-minutes, peak MB."""
     if not cmd:
-        raise SystemExit("runstats run: no command given")
+        raise SystemExit("runstats: no command given")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     proc = subprocess.Popen(cmd)
@@ -65,13 +70,33 @@ def run(label: str, cmd: list[str]) -> int:
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     peak = max(peak, after.ru_maxrss)   # a child too short-lived to be sampled
-    record = {"label": label, "command": cmd, "exit": proc.returncode,
-              "wall_s": round(wall, 2), "cpu_min": round(cpu / 60, 3), "peak_mb": round(peak / 1024, 1)}
+    return {"label": label, "command": cmd, "exit": proc.returncode,
+            "wall_s": round(wall, 2), "cpu_min": round(cpu / 60, 3), "peak_mb": round(peak / 1024, 1)}
+
+
+def run(label: str, cmd: list[str]) -> int:
+    record = measure(label, cmd)
+    wall, cpu, peak = record["wall_s"], record["cpu_min"] * 60, record["peak_mb"] * 1024
     STATS.mkdir(parents=True, exist_ok=True)
     (STATS / (label.replace("/", "_") + ".json")).write_text(json.dumps(record) + "\n")
     print(f"runstats: {label}: wall {wall:.1f} s, {cpu / 60:.2f} CPU-minutes, "
-          f"peak {peak / 1024:.0f} MB, exit {proc.returncode}", file=sys.stderr)
-    return proc.returncode
+          f"peak {peak / 1024:.0f} MB, exit {record['exit']}", file=sys.stderr)
+    return record["exit"]
+
+
+def budget_line(cpu_min: float) -> str:
+    verdict = "over budget" if cpu_min > BUDGET_CPU_MIN else "within budget"
+    return f"{cpu_min:.2f} of {BUDGET_CPU_MIN} CPU-minutes: {verdict}"
+
+
+def ci(cmd: list[str]) -> int:
+    """Run the CI job and print its whole CPU time against the budget, pass or fail.
+    The record is kept out of build/stats, whose steps it already holds."""
+    record = measure("ci", cmd)
+    print(f"== CI run ({' '.join(cmd)}): wall {record['wall_s']:.1f} s, peak {record['peak_mb']:.0f} MB, "
+          f"exit {record['exit']}")
+    print(f"CI total: {budget_line(record['cpu_min'])}")
+    return record["exit"]
 
 
 def bench_times(signoff_dir: Path) -> dict[str, tuple[int, float]]:
@@ -98,7 +123,8 @@ def summary(configs: list[str]) -> int:
     records = sorted(STATS.glob("*.json")) if STATS.is_dir() else []
     if not records:
         raise SystemExit(f"runstats summary: nothing recorded in {STATS}")
-    print("== time and memory (the plan's budgets: 200 CPU-minutes for CI, 16 GB for the run)")
+    print(f"== time and memory (budgets: {BUDGET_CPU_MIN} CPU-minutes for CI, "
+          f"{MEMORY_GB} GB for the run)")
     total_cpu, peak = 0.0, 0.0
     for path in records:
         r = json.loads(path.read_text())
@@ -112,6 +138,7 @@ def summary(configs: list[str]) -> int:
             print(f"bench {name}/{bench}: {runs} runs, wall {seconds:.1f} s summed over runs, "
                   f"{seconds / 60:.2f} CPU-minutes (one thread a run)")
     print(f"total: {total_cpu:.2f} CPU-minutes; peak memory of any step {peak:.0f} MB")
+    print(f"steps' total: {budget_line(total_cpu)}")
     return 0
 
 
@@ -120,6 +147,8 @@ def main(argv: list[str]) -> int:
         return run(argv[1], argv[3:])
     if argv[:1] == ["summary"]:
         return summary(argv[1:])
+    if argv[:2] == ["ci", "--"]:
+        return ci(argv[2:])
     print(__doc__, file=sys.stderr)
     return 2
 

@@ -73,5 +73,41 @@ def test_summary_takes_the_greatest_peak_and_sums_cpu(tmp_path, monkeypatch, cap
         (stats / f"{label}.json").write_text(json.dumps(
             {"label": label, "command": ["x"], "exit": 0, "wall_s": 1.0, "cpu_min": cpu, "peak_mb": peak}))
     assert runstats.summary([]) == 0
-    last = capsys.readouterr().out.strip().splitlines()[-1]
-    assert last == "total: 0.75 CPU-minutes; peak memory of any step 900 MB"
+    out = capsys.readouterr().out.strip().splitlines()
+    assert out[0] == "== time and memory (budgets: 100 CPU-minutes for CI, 16 GB for the run)"
+    assert out[-2:] == ["total: 0.75 CPU-minutes; peak memory of any step 900 MB",
+                        "steps' total: 0.75 of 100 CPU-minutes: within budget"]
+
+
+@pytest.mark.parametrize("cpu, words", [
+    (99.99, "99.99 of 100 CPU-minutes: within budget"),
+    (100.0, "100.00 of 100 CPU-minutes: within budget"),
+    (100.01, "100.01 of 100 CPU-minutes: over budget"),
+])
+def test_budget_line_just_either_side(cpu, words):
+    assert runstats.budget_line(cpu) == words
+
+
+@pytest.mark.parametrize("code", (0, 2))
+def test_ci_prints_the_total_against_the_budget_pass_or_fail(tmp_path, monkeypatch, capsys, code):
+    monkeypatch.chdir(tmp_path)
+    assert runstats.ci([sys.executable, "-c", f"raise SystemExit({code})"]) == code
+    out = capsys.readouterr().out.strip().splitlines()
+    assert out[0].startswith("== CI run (") and out[0].endswith(f"exit {code}")
+    assert out[-1].startswith("CI total: ") and out[-1].endswith("of 100 CPU-minutes: within budget")
+    assert not (tmp_path / "build").exists()
+
+
+def test_ci_over_budget_says_so(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    record = {"label": "ci", "command": ["make", "test"], "exit": 0, "wall_s": 3000.0,
+              "cpu_min": 131.5, "peak_mb": 2048.0}
+    monkeypatch.setattr(runstats, "measure", lambda label, cmd: record)
+    assert runstats.ci(["make", "test"]) == 0
+    assert capsys.readouterr().out.strip().splitlines()[-1] == (
+        "CI total: 131.50 of 100 CPU-minutes: over budget")
+
+
+def test_ci_without_a_command_fails():
+    with pytest.raises(SystemExit, match="no command"):
+        runstats.ci([])
