@@ -8,9 +8,10 @@ VPY := $(VENV)/bin/python
 # signoff fault) runs its own sources and not those the venv was installed from.
 CRENEL := $(VPY) -m crenel
 STATS := $(VPY) -m crenel.runstats
-# Ring cells drawn so far, and the signoff configurations.
+# Ring cells drawn so far
 CELLS := crenel_term100 crenel_ibias
-CONFIGS := signoff/crenel.toml
+# Signoff configurations in the order they run: the central cells first
+CONFIGS := signoff/crenel_central.toml signoff/crenel.toml
 
 .PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest stats clean
 
@@ -47,6 +48,7 @@ check-em: layout
 	$(CRENEL) check-em $(CELLS)
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; OPEN (all failures pending) exits 0.
+# A configuration runs only when the one before it exited 0.
 # Its printed verdict and the commit go into build/signoff/NAME.run.json for the datasheets.
 signoff: lef spec
 	@set -o pipefail; for c in $(CONFIGS); do \

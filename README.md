@@ -8,7 +8,7 @@ height, rails and site of `sg13g2_io` and abut its pads; each cell comes with
 its layout generator, hand-written CDL, LEF, benches and specification.
 
 Built so far: `crenel_term100`, the 100 ohm differential termination with a
-centre tap (a 5 um ring slice), and `crenel_ibias`, the current reference
+centre tap (a 10 um ring slice), and `crenel_ibias`, the current reference
 that feeds the pads and converters (three 100 uA outputs that follow rppd, an
 enable at `vdd` levels). Every cell's specification is written in `specs/`;
 what is not built or not yet measured is on the pending list,
@@ -28,21 +28,61 @@ Debian packages it uses.
 
 ## Sign-off
 
-`signoff run signoff/crenel.toml` judges the ring cells: the kit's DRC, LVS,
-extraction, the LEF abstracts, the specification rows on the extracted
-netlists at every corner and temperature, and the committed views against
-rebuilt ones. Its **last line is the verdict**, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means every failing item is on the pending list;
-`make test` fails on `SIGNOFF FAIL` or `ERROR`.
+`signoff run signoff/crenel_central.toml` judges the central cells
+(crenel_term100 and crenel_ibias so far; crenel_rx, crenel_tx and
+crenel_clamp33 join it as they are drawn): the kit's DRC, LVS, extraction, the
+LEF abstracts, the specification rows on the extracted netlists at every corner
+and temperature, and the committed views against rebuilt ones.
+`signoff/crenel.toml` holds the other ring cells and the demonstrator; none is
+drawn yet, so its run judges only their specification rows, each on the
+pending list. `make` and `make test` run the central cells first and the
+others only when that run exits 0.
+
+Signoff's **last line is the verdict**, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failing item is on the pending list; `make test`
+fails on `SIGNOFF FAIL` or `ERROR`.
+
+Every binding row runs at six corners and at -40, 27 and 125 C. The 150 C
+twin of each row runs at typ only and is information.
+
+| corner | process | vdd (V) | vddio (V) | res, cap |
+|---|---|---|---|---|
+| typ | tt | 1.2 | 3.3 | typical |
+| slow | ss | 1.08 | 3.0 | wcs |
+| fast | ff | 1.32 | 3.6 | bcs |
+| shift_weak | sf | 1.08 | 3.6 | wcs |
+| shift_strong | fs | 1.32 | 3.0 | bcs |
+| bias_high | ss | 1.08 | 3.0 | bcs |
+
+## Current paths
+
+A cell's spec names each path that carries a signal or bias current: the pin,
+the device terminal it feeds (a CDL element and node, as `RP.1`) and its rated
+current. The generator records the regions that carry each path's whole
+current, and `crenel check-em` (run by `make test` on every ring cell) measures
+them in the GDS: the narrowest cross-section of each metal segment across its
+flow, the cuts of each contact or via set, and the width of each rppd body. It
+judges them against the maximum current densities of the SG13G2 Process
+Specification (sections 2.8 Rppd and 2.15 Maximum Current Densities, 11 years
+at 105 C) and, as a goal for 125 C, against half of them. It prints one line a
+region and exits non-zero on any miss of the process values. crenel_term100's
+three pins are rated at 4.5 mA, an LVDS driver's highest loop current, and its
+`term100_em_ratio` row carries the worst region's current over its process
+value into signoff and the datasheet.
+
+`.ci/run` ends with the whole run's CPU-minutes against the CI budget of
+100 CPU-minutes, and says "over budget" when the run went past it.
 
 ## Layout of the repository
 
     crenel/          ring.py (reads the sg13g2_io LEF), frame.py (rails, outline,
                      edge zone), spec.py, lef.py, layout.py, report.py, datasheet.py,
-                     cells/ (one generator a cell), cli.py (the `crenel` command)
+                     checks/ (em.py: `crenel check-em`), cells/ (one generator a
+                     cell), cli.py (the `crenel` command)
     specs/           one YAML specification a cell; `crenel spec` writes
-                     signoff/crenel.limits.toml (ring cells, demonstrator) and
-                     signoff/crenel_core.limits.toml (converters) from them
+                     signoff/crenel_central.limits.toml (central cells),
+                     signoff/crenel.limits.toml (other ring cells, demonstrator)
+                     and signoff/crenel_core.limits.toml (converters) from them
     cdl/  lef/  benches/  reports/
     datasheets/      one page a cell, generated from a signoff run (below)
     signoff/         configurations, generated limits, pending
@@ -57,10 +97,11 @@ and `make reports` rewrites `reports/drawing-paths.md`; commit both.
 
 Each cell's datasheet, `datasheets/CELL.md`, is written by `crenel datasheet`
 from the measured values of one signoff run (`spec/values.csv`) and the
-cell's spec. For every figure it gives the worst value over the corners at
+cell's spec. For every figure it gives the worst value over the six corners at
 -40, 27 and 125 C, the typ corner's value beside it, the limit and whether it
 is met, and the typ corner at 150 C for information. The page names its run:
-the configuration, the commit, the date and signoff's verdict line.
+the configuration, the commit, the date and signoff's verdict line, and lists
+the corners. A configuration whose `[library]` lists no cell has no page.
 
 `make datasheets` runs signoff and rewrites the pages. Commit them from a run
 of a clean tree, so that the page names a commit that holds the whole design.
