@@ -54,6 +54,9 @@ twin of each row runs at typ only and is information.
 | shift_strong | fs | 1.32 | 3.0 | bcs |
 | bias_high | ss | 1.08 | 3.0 | bcs |
 
+`.ci/run` ends with the whole run's CPU-minutes against the CI budget of
+100 CPU-minutes, and says "over budget" when the run went past it.
+
 ## Current paths
 
 A cell's spec names each path that carries a signal or bias current: the pin,
@@ -69,9 +72,6 @@ region and exits non-zero on any miss of the process values. crenel_term100's
 three pins are rated at 4.5 mA, an LVDS driver's highest loop current, and its
 `term100_em_ratio` row carries the worst region's current over its process
 value into signoff and the datasheet.
-
-`.ci/run` ends with the whole run's CPU-minutes against the CI budget of
-100 CPU-minutes, and says "over budget" when the run went past it.
 
 ## Layout of the repository
 
