@@ -13,9 +13,9 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `9af0424461cb11f02de918e82f101776a9800799` |
-| date | 2026-12-20 19:37 UTC |
-| verdict | SIGNOFF OPEN crenel_central (not signed off): 5 passed; open: spec, goals; not applicable: lock, faults |
+| commit | `b47557169648e40d752e374ddbf717eeb5ec94ea` |
+| date | 2026-12-20 19:51 UTC |
+| verdict | SIGNOFF OPEN crenel_central (not signed off): 6 passed; open: spec, goals; not applicable: lock |
 
 ## Conditions
 
