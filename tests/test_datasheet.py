@@ -252,7 +252,14 @@ def edit(start: str, column: int, new: str) -> list[str]:
 
 def test_fixture_page_is_made(tmp_path):
     rows = figure_table_rows(term100_page(tmp_path, fixture_lines()))
-    assert [r.split("`")[1] for r in rows] == ["rdiff_ohm", "leg_ratio"]
+    assert [r.split("`")[1] for r in rows] == ["rdiff_ohm", "leg_ratio", "em_ratio"]
+
+
+def without_em_ratio() -> list[str]:
+    """The fixture as a run in which term100_em_ratio was not measured."""
+    lines = [ln for ln in fixture_lines() if not ln.startswith("term100_em_ratio")]
+    assert len(lines) < len(fixture_lines())
+    return lines
 
 
 def test_missing_values_fail(tmp_path):
@@ -367,7 +374,7 @@ def test_unit_differing_from_spec_fails(tmp_path):
                                  "crenel_central:spec:term100_*", "cren*:spec:term100_em_*",
                                  "crenel_central:spec"])
 def test_pending_row_covers_a_figure(tmp_path, key):
-    text = term100_page(tmp_path, fixture_lines(), pending={key: "case reason"})
+    text = term100_page(tmp_path, without_em_ratio(), pending={key: "case reason"})
     assert "| `em_ratio`:" in text and "| case reason |" in text
 
 
@@ -377,12 +384,12 @@ def test_pending_row_covers_a_figure(tmp_path, key):
                                  "todo:case:check-em"])
 def test_pending_row_of_another_item_covers_nothing(tmp_path, key):
     with pytest.raises(InputError, match=r"no pending row crenel_central:spec:term100_em_ratio"):
-        term100_page(tmp_path, fixture_lines(), pending={key: "case reason"})
+        term100_page(tmp_path, without_em_ratio(), pending={key: "case reason"})
 
 
 def test_figure_with_no_values_and_no_pending_row_fails(tmp_path):
     with pytest.raises(InputError, match=r"values\.csv: row term100_em_ratio .* no pending row crenel_central:spec:term100_em_ratio"):
-        term100_page(tmp_path, fixture_lines(), pending={})
+        term100_page(tmp_path, without_em_ratio(), pending={})
 
 
 # --- the committed datasheets ----------------------------------------------
