@@ -28,6 +28,7 @@ import tomllib
 from pathlib import Path
 
 STATS = Path("build/stats")
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
 BUDGET_CPU_MIN = 100
 MEMORY_GB = 16
 
@@ -108,9 +109,13 @@ def bench_times(signoff_dir: Path) -> dict[str, tuple[int, float]]:
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         runs, seconds = 0, 0.0
         for rundir in sorted(p for p in bench.iterdir() if p.is_dir()):
-            deck, log = rundir / "run.sp", rundir / "run.log"
-            if not (deck.exists() and log.exists()):
-                raise FileNotFoundError(f"{rundir}: run.sp or run.log missing")
+            # a deck's run, or a command's: written as it starts, then its log
+            pairs = [(rundir / start, rundir / log) for start, log in RUN_FILES]
+            found_pairs = [(d, lg) for d, lg in pairs if d.exists() and lg.exists()]
+            if len(found_pairs) != 1:
+                raise FileNotFoundError(f"{rundir}: run.sp or run.log missing "
+                                        "(or command.log.cmd or command.log)")
+            deck, log = found_pairs[0]
             runs += 1
             seconds += max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
         if runs == 0:
@@ -135,7 +140,7 @@ def summary(configs: list[str]) -> int:
     for config in configs:
         name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
         for bench, (runs, seconds) in bench_times(Path("build/signoff") / name).items():
-            print(f"bench {name}/{bench}: {runs} runs, wall {seconds:.1f} s summed over runs, "
+            print(f"bench {name}/{bench}: {runs} run{'' if runs == 1 else 's'}, wall {seconds:.1f} s summed over runs, "
                   f"{seconds / 60:.2f} CPU-minutes (one thread a run)")
     print(f"total: {total_cpu:.2f} CPU-minutes; peak memory of any step {peak:.0f} MB")
     print(f"steps' total: {budget_line(total_cpu)}")

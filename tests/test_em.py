@@ -169,6 +169,7 @@ def test_narrow_lines_take_the_fixed_current():
 @pytest.mark.parametrize("case, line, words", [
     ("em_path_missing", 11, "the layout has no current path for pin inx"),
     ("em_wrong_terminal", 9, "terminal RP.1 is on net inp, not on pin vcm"),
+    ("em_no_element", None, "no element RQ in subcircuit crenel_term100"),
     ("em_path_unrated", None, "records a current path for inn, which the spec does not rate"),
     ("em_no_paths", None, "names no current path"),
     ("em_rated_garbled", 8, "rated_ma must be a number"),
@@ -181,7 +182,7 @@ def test_narrow_lines_take_the_fixed_current():
 def test_bad_spec_fails(work, case, line, words):
     with pytest.raises(InputError) as err:
         em.check_cell(CELL, CASES / case, work["gds"], work["cdl"])
-    assert err.value.path == str(CASES / case / f"{CELL}.yaml")
+    assert err.value.path in (str(CASES / case / f"{CELL}.yaml"), str(work["cdl"] / f"{CELL}.cdl"))
     assert err.value.line == line and words in err.value.message
 
 
@@ -197,6 +198,15 @@ def test_garbled_or_missing_record(work):
         check(work)
     record.unlink()
     with pytest.raises(InputError, match="no record of current paths"):
+        check(work)
+
+
+def test_path_that_starts_off_its_pin_fails(work):
+    record = work["gds"] / f"{CELL}.em.json"
+    data = json.loads(record.read_text())
+    data["paths"]["inp"] = data["paths"]["inp"][1:]
+    record.write_text(json.dumps(data))
+    with pytest.raises(InputError, match="path inp does not start at its pin label"):
         check(work)
 
 

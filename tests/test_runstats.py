@@ -10,13 +10,14 @@ import pytest
 from crenel import runstats
 
 
-def make_run(folder, bench, run, start, end):
+def make_run(folder, bench, run, start, end, files=("run.sp", "run.log")):
     d = folder / "spec" / bench / run
     d.mkdir(parents=True)
-    (d / "run.sp").write_text("* deck\n")
-    (d / "run.log").write_text("log\n")
-    os.utime(d / "run.sp", (start, start))
-    os.utime(d / "run.log", (end, end))
+    first, log = files
+    (d / first).write_text("* start\n")
+    (d / log).write_text("log\n")
+    os.utime(d / first, (start, start))
+    os.utime(d / log, (end, end))
 
 
 def test_bench_times_sum_each_runs_time(tmp_path):
@@ -24,6 +25,19 @@ def test_bench_times_sum_each_runs_time(tmp_path):
     make_run(tmp_path, "a", "slow_temp_27", 2000.0, 2004.0)
     make_run(tmp_path, "b", "typ_temp_27", 3000.0, 3000.5)
     assert runstats.bench_times(tmp_path) == {"a": (2, 6.5), "b": (1, 0.5)}
+
+
+def test_command_bench_times_from_its_own_files(tmp_path):
+    make_run(tmp_path, "c", "typ_temp_27", 1000.0, 1000.5, files=("command.log.cmd", "command.log"))
+    make_run(tmp_path, "d", "typ_temp_27", 2000.0, 2002.0)
+    assert runstats.bench_times(tmp_path) == {"c": (1, 0.5), "d": (1, 2.0)}
+
+
+def test_command_bench_without_its_log_fails(tmp_path):
+    make_run(tmp_path, "c", "typ_temp_27", 1000.0, 1000.5, files=("command.log.cmd", "command.log"))
+    (tmp_path / "spec" / "c" / "typ_temp_27" / "command.log").unlink()
+    with pytest.raises(FileNotFoundError, match="run.log missing"):
+        runstats.bench_times(tmp_path)
 
 
 def test_bench_without_a_log_fails(tmp_path):

@@ -22,6 +22,7 @@ LINE_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "M
                   "TopMetal1": 15.0, "TopMetal2": 16.0, "rppd": 1.2}
 NARROW = {"Metal1": (0.36, 0.36), "Metal2": (0.3, 0.6), "Metal3": (0.3, 0.6),
           "Metal4": (0.3, 0.6), "Metal5": (0.3, 0.6)}
+# The kit's DRC: M1.a, Mn.a, TM1.a, TM2.a, Rppd.a
 MIN_WIDTH_UM = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
                 "TopMetal1": 1.64, "TopMetal2": 2.0, "rppd": 0.5}
 CUT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
@@ -185,8 +186,8 @@ class Drawn:
         clipped = region & db.Region(box)
         lo, hi = (box.bottom, box.top) if flow == "y" else (box.left, box.right)
         cuts = {lo, hi}
-        for poly in clipped.each():
-            for point in poly.each_point_hull():
+        for edge in clipped.edges().each():
+            for point in (edge.p1, edge.p2):
                 value = point.y if flow == "y" else point.x
                 if lo < value < hi:
                     cuts.add(value)
@@ -249,8 +250,14 @@ def terminal_net(cdl: Path, cell: str, terminal: str) -> str:
         raise InputError(cdl, None, "no schematic")
     element, node = TERMINAL.match(terminal).groups()
     inside = False
-    lines = cdl.read_text(encoding="utf-8").splitlines()
-    for number, line in enumerate(lines, 1):
+    # continuation lines (+) join the line they follow
+    lines: list[tuple[int, str]] = []
+    for number, line in enumerate(cdl.read_text(encoding="utf-8").splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    for number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -329,7 +336,7 @@ def check_cell(cell: str, specs: Path, gds_dir: Path, cdl_dir: Path) -> list[Fin
         box = drawn.box(first.box)
         if first.kind != "metal" or not any(layer == first.layer and box.contains(point)
                                             for layer, point in drawn.labels(pin)):
-            raise InputError(record_file, None, f"path {pin} does not start at a {pin} label "
+            raise InputError(record_file, None, f"path {pin} does not start at its pin label "
                                                 "on its first metal")
         current = path["rated_ma"]
         for region in regions:

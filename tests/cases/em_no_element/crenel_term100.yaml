@@ -1,0 +1,10 @@
+# Test case: inn names RQ.2, an element the CDL does not have; crenel check-em must fail.
+cell: crenel_term100
+short: term100
+about: crenel_term100 with a terminal on no element
+supplies: {vdd: 1.2, iovdd: 3.3}
+width_goal: no kit cell
+paths:
+  - {pin: inp, terminal: RP.1, rated_ma: 4.5}
+  - {pin: vcm, terminal: RP.2, rated_ma: 4.5}
+  - {pin: inn, terminal: RQ.2, rated_ma: 4.5}
