@@ -19,7 +19,7 @@ import klayout.db as db
 
 from crenel.errors import InputError
 from crenel.frame import METAL_GDS, DRAWING, PIN, TEXT, PR_BOUNDARY
-from crenel.ring import FILLERS, SITE, default_lef
+from crenel.ring import FILLERS, SITE, default_lef, read_lef_layout
 
 RAIL_USE = {"iovdd": "POWER", "vdd": "POWER", "iovss": "GROUND", "vss": "GROUND"}
 METAL_ORDER = list(METAL_GDS)
@@ -64,20 +64,7 @@ def read_kit(lef: str | Path | None = None) -> Kit:
     if site[1][-1].split() != ["END", SITE]:
         raise InputError(path, site[0], f"SITE {SITE} has no END")
 
-    opts = db.LoadLayoutOptions()
-    cfg = opts.lefdef_config
-    cfg.produce_cell_outlines = True
-    cfg.cell_outline_layer = "OUTLINE"
-    cfg.produce_obstructions = True
-    cfg.obstructions_suffix = ".OBS"
-    cfg.produce_lef_pins = False
-    cfg.produce_lef_labels = False
-    opts.lefdef_config = cfg
-    layout = db.Layout()
-    try:
-        layout.read(str(path), opts)
-    except RuntimeError as err:
-        raise InputError(path, None, f"LEF reader: {err}") from err
+    layout = read_lef_layout(path, obstructions=True)
     um = lambda v: round(v * layout.dbu, 6)
 
     found = {}

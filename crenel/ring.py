@@ -94,7 +94,7 @@ def read_ring(lef: str | Path | None = None) -> Ring:
     if bad:
         raise InputError(path, *bad)
     text = _Text(path, lines)
-    layout = _read_layout(path)
+    layout = read_lef_layout(path)
     um = lambda v: round(v * layout.dbu, 6)
 
     macros = {}
@@ -187,15 +187,17 @@ class _Macro:
                          if net in NETS and b.left <= o.left and b.right >= o.right)
 
 
-def _read_layout(path: Path) -> kdb.Layout:
+def read_lef_layout(path: Path, obstructions: bool = False) -> kdb.Layout:
+    """A LEF as a KLayout layout: outlines, and either the pins or the OBS (suffix .OBS)."""
     opts = kdb.LoadLayoutOptions()
     cfg = opts.lefdef_config
-    cfg.produce_lef_pins = True
+    cfg.produce_lef_pins = not obstructions
     cfg.lef_pins_suffix = ".PIN"
     cfg.pin_property_name = "pin"
     cfg.produce_cell_outlines = True
     cfg.cell_outline_layer = "OUTLINE"
-    cfg.produce_obstructions = False
+    cfg.produce_obstructions = obstructions
+    cfg.obstructions_suffix = ".OBS"
     cfg.produce_lef_labels = False
     opts.lefdef_config = cfg
     layout = kdb.Layout()

@@ -97,6 +97,11 @@ class _Spec:
                 self.fail(node, f"{what} lacks '{key}'")
         return out
 
+    def items(self, node, what, kind) -> list:
+        if not isinstance(node, yaml.SequenceNode) or not node.value:
+            self.fail(node, f"{what} must be a list of one or more {kind}")
+        return node.value
+
     def text(self, node, what, empty=False) -> str:
         value = self.value(node)
         if not isinstance(value, str) or (not value.strip() and not empty):
@@ -188,10 +193,7 @@ def read_spec(path: Path) -> dict:
 
     paths = []
     if "paths" in top:
-        node = top["paths"]
-        if not isinstance(node, yaml.SequenceNode) or not node.value:
-            s.fail(node, "paths must be a list of one or more current paths")
-        for item in node.value:
+        for item in s.items(top["paths"], "paths", "current paths"):
             current = read_path(s, item)
             if any(p["pin"] == current["pin"] for p in paths):
                 s.fail(item, f"pin {current['pin']} has a current path already")
@@ -199,10 +201,7 @@ def read_spec(path: Path) -> dict:
 
     figures = []
     if "figures" in top:
-        node = top["figures"]
-        if not isinstance(node, yaml.SequenceNode) or not node.value:
-            s.fail(node, "figures must be a list of one or more figures")
-        for item in node.value:
+        for item in s.items(top["figures"], "figures", "figures"):
             figures.append(read_figure(s, item))
     return {"cell": cell, "short": short, "about": about, "config": config, "ring": ring,
             "width_goal": width_goal, "figures": figures, "paths": paths}

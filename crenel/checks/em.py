@@ -244,42 +244,19 @@ def worst(findings: list[Finding]) -> Finding:
     return top
 
 
-def terminal_net(cdl: Path, cell: str, terminal: str) -> str:
-    """The net on a CDL element's node (element.node) within the cell's subcircuit."""
-    if not cdl.is_file():
-        raise InputError(cdl, None, "no schematic")
-    element, node = TERMINAL.match(terminal).groups()
-    inside = False
-    # continuation lines (+) join the line they follow
-    lines: list[tuple[int, str]] = []
-    for number, line in enumerate(cdl.read_text(encoding="utf-8").splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+def subckt_lines(path: Path, cell: str, what: str) -> list[tuple[int, list[str], str]]:
+    """(line number, words, line) of each element line of a SPICE file's subcircuit `cell`;
+    continuation lines (+) join the line they follow."""
+    if not path.is_file():
+        raise InputError(path, None, f"no {what}")
+    joined: list[tuple[int, str]] = []
+    for number, line in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
         else:
-            lines.append((number, line))
-    for number, line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].upper()
-        if head == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == cell
-        elif head == ".ENDS":
-            inside = False
-        elif inside and words[0].upper() == element.upper():
-            nodes = [w for w in words[1:] if "=" not in w]
-            if int(node) > len(nodes) - 1:          # the last word before parameters is the model
-                raise InputError(cdl, number, f"{element} has no node {node}")
-            return nodes[int(node) - 1]
-    raise InputError(cdl, None, f"no element {element} in subcircuit {cell}")
-
-
-def extracted_rppd_widths(netlist: Path, cell: str) -> list[float]:
-    """w in um of each rppd in the cell's subcircuit of an extracted netlist."""
-    if not netlist.is_file():
-        raise InputError(netlist, None, "no extracted netlist")
-    widths, inside, found = [], False, False
-    for number, line in enumerate(netlist.read_text(encoding="utf-8").splitlines(), 1):
+            joined.append((number, line))
+    found, inside, out = False, False, []
+    for number, line in joined:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -289,13 +266,34 @@ def extracted_rppd_widths(netlist: Path, cell: str) -> list[float]:
             found = found or inside
         elif head == ".ends":
             inside = False
-        elif inside and "rppd" in words:
+        elif inside:
+            out.append((number, words, line))
+    if not found:
+        raise InputError(path, None, f"no subcircuit {cell}")
+    return out
+
+
+def terminal_net(cdl: Path, cell: str, terminal: str) -> str:
+    """The net on a CDL element's node (element.node) within the cell's subcircuit."""
+    element, node = TERMINAL.match(terminal).groups()
+    for number, words, _ in subckt_lines(cdl, cell, "schematic"):
+        if words[0].upper() == element.upper():
+            nodes = [w for w in words[1:] if "=" not in w]
+            if int(node) > len(nodes) - 1:          # the last word before parameters is the model
+                raise InputError(cdl, number, f"{element} has no node {node}")
+            return nodes[int(node) - 1]
+    raise InputError(cdl, None, f"no element {element} in subcircuit {cell}")
+
+
+def extracted_rppd_widths(netlist: Path, cell: str) -> list[float]:
+    """w in um of each rppd in the cell's subcircuit of an extracted netlist."""
+    widths = []
+    for number, words, line in subckt_lines(netlist, cell, "extracted netlist"):
+        if "rppd" in words:
             match = re.search(r"\bw=([0-9.eE+-]+)u\b", line)
             if not match:
                 raise InputError(netlist, number, "an rppd without w in um")
             widths.append(float(match.group(1)))
-    if not found:
-        raise InputError(netlist, None, f"no subcircuit {cell}")
     return widths
 
 
