@@ -295,8 +295,8 @@ CHECKS = {
 
 # The project's own checks of the plan, for keys `crenel-own:CHECK:ITEM`.
 OWN_KEY = "crenel-own"
-OWN_CHECKS = ("lvs-klayout", "check-oxide", "check-guards", "frame", "lef-rails", "ring",
-              "datasheet")
+OWN_CHECKS = ("lvs-klayout", "check-oxide", "check-guards", "check-em", "check-esd", "frame",
+              "lef-rails", "lef-site", "ring", "datasheet")
 
 
 # --- signoff/pending -------------------------------------------------------
