@@ -1,10 +1,4 @@
-"""`crenel lef CELL ...`: the LEF abstract of each drawn cell, from build/gds to build/lef.
-
-A ring cell (CLASS PAD) carries the kit's SITE sg13g2_ioSite block, copied
-from the sg13g2_io LEF, so that it reads before that LEF does.  Its OBS is
-the kit fillers' own: one rectangle a layer, across the cell, at the fillers'
-heights.  Pins stay whole under it, as in the kit's pads.
-"""
+"""`crenel lef CELL ...`: the LEF abstract of each drawn cell, from build/gds to build/lef."""
 from __future__ import annotations
 
 import argparse
@@ -168,6 +162,8 @@ def abstract(gds: Path, name: str, lef_class: str, directions: dict[str, str],
         'DIVIDERCHAR "/" ;',
         "",
     ]
+    # A ring cell carries the kit's site block, so that it reads ahead of the
+    # kit's LEF, and the kit fillers' OBS across the cell; pins stay whole under it.
     if ring_cell:
         out += [*kit.site, ""]
     out += [
