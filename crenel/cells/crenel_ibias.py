@@ -218,6 +218,13 @@ class _Builder:
         self.lay.add_wire(net=self.nets[net], wire=self.cont, x=x, y=y,
                           bottom=self.poly, top_enclosure=top)
 
+    def gate_to_metal1(self, net, gate, y, x_via, w):
+        """A gate brought up to y, contacted there, and run on Metal1 to a Via1 at x_via."""
+        self.wire(net, self.poly, gate.left, gate.top - 0.01, gate.right, y)
+        self.poly_contact(net, gate.center.x, y, along="x")
+        self.hline(net, self.m1, y, gate.center.x, x_via, w=w)
+        self.v1(net, x_via, y, along="x")
+
     def tap(self, net, box, kind):
         """A contacted Activ tie inside ThickGateOx: 'p' in pSD on the substrate, 'n' in the NWell."""
         l, b, r, t = box
@@ -492,12 +499,8 @@ def _draw_pmos(b: _Builder) -> None:
         b.wire("pg", poly, g[name].left, g[name].top - 0.01, g[name].right, PG_BUS_Y)
     b.poly_contact("pg", c[2].x, PG_BUS_Y)
     b.vline("pg", m1, c[2].x, c[2].m1.top - 0.05, PG_BUS_Y, w=0.16)
-    me1 = g["ME1"]
     y = MIRROR_Y + 0.52
-    b.wire("enh", poly, me1.left, me1.top - 0.01, me1.right, y)
-    b.poly_contact("enh", me1.center.x, y, along="x")
-    b.hline("enh", m1, y, me1.center.x, ENH_X, w=0.2)
-    b.v1("enh", ENH_X, y, along="x")
+    b.gate_to_metal1("enh", g["ME1"], y, ENH_X, w=0.2)
     b.vline("enh", m2, ENH_X, y, L2_Y)
     b.report.pdkmaster("PMOS area: NWell, ThickGateOx and pSD boxes and NWell ties; mirror row "
                        "MPA, MPB, ME1, MPS (sg13g2_hv_pmos) with the pg gate bus")
@@ -630,12 +633,7 @@ def _draw_shifter(b: _Builder) -> None:
     b.tap("vdd", (11.75, MIP_Y - 0.5, 12.05, MIP_Y + 0.5), "n")
     b.hline("vdd", m1, MIP_Y, c[1].x, 11.9, w=0.2)
     b.stack("vdd", c[1].x, c[1].y)
-    mip = g["MIP"]
-    y = MIP_Y + 0.75
-    b.wire("en", poly, mip.left, mip.top - 0.01, mip.right, y)
-    b.poly_contact("en", mip.center.x, y, along="x")
-    b.hline("en", m1, y, mip.center.x, EN_X, w=0.16)
-    b.v1("en", EN_X, y, along="x")
+    b.gate_to_metal1("en", g["MIP"], MIP_Y + 0.75, EN_X, w=0.16)
     b.report.pdkmaster("MIP (sg13g2_hv_pmos) in an NWell on vdd, with its NWell tie")
 
 
