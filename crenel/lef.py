@@ -181,14 +181,18 @@ def abstract(gds: Path, name: str, lef_class: str, directions: dict[str, str],
         direction = "INOUT" if net in RAIL_USE else directions.get(net, "INOUT")
         use = RAIL_USE.get(net, "SIGNAL")
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        # A core pin's Metal2 and its stub are one port; rail pieces stay apart,
+        # since the ring joins them.
+        ports = []
         for metal in METAL_ORDER:
-            if metal not in pins[net]:
-                continue
-            for box in _rects(pins[net][metal]):
-                out += ["    PORT", f"      LAYER {metal} ;",
-                        f"        RECT {_fmt(box.left, dbu)} {_fmt(box.bottom, dbu)} "
-                        f"{_fmt(box.right, dbu)} {_fmt(box.top, dbu)} ;",
-                        "    END"]
+            for box in (_rects(pins[net][metal]) if metal in pins[net] else []):
+                ports.append([f"      LAYER {metal} ;",
+                              f"        RECT {_fmt(box.left, dbu)} {_fmt(box.bottom, dbu)} "
+                              f"{_fmt(box.right, dbu)} {_fmt(box.top, dbu)} ;"])
+        if net not in RAIL_USE:
+            ports = [[line for port in ports for line in port]]
+        for port in ports:
+            out += ["    PORT", *port, "    END"]
         out.append(f"  END {net}")
     obs: list[str] = []
     if ring_cell:

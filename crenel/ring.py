@@ -1,16 +1,4 @@
-"""The ring reader: what crenel takes from the kit's sg13g2_io LEF.
-
-Every value comes from KLayout's LEF reader, which gives each macro as a cell
-with its SIZE on the OUTLINE layer and its pin shapes on `LAYER.PIN`, each with
-its pin's name as the property `pin`.  The text is scanned only for line
-numbers, for a light pre-check of its statements, and for SITE sg13g2_ioSite,
-which KLayout's LEF reader skips without keeping.
-
-A rail is a supply pin shape that spans the full macro width.  Rails are read
-from the signal pads and the fillers, which must agree exactly; the supply pads
-are only checked for shapes at the rails' heights that touch both side edges,
-and their pad stubs are never rails.
-"""
+"""The ring reader: what crenel takes from the kit's sg13g2_io LEF."""
 from __future__ import annotations
 
 import os
@@ -52,6 +40,15 @@ class Rail:
 
 
 @dataclass(frozen=True)
+class Stub:
+    """The top-edge stub of a signal pad's core pin, where a router reaches it."""
+    layer: str
+    width: float          # the narrowest of the signal pads' stubs
+    lo: float
+    hi: float
+
+
+@dataclass(frozen=True)
 class Site:
     name: str
     width: float
@@ -68,6 +65,7 @@ class Ring:
     pad_y: tuple[float, float]
     pad_layers: tuple[str, ...]
     rails: tuple[Rail, ...]
+    stub: Stub
 
     def rails_of(self, net: str) -> tuple[Rail, ...]:
         return tuple(r for r in self.rails if r.net == net)
@@ -131,7 +129,32 @@ def read_ring(lef: str | Path | None = None) -> Ring:
                          f"{SIGNAL_PADS[1]}: width or {PAD_PIN} pin differs from {SIGNAL_PADS[0]}")
     pitch, pad, pad_layers = pads[SIGNAL_PADS[0]]
 
-    # Rails: the signal pads and fillers must agree; the odd one out is named.
+    # Core pins' stubs: the shapes of the signal pads' core pins that reach the top
+    # edge on a layer other than their own lowest; both pads must agree.
+    stubs = {}
+    for name in SIGNAL_PADS:
+        m = macros[name]
+        top = m.outline.top
+        core = [(n, l, b) for n, l, b in m.pins if n != PAD_PIN and n not in NETS]
+        lowest = {n: min((l for p, l, _ in core if p == n), key=_metal_rank) for n, _, _ in core}
+        found = {(l, b.bottom - m.outline.bottom, b.top - m.outline.bottom, b.width())
+                 for n, l, b in core if b.top == top and l != lowest[n]}
+        if not found or len({f[:3] for f in found}) != 1:
+            line = text.macro_line(name)
+            raise InputError(path, line, f"{name}: its core pins need one stub layer and height at the top edge")
+        stubs[name] = found
+    spans = {name: {f[:3] for f in found} for name, found in stubs.items()}
+    if spans[SIGNAL_PADS[0]] != spans[SIGNAL_PADS[1]]:
+        (layer, lo, hi), = spans[SIGNAL_PADS[0]]
+        line = text.stub_line(SIGNAL_PADS[1], um(height), (layer, um(lo), um(hi))) or text.macro_line(SIGNAL_PADS[1])
+        raise InputError(path, line, f"{SIGNAL_PADS[1]}: core pin stub differs from {SIGNAL_PADS[0]}'s "
+                                     f"{layer} at y {um(lo):g} to {um(hi):g}")
+    stub_layer, stub_lo, stub_hi = spans[SIGNAL_PADS[0]].pop()
+    stub_width = min(f[3] for found in stubs.values() for f in found)
+
+    # Rails are supply pin shapes across the full width.  The signal pads and
+    # fillers must agree, and the odd one out is named; the supply pads differ by
+    # design, so their pad stubs are never taken as rails.
     sources = SIGNAL_PADS + FILLERS
     found = {name: macros[name].rails() for name in sources}
     rails = Counter(found[name] for name in sources).most_common(1)[0][0]
@@ -163,7 +186,13 @@ def read_ring(lef: str | Path | None = None) -> Ring:
         pad_y=(um(pad.bottom), um(pad.top)),
         pad_layers=pad_layers,
         rails=tuple(sorted(Rail(net, layer, um(lo), um(hi)) for net, layer, lo, hi in rails)),
+        stub=Stub(stub_layer, um(stub_width), um(stub_lo), um(stub_hi)),
     )
+
+
+def _metal_rank(layer: str) -> tuple[int, str]:
+    order = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+    return (order.index(layer) if layer in order else len(order), layer)
 
 
 class _Macro:
@@ -302,6 +331,15 @@ class _Text:
 
     def pin_line(self, name, pin):
         return self.macros.get(name, {}).get("pins", {}).get(pin)
+
+    def stub_line(self, name, top, want):
+        """The first core pin RECT of a macro that reaches `top` and is not the stub `want`."""
+        for n, p, l, (x0, y0, x1, y1) in self.macros.get(name, {}).get("rects", []):
+            if p in NETS or p == PAD_PIN or abs(max(y0, y1) - top) > 1e-6 or l == "Metal2":
+                continue
+            if (l, round(min(y0, y1), 6), round(max(y0, y1), 6)) != want:
+                return n
+        return None
 
     def rect_line(self, name, pin, layer, lo, hi, um):
         """The first RECT of that pin on that layer whose y edges are lo and hi."""

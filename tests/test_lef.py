@@ -96,6 +96,25 @@ def test_signal_pins_touch_the_top_edge_only():
             assert x0 > 0 and x1 < width and y0 > 0, f"{name} {layer} touches a side or the bottom edge"
 
 
+@pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("*.lef")), ids=lambda p: p.name)
+def test_core_pins_have_the_kits_stub(lef):
+    macro = parse(lef.read_text())
+    height = macro["SIZE"][1]
+    stub = RING.stub
+    rails = [r for r in RING.rails if r.layer == stub.layer]
+    obs_top = max(hi for layer, _, hi in read_kit().obs if layer == stub.layer)
+    signals = {n: p for n, p in macro["pins"].items() if n not in NETS}
+    assert signals
+    for name, pin in signals.items():
+        metal2 = [r for r in pin["rects"] if r[0] == "Metal2" and r[4] == height]
+        stubs = [r for r in pin["rects"] if r[0] == stub.layer]
+        assert len(metal2) == 1 and len(stubs) == 1, name
+        _, x0, y0, x1, y1 = stubs[0]
+        assert (y0, y1) == (stub.lo, stub.hi) and x1 - x0 == pytest.approx(stub.width), name
+        assert metal2[0][1] < (x0 + x1) / 2 < metal2[0][3], f"{name}: stub off its Metal2"
+        assert y0 >= obs_top and all(y0 > r.hi for r in rails), f"{name}: stub in the OBS or on a rail"
+
+
 def test_missing_gds_fails_naming_it(tmp_path):
     gds = tmp_path / "none.gds"
     with pytest.raises(InputError) as err:

@@ -8,7 +8,7 @@ import pytest
 
 from crenel import cli
 from crenel.errors import InputError
-from crenel.ring import NETS, Rail, default_lef, read_ring
+from crenel.ring import Stub, NETS, Rail, default_lef, read_ring
 
 CASES = Path(__file__).parent / "cases"
 OK = CASES / "ring_trimmed_ok.lef"
@@ -53,6 +53,11 @@ def test_lef_passes_with_the_values_in_its_text(lef):
     assert ring.layers() == ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
+def test_core_pin_stub_is_the_kits():
+    # sg13g2_IOPadIn's p2c: Metal3, 0.5 um wide, 179.71 to 180 um
+    assert read_ring(OK).stub == Stub("Metal3", 0.5, 179.71, 180.0)
+
+
 def test_trimmed_case_equals_the_kit():
     assert dataclasses.replace(read_ring(OK), lef="") == dataclasses.replace(read_ring(default_lef()), lef="")
 
@@ -62,6 +67,7 @@ BAD = [
     ("ring_rail_moved.lef", 1324, "RECT 0.000 66.500 80.000 92.000 ;"),
     ("ring_rail_net_missing.lef", 562, "MACRO sg13g2_Filler2000"),
     ("ring_garbled.lef", 1105, "RECT 0.000 93.5@0 80.0%0 119.000 ;"),
+    ("ring_stub_moved.lef", 1312, "RECT 38.145 179.610 41.855 180.000 ;"),
 ]
 
 

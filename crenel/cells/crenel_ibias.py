@@ -18,7 +18,10 @@ from crenel.ring import Ring
 NAME = "crenel_ibias"
 LEF_CLASS = "PAD INOUT"
 PIN_DIRECTIONS = {"ib_rx": "OUTPUT", "ib_tx": "OUTPUT", "ib_core": "OUTPUT", "en": "INPUT"}
-WIDTH_UM = 18.0
+WIDTH_UM = 21.0
+# The drawing below keeps its own x origin; the whole of it is moved by SHIFT_UM
+# into the cell, between the frame's edge zones.
+SHIFT_UM = 1.7
 POLYRES = (128, 0)        # PolyRes: the kit's resistor recognition layer
 
 # cdl/crenel_ibias.cdl: name -> (kind, w, l, drain, gate, source)
@@ -331,12 +334,12 @@ def _pnp_y(index: int) -> float:
 def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     report = draw.DrawingReport(NAME)
     b = _Builder(ring, report)
-    b.paths = CurrentPaths(NAME)
+    b.paths = CurrentPaths(NAME, dx=SHIFT_UM)
     _draw_pnp_wiring(b)
     _draw_nmos(b)
     _draw_pmos(b)
     _draw_shifter(b)
-    b.frame.add_rails(b.lay, b.nets)
+    b.frame.add_rails(b.lay, b.nets, x0=-SHIFT_UM)
     report.pdkmaster("frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes",
                      "crenel.frame adds them to the cell's layouter")
 
@@ -344,6 +347,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     top = ly.cell(NAME)
     _add_pnps(ly, top, report)
     _add_polyres(ly, top, b, report)
+    top.transform(db.Trans(um(SHIFT_UM), 0))
     b.frame.draw_outline(ly, top, report)
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
     b.paths.write(record_path(out_dir, NAME))
@@ -525,6 +529,7 @@ def _draw_pmos(b: _Builder) -> None:
         x = drains[0].x
         b.wire(out, m2, x - 0.15, drains[0].y - 0.15, x + 0.15, b.ring.height)
         b.wire(out, m2, x - 0.15, b.ring.height - 2.0, x + 0.15, b.ring.height, pin=True)
+        b.frame.add_stub(b.lay, b.nets[out], x)
         # the output's whole current: the strap above the last drain
         b.paths.metal(out, "Metal2", (x - 0.15, max(s.y for s in drains), x + 0.15, b.ring.height), "y",
                       "strap, last drain to top edge")
@@ -533,7 +538,8 @@ def _draw_pmos(b: _Builder) -> None:
     b.hline("pgc", m1, PGC_BUS_Y, 10.8, PGC_UP_X, w=0.16)
     b.v1("pgc", PGC_UP_X, PGC_BUS_Y, along="x")
     b.report.pdkmaster("output strings MO1-3 and MC1-3 (sg13g2_hv_pmos, 2/2 um fingers) with GatPoly "
-                       "spines and buses; Metal2 straps ib_rx, ib_tx, ib_core to the top edge, with Metal2.pin")
+                       "spines and buses; Metal2 straps ib_rx, ib_tx, ib_core to the top edge, with Metal2.pin "
+                       "and a Via2 and Metal3 stub with Metal3.pin")
 
     # pgc row: pgc [MPC] iovdd [ME3] pgc, MPC's gate on the pgc bus below
     pr = b.row("pgc", ["MPC", "ME3"], PGC_ROW_X, PGC_ROW_Y)
@@ -601,6 +607,7 @@ def _draw_shifter(b: _Builder) -> None:
     b.v1("en", EN_X, y, along="x")
     b.wire("en", m2, EN_X - 0.15, y - 0.15, EN_X + 0.15, b.ring.height)
     b.wire("en", m2, EN_X - 0.15, b.ring.height - 2.0, EN_X + 0.15, b.ring.height, pin=True)
+    b.frame.add_stub(b.lay, b.nets["en"], EN_X)
     # enb: ML2 gate below, MIN's drain, up to MIP
     ml2 = g2["ML2"]
     y = L2_Y - 1.28
@@ -621,7 +628,7 @@ def _draw_shifter(b: _Builder) -> None:
     b.stack("iovss", (SHIFTER_TIE[0] + SHIFTER_TIE[2]) / 2, (SHIFTER_TIE[1] + SHIFTER_TIE[3]) / 2)
     b.portless(b.tgo, *SHIFTER_TGO)
     b.report.pdkmaster("level shifter NMOS MIN, ML1, ML2 (sg13g2_hv_nmos) and their substrate tie; "
-                       "Metal2 strap en to the top edge, with Metal2.pin")
+                       "Metal2 strap en to the top edge, with Metal2.pin and a Via2 and Metal3 stub with Metal3.pin")
 
     # MIP in an NWell of its own on vdd
     b.wire("vdd", b.nwell, *VDD_NWELL)

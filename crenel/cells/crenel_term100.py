@@ -1,4 +1,4 @@
-"""crenel_term100: the 100 ohm differential termination, a 10 um ring slice."""
+"""crenel_term100: the 100 ohm differential termination, a 14 um ring slice."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -18,11 +18,12 @@ PIN_DIRECTIONS = {"inp": "INOUT", "inn": "INOUT", "vcm": "INOUT"}
 # 3.75 um at 1.2 mA/um, 7.5 um at half that, and the heads need 30 contacts
 # (0.15 mA each at half the process value), which a 10.5 um head holds.  l
 # centres rdiff between the corners (91 to 109 ohm at slow, fast and -40 to 125 C).
-WIDTH_UM = 10.0
+WIDTH_UM = 14.0
 LEG_W_UM = 10.5
 LEG_L_UM = 1.73
 LEG_Y_UM = 172.5          # centre line of the legs
-# Straps: 4.5 mA needs 2.25 um of Metal2; three straps share the 8 um core.
+# Straps: 4.5 mA needs 2.25 um of Metal2; three straps take 8 um of the core,
+# which the frame's edge zones set at 8.36 um.
 STRAP_W_UM = 2.5
 STRAP_GAP_UM = 0.25       # Mn.e: 0.24 between wide Metal2 lines
 TAP_Y_UM = 130.0          # centre of the substrate tie, inside the iovss rail 126 to 134
@@ -94,6 +95,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
         if not (strap.left <= head.left and head.right <= strap.right):
             raise RuntimeError(f"the {name} head {head} is not under its strap {strap}")
         layouter.add_wire(net=net, wire=metal2, pin=metal2.pin, shape=strap)
+        frame.add_stub(layouter, net, strap_x[name])
 
         # Each pin's whole current: strap, Via1 and Cont on its head, then the leg
         head_box = (head.left, head.bottom, head.right, head.top)
@@ -104,7 +106,8 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
         leg = legs[name]
         paths.rppd(name, (leg - LEG_L_UM / 2, LEG_Y_UM - LEG_W_UM / 2, leg + LEG_L_UM / 2,
                           LEG_Y_UM + LEG_W_UM / 2), "x", f"rppd body {'rp' if leg == x_p else 'rn'}")
-    report.pdkmaster("Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin")
+    report.pdkmaster("Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin, "
+                     "each with a Via2 and Metal3 stub with Metal3.pin")
 
     # Substrate tie: ptap (Activ in pSD) with Cont, Metal1, Via1, Metal2, Via2 up to the iovss rail.
     tap_w, tap_h = 2.0, 1.0

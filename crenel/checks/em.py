@@ -6,7 +6,7 @@ import json
 import math
 import re
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, replace, dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -54,11 +54,15 @@ class Region:
 class CurrentPaths:
     """The regions that carry each pin's whole current, in order from the pin."""
 
-    def __init__(self, cell: str):
+    def __init__(self, cell: str, dx: float = 0.0):
         self.cell = cell
+        self.dx = dx          # drawing coordinates to the cell's
         self.paths: dict[str, list[Region]] = {}
 
     def _add(self, pin: str, region: Region) -> None:
+        if self.dx:
+            x0, y0, x1, y1 = region.box
+            region = replace(region, box=(round(x0 + self.dx, 6), y0, round(x1 + self.dx, 6), y1))
         self.paths.setdefault(pin, []).append(region)
 
     def metal(self, pin: str, layer: str, box, flow: str, what: str) -> None:

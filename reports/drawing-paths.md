@@ -17,8 +17,8 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | Rppd R0 (0.5 x 16 um) and R1 (0.5 x 120 um) with their contacts | pdkmaster | drawn by PDKMaster's layouter |
 | Via1, Metal2 and Via2 over the pnpMPA pin positions: emitters to va and vb, base and collector rings to the iovss rail | pdkmaster | drawn by PDKMaster's layouter |
 | frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
-| level shifter NMOS MIN, ML1, ML2 (sg13g2_hv_nmos) and their substrate tie; Metal2 strap en to the top edge, with Metal2.pin | pdkmaster | drawn by PDKMaster's layouter |
-| output strings MO1-3 and MC1-3 (sg13g2_hv_pmos, 2/2 um fingers) with GatPoly spines and buses; Metal2 straps ib_rx, ib_tx, ib_core to the top edge, with Metal2.pin | pdkmaster | drawn by PDKMaster's layouter |
+| level shifter NMOS MIN, ML1, ML2 (sg13g2_hv_nmos) and their substrate tie; Metal2 strap en to the top edge, with Metal2.pin and a Via2 and Metal3 stub with Metal3.pin | pdkmaster | drawn by PDKMaster's layouter |
+| output strings MO1-3 and MC1-3 (sg13g2_hv_pmos, 2/2 um fingers) with GatPoly spines and buses; Metal2 straps ib_rx, ib_tx, ib_core to the top edge, with Metal2.pin and a Via2 and Metal3 stub with Metal3.pin | pdkmaster | drawn by PDKMaster's layouter |
 | pgc row MPC, ME3; latch PMOS MLP1, MLP2; start-up PMOS MSP (sg13g2_hv_pmos) | pdkmaster | drawn by PDKMaster's layouter |
 
 ## crenel_term100
@@ -28,7 +28,7 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | PolyRes (128/0) over each Rppd body | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
 | frame: cell outline on prBoundary (189/4) | klayout.db | PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4 |
 | Rppd legs rp and rn (GatPoly, SalBlock, pSD, EXTBlock, Cont, Metal1 heads) | pdkmaster | drawn by PDKMaster's layouter |
-| Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin | pdkmaster | drawn by PDKMaster's layouter |
+| Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin, each with a Via2 and Metal3 stub with Metal3.pin | pdkmaster | drawn by PDKMaster's layouter |
 | frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
 | ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail; ptap1 marker (Substrate and the text sub! on TEXT) | pdkmaster | drawn by PDKMaster's layouter |
 
