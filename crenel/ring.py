@@ -363,4 +363,11 @@ def main(argv: list[str] | None = None) -> int:
           f" on {' '.join(ring.pad_layers)}")
     for r in ring.rails:
         print(f"rail    {r.net:6s} {r.layer:10s} {r.lo:g} to {r.hi:g}")
+    s = ring.stub
+    print(f"stub    {s.layer} {s.width:g} wide, y {s.lo:g} to {s.hi:g}")
+    if not argv:
+        from crenel.frame import kit_edge
+        zone = kit_edge()
+        print(f"edge    {zone.um:g} um: {zone.reach.layer} of {zone.reach.cell} reaches {zone.reach.um:g} um "
+              f"past its {zone.reach.side} edge, and {zone.rule} asks {zone.value:g} um")
     return 0

@@ -32,7 +32,7 @@ those rows are the project's, not the review's.
      - serious
      - A level shifter to ``iovdd`` and an HV pre-driver with at least 2 V of
        gate swing. ``tx_iovdd_ma`` is budgeted at 16 mA.
-     - Step 6 (crenel_tx): rows ``tx_swing_mv`` and ``tx_errors`` at ``slow``
+     - Step 8 (crenel_tx): rows ``tx_swing_mv`` and ``tx_errors`` at ``slow``
        and -40 C, and the headroom working in ``specs/crenel_tx.yaml``.
        Pending under ``todo:cell:crenel_tx``.
    * - R2. Receiver cannot take both input common modes
@@ -43,7 +43,7 @@ those rows are the project's, not the review's.
      - A first stage with loads on ``iovdd``, then a level-shifting stage to
        CML on ``vdd``, with a PMOS pair added where 1.2 V needs one. The high
        common mode is ``vddio`` - 0.3 V.
-     - Step 5 (crenel_rx, benches): row ``rx_errors`` at both common modes,
+     - Step 7 (crenel_rx, benches): row ``rx_errors`` at both common modes,
        every corner and temperature, and the headroom working in
        ``specs/crenel_rx.yaml``. Pending under ``todo:cell:crenel_rx``.
    * - R3. Driver swing and current rows exclude each other
@@ -56,9 +56,9 @@ those rows are the project's, not the review's.
        back-termination. Every bench that needs a bias uses the extracted
        crenel_ibias.
      - Now: row ``ibias_iout_ua`` at every corner and temperature, and
-       ``tests/test_ibias.py::test_iout_against_hand_calculation``. Step 6:
+       ``tests/test_ibias.py::test_iout_against_hand_calculation``. Step 8:
        rows ``tx_swing_mv`` and ``tx_iovdd_ma`` with crenel_ibias in the
-       bench. Step 9: ``demo_tx_swing_mv`` and ``demo_iovdd_ma``. Pending
+       bench. Step 11: ``demo_tx_swing_mv`` and ``demo_iovdd_ma``. Pending
        under ``todo:cell:crenel_tx`` and ``todo:cell:crenel_demo``.
    * - R4. Clamp bench measured its own stimulus
      - A current forced for 1 us makes the on-time read about 1 us for any RC,
@@ -67,7 +67,7 @@ those rows are the project's, not the review's.
      - Three benches: an HBM source for ``vclamp_v``, a supply step for
        ``ton_us`` (timed as R16 sets out), and a slow ramp for ``ramp_ma`` and
        ``leak_ua``.
-     - Step 4 (crenel_clamp33): benches ``clamp33_esd``, ``clamp33_trigger``
+     - Step 5 (crenel_clamp33): benches ``clamp33_esd``, ``clamp33_trigger``
        and ``clamp33_ramp``, and the fault ``clamp_r_times_two``, which must
        fail ``spec:clamp33_ton_us``. Pending under ``todo:cell:crenel_clamp33``
        and ``todo:fault:clamp_r_times_two``.
@@ -80,8 +80,8 @@ those rows are the project's, not the review's.
        reference's own current (at most 150 uA) and each output is judged
        apart.
      - Now: rows ``ibias_isupply_ua`` and ``ibias_iout_ua``, and
-       ``tests/test_ibias.py::test_dc_bench_on_ideal_cell``. Step 8:
-       crenel_cml2cmos. Step 9: ``demo_errors`` with the converter on
+       ``tests/test_ibias.py::test_dc_bench_on_ideal_cell``. Step 10:
+       crenel_cml2cmos. Step 11: ``demo_errors`` with the converter on
        ``ib_core``. Pending under ``todo:cell:crenel_cml2cmos`` and
        ``todo:cell:crenel_demo``.
    * - R6. Ring reader and the kit's supply pads
@@ -106,7 +106,7 @@ those rows are the project's, not the review's.
        the CPU-minutes of each step, configuration and bench, tested in
        ``tests/test_runstats.py``. Rows ``rx_rate_gbps``, ``tx_rate_gbps`` and
        ``demo_*`` carry ``corners = ["typ"]`` with the reason. The heavy
-       benches come at steps 5, 6 and 9.
+       benches come at steps 7, 8 and 11.
    * - R8. KLayout LVS stand-in never gated CI
      - ``make test`` ran only pytest and signoff, so a wrong diode area passed
        in every cell with diodes. A ``tool:`` row under a signoff key that
@@ -115,7 +115,7 @@ those rows are the project's, not the review's.
      - ``make test`` runs ``make lvs-klayout``. A fault changes one
        dantenna's ``p`` and must fail it. The row is keyed
        ``crenel-own:lvs-klayout:diode_perimeter``.
-     - Step 5 (crenel_rx, the first cell with a diode): target
+     - Step 7 (crenel_rx, the first cell with a diode): target
        ``lvs-klayout`` and the fault ``diode_perimeter``. Pending under
        ``todo:case:lvs-klayout`` and ``todo:fault:diode_perimeter``.
    * - R9. Diodes written with ``a`` and ``p`` alone
@@ -124,8 +124,8 @@ those rows are the project's, not the review's.
        ``p`` simulates at the default size.
      - serious
      - The CDL gives ``w``, ``l``, ``a`` and ``p`` together.
-     - Step 5: the KLayout stand-in on every cell with diodes, and
-       ``crenel/geometry.py`` with its unit test. Step 10: the case
+     - Step 7: the KLayout stand-in on every cell with diodes, and
+       ``crenel/geometry.py`` with its unit test. Step 12: the case
        ``lvsdev_dant``. Pending under ``todo:case:lvs-klayout``,
        ``todo:case:geometry`` and ``todo:case:lvsdev_dant``.
    * - R10. Memory budget per process
@@ -147,7 +147,7 @@ those rows are the project's, not the review's.
        delay.
      - The rows are written (``tx_errors``, ``tx_eye_ui``,
        ``tx_delay_rise_ps``, ``tx_delay_fall_ps``, and the rise and fall rows
-       of crenel_rx and the converters). Step 6 measures them. Pending under
+       of crenel_rx and the converters). Step 8 measures them. Pending under
        ``todo:case:review2_tx_every_corner``.
    * - S2. Supplies always moved together
      - A level shifter sized at 1.08/3.0 V can stick at 1.08/3.6 V, and slow
@@ -166,7 +166,7 @@ those rows are the project's, not the review's.
      - A pad HBM bench on each rx and tx pad, both polarities, against both
        rails, with extracted crenel_clamp33. crenel_clamp33 is built before
        the pads.
-     - Steps 5 and 6: the ``hbm_*`` rows of crenel_rx and crenel_tx. Pending
+     - Steps 7 and 8: the ``hbm_*`` rows of crenel_rx and crenel_tx. Pending
        under ``todo:case:review2_pad_hbm`` and ``todo:case:kitpad_hbm``.
    * - S4. Bias enable had no level and was never switched
      - ``en`` tied to ``iovdd`` passes in the bench. In a chip, ``en`` at
@@ -193,7 +193,7 @@ those rows are the project's, not the review's.
        to ``vdd`` - 0.05 V). The converter is judged at its four extremes and
        crenel_rx at the converter's ``Y``.
      - Rows ``rx_swing_mv``, ``rx_vcm_mv``, ``rx_y_errors`` and
-       ``rx_y_duty_pct`` are written. Step 5 measures them and step 8 builds
+       ``rx_y_duty_pct`` are written. Step 7 measures them and step 10 builds
        crenel_cml2cmos's bench. Pending under
        ``todo:case:review2_cml_levels``.
    * - R11. No path rated for its current
@@ -213,8 +213,8 @@ those rows are the project's, not the review's.
        ``term100_em_ratio`` (bench ``term100_check_em`` in
        ``signoff/crenel_central.toml``, binding at most 1.0, stretch at most
        0.5). Fault ``term100_strap_narrow``, whose command runs ``crenel
-       check-em``. Rows ``rx_em_ratio`` and ``tx_em_ratio`` come at steps 5
-       and 6.
+       check-em``. Rows ``rx_em_ratio`` and ``tx_em_ratio`` come at steps 7
+       and 8.
    * - R12. CI budget did not fit a 2-core machine
      - 200 CPU-minutes is 100 minutes on 2 cores, past the 60 minutes in
        which CI must end.
@@ -227,8 +227,8 @@ those rows are the project's, not the review's.
        built after it.
      - minor
      - crenel_clamp33 is built before the pads.
-     - The plan's order: crenel_clamp33 at step 4, crenel_rx at 5, crenel_tx
-       at 6. ``crenel/plan.py`` holds the same steps, and
+     - The plan's order: crenel_clamp33 at step 5, crenel_rx at 7, crenel_tx
+       at 8. ``crenel/plan.py`` holds the same steps, and
        ``tests/test_pending.py::test_real_todo_reasons_name_the_plan_step``
        holds every ``todo:`` reason to them.
    * - R14. Pad voltages cannot come from the antenna diode models
@@ -239,7 +239,7 @@ those rows are the project's, not the review's.
      - Primary diodes sized by geometry (at least 116 um of perimeter per pad
        and direction). The HBM bench uses the kit's forward ESD diode models
        and is judged against sg13g2_IOPadIn.
-     - Steps 5 and 6: ``crenel check-esd`` with rows
+     - Steps 7 and 8: ``crenel check-esd`` with rows
        ``rx_diode_perimeter_um`` and ``tx_diode_perimeter_um``, and the
        ``hbm_*`` rows with their limits from the kit pad's run. Pending under
        ``todo:case:check-esd`` and ``todo:case:kitpad_hbm``.
@@ -248,7 +248,7 @@ those rows are the project's, not the review's.
        ``iovdd`` is past the HV NMOS's drain breakdown.
      - serious
      - ``clamp33_vclamp_v`` at most 5.0 V binding and 4.0 V stretch.
-     - The rows are written. Step 4 measures them with bench
+     - The rows are written. Step 5 measures them with bench
        ``clamp33_esd``. Pending under ``todo:cell:crenel_clamp33``.
    * - R16. Strong clamp collapsed the trigger bench
      - A 10 ohm step source gives at most 330 mA, so a clamp strong enough for
@@ -258,7 +258,7 @@ those rows are the project's, not the review's.
      - The trigger step comes from 0.1 ohm, ``ton_us`` is timed on the clamp
        current, and ``gate_crossings`` must be 1. The 10 ohm power-up is
        judged for no oscillation and no latch-on.
-     - Step 4: rows ``clamp33_ton_us``, ``clamp33_trigger_gate_crossings``
+     - Step 5: rows ``clamp33_ton_us``, ``clamp33_trigger_gate_crossings``
        and ``clamp33_ramp_gate_crossings``, and the fault
        ``clamp_r_times_two``. Pending under ``todo:cell:crenel_clamp33`` and
        ``todo:fault:clamp_r_times_two``.
@@ -276,7 +276,7 @@ those rows are the project's, not the review's.
      - serious
      - One HBM source, 100 pF at 2 kV through 1.5 kohm and 7.5 uH, for every
        ESD bench.
-     - Step 4: bench ``clamp33_esd``. Steps 5 and 6: the pad HBM benches.
+     - Step 5: bench ``clamp33_esd``. Steps 7 and 8: the pad HBM benches.
        Each says the source in its title. Pending under
        ``todo:cell:crenel_clamp33`` and ``todo:case:review2_pad_hbm``.
    * - R19. Start-up timing and the demonstrator's ``en``
@@ -290,7 +290,7 @@ those rows are the project's, not the review's.
        ``benches/ibias_ramp.sp``, with rows ``ibias_startup_us``,
        ``ibias_startup_en_us`` and ``ibias_startup_ramp_us``, and
        ``tests/test_ibias.py::test_startup_benches_on_late_cell`` and
-       ``test_startup_against_finer_step_and_longer_ramp``. Step 9: the
+       ``test_startup_against_finer_step_and_longer_ramp``. Step 11: the
        demonstrator's ``en`` pin and its LVS. Pending under
        ``todo:cell:crenel_demo``.
    * - R20. CI must run the central cells first
@@ -302,7 +302,7 @@ those rows are the project's, not the review's.
        ``signoff/crenel_central.limits.toml``) holds crenel_term100 and
        crenel_ibias, and the other central cells as they come. ``make test``
        runs it first and ``signoff/crenel.toml`` only when it passes. The
-       converters' configuration comes at step 8, pending under
+       converters' configuration comes at step 10, pending under
        ``todo:case:crenel_core.toml``.
    * - R21. crenel_term100's LEF has no site and little OBS
      - Read after the tech LEF and before the kit's I/O LEF, as ORFS orders

@@ -115,5 +115,9 @@ def test_crenel_ring_command(capsys):
     out = capsys.readouterr().out
     assert "height  180" in out and "pitch   80" in out and "x 5 to 75" in out
     assert re.search(r"^rail +iovdd +TopMetal2 +67\.5 to 90$", out, re.M)
+    assert "stub    Metal3 0.5 wide, y 179.71 to 180" in out
+    assert cli.main(["ring"]) == 0
+    assert re.search(r"^edge    2\.82 um: nwell_drw of \S+ reaches 0\.62 um .* NBL\.d asks 2\.2 um$",
+                     capsys.readouterr().out, re.M)
     assert cli.main(["ring", str(CASES / "ring_garbled.lef")]) == 2
     assert f"{CASES / 'ring_garbled.lef'}:1105:" in capsys.readouterr().err
