@@ -17,12 +17,13 @@ COMMANDS = {
     "report": ("crenel.report", "write reports/drawing-paths.md from build/reports/drawing.json"),
     "datasheet": ("crenel.datasheet", "write datasheets/CELL.md from a signoff run's measured values"),
     "check-em": ("crenel.checks.em", "judge the drawn current paths against the process's current densities"),
+    "route-test": ("crenel.route", "route the ring cells' core-side pins to a small core in OpenROAD"),
 }
 
 
 def usage() -> str:
     lines = ["usage: crenel COMMAND [ARGS]", "", "commands:"]
-    lines += [f"  {name:9s} {why}" for name, (_, why) in COMMANDS.items()]
+    lines += [f"  {name:10s} {why}" for name, (_, why) in COMMANDS.items()]
     return "\n".join(lines)
 
 
