@@ -12,9 +12,10 @@ The figures in the failing-case column are the review's, from the finding of
 the same number. A ``todo:`` key leaves ``signoff/pending`` when its item is
 built, and the row here is updated in the same commit.
 
-The review graded R1 to R10 and R14 to R18 as serious and R19 as minor. It
-gave no grade to S1 to S5, R11 to R13, R20 and R21, so the grades given to
-those rows are the project's, not the review's.
+The review graded R1 to R10, R14 to R18 and R22 as serious, and R19 and R23
+as minor. It gave no grade to S1 to S5, R11 to R13, R20 and R21, so the grades
+given to those rows are the project's, not the review's. The review's R24 to
+R30 are about parts not built yet and have no rows here yet.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +204,8 @@ those rows are the project's, not the review's.
      - serious
      - Each current path is rated in its spec and sized to the process
        specification's current densities. crenel_term100 is redrawn from 5 to
-       10 um: 2.5 um straps, 10.5 um legs with 31 contacts and 25 vias a head.
+       10 um (14 um since R22): 2.5 um straps, 10.5 um legs with 31 contacts
+       and 25 vias a head.
        crenel_ibias's three outputs are rated at 0.12 mA.
      - ``crenel check-em`` (``crenel/checks/em.py``), run on every ring cell
        by ``make test`` through the target ``check-em``. Its tests in
@@ -319,3 +321,33 @@ those rows are the project's, not the review's.
        the failing cases of ``test_case_fails_at_its_line`` (no site block
        among them), and ``test_openroad_reads_the_ring_lefs_ahead_of_the_kits``.
        Signoff's ``rebuilt`` holds ``lef/`` to a fresh build.
+   * - R22. The edge zone let a cell break the kit's spacing rules
+     - Beside sg13g2_IOPadIn and sg13g2_IOPadOut16mA, crenel_ibias failed
+       NW.b1 and NBL.d in the kit's DRC. The kit's NWell reaches 0.62 um past
+       the cell edge, and ibias's iovdd NWell started 1.3 um inside its own,
+       outside a 1 um zone that NW.d alone had set.
+     - serious
+     - The edge zone is derived from the kit (the farthest reach of each
+       layer of a kit ring cell past its prBoundary, plus the deck's spacing
+       rule to a different-net shape of ours), 2.82 um today from NBL.d.
+       crenel_ibias is redrawn 21 um wide and crenel_term100 14 um wide, with
+       nothing but the rails in the zone.
+     - ``crenel/frame.py`` (``derive_edge``). ``tests/test_frame.py``: the
+       kit's zone, a kit copy whose NWell or TopMetal2 reaches further (one
+       grid step and one nanometre past), garbled and missing kit files, and
+       every ring cell's edge zones against the frame's. ``crenel_abut`` in
+       ``signoff/crenel.toml`` under signoff's drc, with
+       ``tests/test_abut.py``.
+   * - R23. Core-side pins reached only across the cell's edge
+     - crenel's core pins were Metal2 alone under the cell's own Metal2 and
+       Via2 OBS; a router reached them only by a Metal2 wire entering across
+       the cell edge, and pins cut back under the OBS gave DRT-0073.
+     - minor
+     - Every core-side pin gets the kit's Metal3 stub at the top edge (0.5 um
+       wide, y 179.71 to 180 um), above the Metal3 OBS and clear of the Metal3
+       rails, read from the kit's LEF by ``crenel/ring.py``.
+     - ``tests/test_lef.py::test_core_pins_have_the_kits_stub``. ``make
+       route-test`` (``crenel/route.py``), run by ``make test``: every
+       crenel pin routed from a small core with no violation.
+       ``tests/test_route.py``: a copy of the LEFs with its pins under the
+       OBS fails with DRT-0073.

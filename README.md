@@ -8,9 +8,9 @@ height, rails and site of `sg13g2_io` and abut its pads; each cell comes with
 its layout generator, hand-written CDL, LEF, benches and specification.
 
 Built so far: `crenel_term100`, the 100 ohm differential termination with a
-centre tap (a 10 um ring slice), and `crenel_ibias`, the current reference
+centre tap (a 14 um ring slice), and `crenel_ibias`, the current reference
 that feeds the pads and converters (three 100 uA outputs that follow rppd, an
-enable at `vdd` levels). Every cell's specification is written in `specs/`;
+enable at `vdd` levels, 21 um wide). Every cell's specification is written in `specs/`;
 what is not built or not yet measured is on the pending list,
 `signoff/pending`, with its reason.
 
@@ -21,8 +21,10 @@ what is not built or not yet measured is on the pending list,
                  # against that run, then the pending list
 
 Both need the tools of this machine on PATH: KLayout's Python module and
-ngspice, Magic and netgen (through signoff), the kit under `$PDK_ROOT`
-(`ihp-sg13g2`), and **`signoff`**, the project's sign-off command. Python
+ngspice, Magic and netgen (through signoff), OpenROAD (`openroad`, for the
+routing test, with the ORFS platform `ihp-sg13g2` under `$FLOW_HOME`), the kit
+under `$PDK_ROOT` (`ihp-sg13g2`), and **`signoff`**, the project's sign-off
+command. Python
 packages (`requirements.txt`) go into `.venv`; `.ci/run` also installs the
 Debian packages it uses.
 
@@ -56,6 +58,35 @@ twin of each row runs at typ only and is information.
 
 `.ci/run` ends with the whole run's CPU-minutes against the CI budget of
 100 CPU-minutes, and says "over budget" when the run went past it.
+
+## The frame and the ring's edges
+
+Every ring cell is drawn on one frame (`crenel/frame.py`): the rails that
+`crenel/ring.py` reads from the kit's sg13g2_io LEF, the outline on
+prBoundary, and an edge zone along each side edge in which the cell holds
+nothing but the rails. The zone's width is derived from the kit whenever a
+cell is drawn. For each layer, we take the farthest that any kit ring cell
+(every sg13g2_io macro but the corner) reaches past a side edge of its
+prBoundary, read from the kit's GDS, and add the kit's spacing rule from that
+layer to a different-net shape of ours, with the values from the deck's own
+rule table. The largest sum, rounded up to the 5 nm grid, is the zone.
+Today that is 2.82 um: the kit's NWell reaches 0.62 um past the edge, and
+NBL.d asks 2.2 um from it to an nBuLay of ours. NW.b1 (1.8 um between NWells
+of different nets) gives 2.42 um. `crenel ring` prints the zone and where it
+comes from.
+
+A core-side pin is Metal2 from the cell's wiring up to the top edge, with a
+Via2 and a Metal3 stub of the kit's size at the top (0.5 um wide, y 179.71 to
+180 um, as on sg13g2_IOPadIn's `p2c`). The stub lies above the Metal3 OBS, so
+a router reaches the pin from the core without crossing the cell's edge.
+
+`crenel_abut`, a cell of `signoff/crenel.toml`, abuts every drawn ring cell
+in both mirrors against both side edges of every kit ring cell and of every
+drawn ring cell, and signoff holds it to the kit's DRC. `make route-test`
+places the drawn ring cells among the kit's pads in all four rows of a small
+die with OpenROAD's pad commands, connects each core-side pin to a cell of a
+small core and routes them with the global and detailed router. It fails on an
+unrouted net, a pin-access error or a violation left by the router.
 
 ## Current paths
 
