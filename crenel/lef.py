@@ -283,7 +283,8 @@ def _show(rect) -> str:
     return " ".join(f"{v:.3f}" for v in rect)
 
 
-def _numbers(path: Path, n: int, words: list[str], count: int) -> list[float]:
+def numbers(path: Path, n: int, words: list[str], count: int) -> list[float]:
+    """`count` numbers from a LEF statement's words, or an error at its line."""
     try:
         values = [float(w) for w in words]
     except ValueError:
@@ -317,7 +318,7 @@ def _macros(path: Path, lines: list[str]) -> list[dict]:
             elif key == "LAYER" and args:
                 layer = args[0]
             elif key == "RECT":
-                macro["obs"].setdefault(layer, []).append((n, tuple(_numbers(path, n, args, 4))))
+                macro["obs"].setdefault(layer, []).append((n, tuple(numbers(path, n, args, 4))))
         elif pin is not None:
             if key == "END" and args == [pin]:
                 pin = None
@@ -332,7 +333,7 @@ def _macros(path: Path, lines: list[str]) -> list[dict]:
         elif key == "SIZE":
             if len(args) != 3 or args[1] != "BY":
                 raise InputError(path, n, f"SIZE is not 'W BY H': {' '.join(args)!r}")
-            macro["size"] = tuple(_numbers(path, n, [args[0], args[2]], 2))
+            macro["size"] = tuple(numbers(path, n, [args[0], args[2]], 2))
     if macro is not None:
         raise InputError(path, macro["line"], f"MACRO {macro['name']} has no END")
     return macros

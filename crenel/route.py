@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from crenel.errors import InputError
+from crenel.lef import numbers
 from crenel.ring import FILLERS, default_lef
 
 TRACKS = "platforms/ihp-sg13g2/make_tracks.tcl"
@@ -89,7 +90,7 @@ def read_cells(path: str | Path, names: tuple[str, ...] | None = None) -> list[C
             elif key in ("DIRECTION", "USE"):
                 pin[key] = args[0] if args else ""
             elif key == "RECT":
-                pin["top"] = max(pin["top"], max(_numbers(path, n, args, 4)[1::2]))
+                pin["top"] = max(pin["top"], max(numbers(path, n, args, 4)[1::2]))
         elif key == "PIN":
             pin = {"name": args[0] if args else "", "line": n, "top": -math.inf}
         elif key == "CLASS":
@@ -97,7 +98,7 @@ def read_cells(path: str | Path, names: tuple[str, ...] | None = None) -> list[C
         elif key == "SIZE":
             if len(args) != 3 or args[1] != "BY":
                 raise InputError(path, n, f"SIZE is not 'W BY H': {' '.join(args)!r}")
-            macro["size"] = _numbers(path, n, [args[0], args[2]], 2)
+            macro["size"] = numbers(path, n, [args[0], args[2]], 2)
         elif key == "END" and args == [macro["name"]]:
             if macro["class"][:1] == ["PAD"] and (names is None or macro["name"] in names):
                 cells.append(_cell(path, macro))
@@ -131,16 +132,6 @@ def _cell(path: Path, macro: dict) -> Cell:
             raise InputError(path, pin["line"], f"{macro['name']}: pin {pin['name']} has DIRECTION {direction}")
         pins.append(Pin(pin["name"], direction))
     return Cell(macro["name"], width, height, tuple(pins))
-
-
-def _numbers(path: Path, n: int, words: list[str], count: int) -> list[float]:
-    try:
-        values = [float(w) for w in words]
-    except ValueError:
-        values = []
-    if len(values) != count:
-        raise InputError(path, n, f"expected {count} numbers, read {' '.join(words)!r}")
-    return values
 
 
 # Test block
