@@ -10,10 +10,12 @@ CRENEL := $(VPY) -m crenel
 STATS := $(VPY) -m crenel.runstats
 # Ring cells drawn so far
 CELLS := crenel_term100 crenel_ibias
+# Drawn after the ring cells, from their GDS; no LEF
+ABUT := crenel_abut
 # Signoff configurations in the order they run: the central cells first
 CONFIGS := signoff/crenel_central.toml signoff/crenel.toml
 
-.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest stats clean
+.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest route-test stats clean
 
 all: signoff reports datasheets
 
@@ -28,6 +30,7 @@ venv: $(VENV)/.done
 
 layout: venv
 	$(CRENEL) layout $(CELLS)
+	$(CRENEL) layout $(ABUT)
 
 # Built abstracts go to build/lef; signoff's `rebuilt` compares them with lef/.
 lef: layout
@@ -70,7 +73,11 @@ pytest: lef
 stats:
 	@$(STATS) summary $(CONFIGS)
 
-test: pytest check-em signoff datasheets-check
+# The ring cells among the kit's pads in OpenROAD, each core-side pin routed to a core cell.
+route-test: venv
+	$(STATS) run route-test -- $(CRENEL) route-test
+
+test: pytest check-em route-test signoff datasheets-check
 	@$(MAKE) --no-print-directory stats
 	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 

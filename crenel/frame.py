@@ -85,6 +85,17 @@ SPACINGS = (
 )
 
 
+# The frame's rails are wide and run the whole width, so the wide-line rules
+# reach from a kit shape to them: (rule, rail layer).  They bear on how deep a
+# kit edge is compared, not on the zone, which holds no other metal of ours.
+RAIL_SPACINGS = (
+    ("Mn.f", "metal3_drw"), ("Mn.f", "metal4_drw"), ("Mn.f", "metal5_drw"),
+    ("TM1.b", "topmetal1_drw"), ("TM2.bR", "topmetal2_drw"),
+)
+RAIL_LAYERS = {"Metal3": "metal3_drw", "Metal4": "metal4_drw", "Metal5": "metal5_drw",
+               "TopMetal1": "topmetal1_drw", "TopMetal2": "topmetal2_drw"}
+
+
 @dataclass(frozen=True)
 class Reach:
     layer: str
@@ -221,6 +232,41 @@ def derive_edge(gds: Path, lef: Path, drc: Path) -> EdgeZone:
     need, rule, value, reach = best
     steps = math.ceil(round(need / GRID_UM, 6))
     return EdgeZone(round(steps * GRID_UM, 6), rule, value, reach, reaches)
+
+
+def strip_depths(ring: Ring, zone_um: float, drc: Path) -> dict[tuple[int, int], float]:
+    """How deep inside a kit cell's side edge a shape can still meet one of ours,
+    per GDS layer: the largest spacing rule from that layer less the distance
+    that our nearest shape keeps from the edge (none for the frame's rails, the
+    zone for every other layer).  The deck derives nBuLay from NWell shrunk and
+    grown again, so NWell is compared that much deeper than the derived nBuLay.
+    A layer that no rule names is compared only where it reaches past the edge."""
+    layers = _deck_layers(drc / KIT_LAYERS)
+    rules = _deck_rules(drc / KIT_RULES)
+    shrink, grow = (abs(v) for v in _nbulay_sizing(drc / KIT_DECK))
+    unknown = sorted({RAIL_LAYERS.get(r.layer) for r in ring.rails} - set(layers) - {None})
+    if any(r.layer not in RAIL_LAYERS for r in ring.rails) or unknown:
+        raise InputError(drc / KIT_LAYERS, None, f"no deck layer for the rails on {ring.layers()}")
+    rails = {RAIL_LAYERS[r.layer] for r in ring.rails}
+
+    def value(rule):
+        v = rules.get(rule.replace(".", "_"))
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or v <= 0:
+            raise InputError(drc / KIT_RULES, None, f"no positive value for {rule.replace('.', '_')}")
+        return float(v)
+
+    depth: dict[str, float] = {}
+    for rule, kit, ours in SPACINGS:
+        keep = 0.0 if ours in rails else zone_um
+        depth[kit] = max(depth.get(kit, -math.inf), value(rule) - keep)
+    for rule, rail in RAIL_SPACINGS:
+        if rail in rails:
+            depth[rail] = max(depth.get(rail, -math.inf), value(rule))
+    # NWell well inside the edge still shapes a derived nBuLay that reaches past it
+    derived = depth.pop(DERIVED_NBULAY, -math.inf)
+    depth["nbulay_drw"] = max(depth.get("nbulay_drw", -math.inf), derived)
+    depth["nwell_drw"] = max(depth.get("nwell_drw", -math.inf), derived + shrink + grow)
+    return {layers[name]: round(max(d, 0.0), 6) for name, d in depth.items()}
 
 
 @functools.lru_cache(maxsize=1)

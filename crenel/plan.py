@@ -296,7 +296,7 @@ CHECKS = {
 # The project's own checks of the plan, for keys `crenel-own:CHECK:ITEM`.
 OWN_KEY = "crenel-own"
 OWN_CHECKS = ("lvs-klayout", "check-oxide", "check-guards", "check-em", "check-esd", "frame",
-              "lef-rails", "lef-site", "ring", "datasheet")
+              "lef-rails", "lef-site", "ring", "datasheet", "abut", "route-test")
 
 
 # --- signoff/pending -------------------------------------------------------

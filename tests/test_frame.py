@@ -10,7 +10,7 @@ import pytest
 import crenel.cells
 from crenel.errors import InputError
 from crenel.frame import (DERIVED_NBULAY, KIT_DECK, KIT_GDS, KIT_LAYERS, KIT_RULES, METAL_GDS, Frame,
-                          derive_edge, edge_zone_diff, kit_edge, kit_path, um)
+                          derive_edge, edge_zone_diff, kit_edge, kit_path, strip_depths, um)
 from crenel.frame import KIT_DRC as KIT_DRC_PATH
 from crenel.ring import default_lef, read_ring
 
@@ -223,3 +223,32 @@ def test_a_cell_missing_from_the_kit_gds_fails(tmp_path):
     ly.write(str(gds))
     with pytest.raises(InputError, match="no cell sg13g2_IOPadIn"):
         derive_edge(gds, KIT_LEF, KIT_DRC)
+
+
+# How deep a kit edge is compared
+
+def test_strip_depths_from_the_kit():
+    depths = strip_depths(RING, EDGE_UM, KIT_DRC)
+    # The derived nBuLay reaches our nBuLay across the zone by NBL.c less the zone
+    # (3.2 - 2.82 um); the deck shrinks NWell by 1.495 um and grows it by 0.495 um.
+    assert depths[(31, 0)] == pytest.approx(3.2 - 2.82 + 1.495 + 0.495)
+    assert depths[(134, 0)] == pytest.approx(5.0)      # TM2.bR to our TopMetal2 rails
+    assert depths[(126, 0)] == pytest.approx(1.64)     # TM1.b
+    assert depths[(30, 0)] == pytest.approx(0.6)       # Mn.f
+    assert depths[(8, 0)] == 0.0 and depths[(1, 0)] == 0.0
+
+
+def test_strip_depths_follow_the_zone():
+    wide = strip_depths(RING, EDGE_UM + 0.5, KIT_DRC)
+    assert wide[(31, 0)] == pytest.approx(2.37 - 0.5) and wide[(134, 0)] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("name, edit, says", [
+    (KIT_RULES, lambda t: t.replace('"TM2_bR": 5.0,', ''), "no positive value for TM2_bR"),
+    (KIT_LAYERS, lambda t: t.replace("metal3_drw = get_polygons", "metal3 = get_polygons"), "no deck layer"),
+])
+def test_strip_depths_on_a_garbled_deck_fail(tmp_path, name, edit, says):
+    drc = drc_copy(tmp_path, {name: edit})
+    with pytest.raises(InputError, match=says) as err:
+        strip_depths(RING, EDGE_UM, drc)
+    assert err.value.path == str(drc / name)

@@ -35,9 +35,9 @@ Debian packages it uses.
 crenel_clamp33 join it as they are drawn): the kit's DRC, LVS, extraction, the
 LEF abstracts, the specification rows on the extracted netlists at every corner
 and temperature, and the committed views against rebuilt ones.
-`signoff/crenel.toml` holds the other ring cells and the demonstrator; none is
-drawn yet, so its run judges only their specification rows, each on the
-pending list. `make` and `make test` run the central cells first and the
+`signoff/crenel.toml` holds `crenel_abut`, the other ring cells and the
+demonstrator; of these only `crenel_abut` is drawn yet, so its run judges that
+cell's DRC and the others' specification rows, each on the pending list. `make` and `make test` run the central cells first and the
 others only when that run exits 0.
 
 Signoff's **last line is the verdict**, and only `SIGNOFF PASS` is signed off.
@@ -80,9 +80,16 @@ Via2 and a Metal3 stub of the kit's size at the top (0.5 um wide, y 179.71 to
 180 um, as on sg13g2_IOPadIn's `p2c`). The stub lies above the Metal3 OBS, so
 a router reaches the pin from the core without crossing the cell's edge.
 
-`crenel_abut`, a cell of `signoff/crenel.toml`, abuts every drawn ring cell
-in both mirrors against both side edges of every kit ring cell and of every
-drawn ring cell, and signoff holds it to the kit's DRC. `make route-test`
+`crenel_abut`, a cell of `signoff/crenel.toml`, sets each side edge of every
+drawn ring cell against each side edge of every kit ring cell and of every
+drawn ring cell, and signoff holds it to the kit's DRC. Kit edges that are
+equal where they can meet a shape of ours (per layer, the deck's widest
+spacing from that layer less what our zone keeps clear) form one group, and
+the group's smallest cell stands for it: the 42 edges of the kit fall into 8
+groups, and the list written in `crenel/cells/crenel_abut.py` gives 42
+junctions in 5 rows. `tests/test_abut.py` recomputes the groups from the
+kit's GDS. A new ring cell joins the list when it is drawn. Signoff cannot
+run LVS on the kit's pads (see the pending list). `make route-test`
 places the drawn ring cells among the kit's pads in all four rows of a small
 die with OpenROAD's pad commands, connects each core-side pin to a cell of a
 small core and routes them with the global and detailed router. It fails on an
