@@ -61,8 +61,8 @@ def test_every_kit_macro_but_the_corner_has_both_edges_listed():
 
 
 def test_groups_stand_for_rows_of_like_pads(kit_groups):
-    # Under a rule of the kit, a filler or a pad's side faces the next cell the same way
-    # whichever side it is; the pads with ESD clamps or input stages are the exceptions.
+    # The fillers and most pads meet a neighbour alike on either side; sg13g2_IOPadIn,
+    # sg13g2_IOPadIOVss and sg13g2_IOPadVss differ by side.
     assert len(kit_groups) == 8
     sides = {frozenset(side for _, side in group) for group in kit_groups}
     assert sides == {frozenset("LR"), frozenset("L"), frozenset("R")}
