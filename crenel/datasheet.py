@@ -511,13 +511,18 @@ def main(argv: list[str]) -> int:
         print(f"crenel datasheet: recorded {record(args.config, args.record)}", file=sys.stderr)
         return 0
     _, listed = config_of(args.config)
-    cells = args.cells or listed
-    for cell in cells:
+    for cell in args.cells:
         if cell not in listed:
             raise InputError(args.config, None, f"cell {cell} is not in its [library] cells")
+    # A layout with no spec of its own (crenel_abut) is a test of others and has no page.
+    cells = args.cells or [c for c in listed if (args.specs / f"{c}.yaml").is_file()]
     run = read_run(args.config)
+    for cell in sorted(set(listed) - set(cells)):
+        if not args.cells:
+            print(f"crenel datasheet: {cell} has no spec ({args.specs / f'{cell}.yaml'}), so it has no page",
+                  file=sys.stderr)
     if not cells:
-        print(f"crenel datasheet: {args.config} lists no cell, so it has no page", file=sys.stderr)
+        print(f"crenel datasheet: {args.config} lists no cell with a spec, so it has no page", file=sys.stderr)
         return 0
     values = read_values(run.values)
     pending = pending_reasons(args.pending)

@@ -540,7 +540,23 @@ def test_configuration_without_cells_writes_no_page(run_tree, capsys):
     for extra in ([], ["--check"]):
         assert datasheet.main(["signoff/crenel.toml", "--out", "pages"] + extra) == 0
     assert not (run_tree / "pages").exists() and not (run_tree / "build" / "datasheets").exists()
-    assert "lists no cell, so it has no page" in capsys.readouterr().err
+    assert "lists no cell with a spec, so it has no page" in capsys.readouterr().err
+
+
+def test_cell_without_a_spec_gets_no_page(run_tree, capsys):
+    (run_tree / "signoff" / "crenel.toml").write_text('[library]\ncells = ["crenel_abut"]\n')
+    (run_tree / "build" / "signoff" / "crenel" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n")
+    out = run_tree / "printed.txt"
+    out.write_text("SIGNOFF OPEN crenel (not signed off): 1 passed; open: lvs, pex, spec, goals\n")
+    datasheet.record(Path("signoff/crenel.toml"), out)
+    assert datasheet.main(["signoff/crenel.toml", "--out", "pages"]) == 0
+    assert not (run_tree / "pages").exists()
+    err = capsys.readouterr().err
+    assert "crenel_abut has no spec" in err and "lists no cell with a spec" in err
+    # named on the command line, it must have a spec
+    with pytest.raises(InputError):
+        datasheet.main(["signoff/crenel.toml", "crenel_abut", "--out", "pages"])
 
 
 def test_configuration_without_cells_still_needs_its_run(run_tree):
