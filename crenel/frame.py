@@ -148,7 +148,19 @@ def _nbulay_sizing(path: Path) -> tuple[float, float]:
     raise InputError(path, None, "no derivation of nBuLay from NWell (nwell_drw.sized(...).sized(...))")
 
 
-def _ring_macros(lef: Path) -> list[str]:
+def read_gds(path: Path) -> db.Layout:
+    if not path.is_file():
+        raise InputError(path, None, "no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as err:
+        raise InputError(path, None, f"GDS reader: {err}") from err
+    return layout
+
+
+def ring_macros(lef: Path) -> list[str]:
+    """Every MACRO of the kit's sg13g2_io LEF but the corner."""
     if not lef.is_file():
         raise InputError(lef, None, "no such file")
     names = [c.name for c in read_lef_layout(lef).each_cell()]
@@ -161,13 +173,7 @@ def kit_reaches(gds: Path, macros: list[str], layers: dict[str, tuple[int, int]]
                 sizing: tuple[float, float]) -> dict[str, Reach]:
     """For each layer, the farthest that a shape of a kit ring cell reaches past
     a side edge of the cell's prBoundary (189/4)."""
-    if not gds.is_file():
-        raise InputError(gds, None, "no such file")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except Exception as err:
-        raise InputError(gds, None, f"GDS reader: {err}") from err
+    ly = read_gds(gds)
     boundary = ly.find_layer(*PR_BOUNDARY)
     wanted = sorted({kit for _, kit, _ in SPACINGS} - {DERIVED_NBULAY})
     shrink, grow = (um(abs(v)) for v in sizing)
@@ -214,7 +220,7 @@ def derive_edge(gds: Path, lef: Path, drc: Path) -> EdgeZone:
         raise InputError(drc / KIT_LAYERS, None, f"the deck's layer table has no {', '.join(missing)}")
     rules = _deck_rules(drc / KIT_RULES)
     sizing = _nbulay_sizing(drc / KIT_DECK)
-    reaches = kit_reaches(gds, _ring_macros(lef), layers, sizing)
+    reaches = kit_reaches(gds, ring_macros(lef), layers, sizing)
     best = None
     for rule, kit, ours in SPACINGS:
         key = rule.replace(".", "_")

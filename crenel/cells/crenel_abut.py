@@ -12,8 +12,8 @@ import klayout.db as db
 
 from crenel import draw, frame
 from crenel.errors import InputError
-from crenel.frame import CORNER, KIT_GDS, METAL_GDS, PR_BOUNDARY, TEXT, kit_path, um
-from crenel.ring import Ring, default_lef, read_lef_layout, read_ring
+from crenel.frame import KIT_GDS, METAL_GDS, PR_BOUNDARY, TEXT, kit_path, um
+from crenel.ring import Ring, default_lef, read_ring
 
 NAME = "crenel_abut"
 
@@ -171,13 +171,7 @@ def _cut(row: list[Part]) -> list[list[Part]]:
 
 def kit_macros(lef: Path | None = None) -> list[str]:
     """Every MACRO of the kit's sg13g2_io LEF but the corner."""
-    path = Path(lef) if lef else default_lef()
-    if not path.is_file():
-        raise InputError(path, None, "no such file")
-    names = sorted(c.name for c in read_lef_layout(path).each_cell())
-    if CORNER not in names:
-        raise InputError(path, None, f"no MACRO {CORNER}")
-    return [n for n in names if n != CORNER]
+    return frame.ring_macros(Path(lef) if lef else default_lef())
 
 
 def strip_depths() -> dict[tuple[int, int], float]:
@@ -236,18 +230,7 @@ def edge_groups(layout: db.Layout, macros: list[str], depths: dict[tuple[int, in
 def kit_edge_groups(gds: Path | None = None, lef: Path | None = None) -> list[tuple[tuple[str, str], ...]]:
     """The kit's edge groups, read from its GDS and LEF."""
     gds = Path(gds) if gds else kit_path(KIT_GDS)
-    return edge_groups(_read_gds(gds), kit_macros(lef), strip_depths(), gds)
-
-
-def _read_gds(path: Path) -> db.Layout:
-    if not path.is_file():
-        raise InputError(path, None, "no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as err:
-        raise InputError(path, None, f"GDS reader: {err}") from err
-    return layout
+    return edge_groups(frame.read_gds(gds), kit_macros(lef), strip_depths(), gds)
 
 
 def _boundary(layout: db.Layout, cell: db.Cell, path: Path) -> db.Box:
@@ -268,7 +251,7 @@ def _ring_cell(ring: Ring, name: str, out_dir: Path) -> Path:
 def build(ring: Ring, out_dir: Path, kit_gds: Path | None = None) -> tuple[Path, draw.DrawingReport]:
     report = draw.DrawingReport(NAME)
     kit_gds = Path(kit_gds) if kit_gds else kit_path(KIT_GDS)
-    layout = _read_gds(kit_gds)
+    layout = frame.read_gds(kit_gds)
     if abs(layout.dbu - 0.001) > 1e-12:
         raise InputError(kit_gds, None, f"database unit {layout.dbu} um, not 0.001")
 
@@ -284,7 +267,7 @@ def build(ring: Ring, out_dir: Path, kit_gds: Path | None = None) -> tuple[Path,
 
     for name in DRAWN:
         path = _ring_cell(ring, name, out_dir)
-        source = _read_gds(path)
+        source = frame.read_gds(path)
         top = source.cell(name)
         if top is None:
             raise InputError(path, None, f"no cell {name}")
