@@ -23,7 +23,7 @@ DRAWN = ("crenel_term100", "crenel_ibias")
 # Kit edges (macro, its own side) in groups whose strips are equal within the depth that
 # can still meet a shape of ours (crenel.frame.strip_depths); a left edge is compared
 # with a right edge flipped in x.  The first edge of each group stands for the rest, and
-# is taken from the group's smallest cell; the 30 mA pads, whose own Metal1 pin shapes
+# is taken from one of the group's smallest cells; the 30 mA pads, whose own Metal1 pin shapes
 # are off the 5 nm grid, stand for none.
 KIT_EDGES = (
     (("sg13g2_Filler200", "L"), ("sg13g2_Filler200", "R")),
