@@ -283,6 +283,14 @@ def _show(rect) -> str:
     return " ".join(f"{v:.3f}" for v in rect)
 
 
+def statements(lines: list[str]):
+    """(line number, first word, other words) of each LEF line with words, comments and ';' dropped."""
+    for n, raw in enumerate(lines, 1):
+        words = raw.split("#", 1)[0].replace(";", " ").split()
+        if words:
+            yield n, words[0], words[1:]
+
+
 def numbers(path: Path, n: int, words: list[str], count: int) -> list[float]:
     """`count` numbers from a LEF statement's words, or an error at its line."""
     try:
@@ -299,11 +307,7 @@ def _macros(path: Path, lines: list[str]) -> list[dict]:
     macros = []
     macro = pin = layer = None
     in_obs = False
-    for n, raw in enumerate(lines, 1):
-        words = raw.split("#", 1)[0].replace(";", " ").split()
-        if not words:
-            continue
-        key, args = words[0], words[1:]
+    for n, key, args in statements(lines):
         if macro is None:
             if key == "MACRO":
                 macro = {"name": args[0] if args else "", "line": n, "class": [], "site": None,

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from crenel.errors import InputError
-from crenel.lef import numbers
+from crenel.lef import numbers, statements
 from crenel.ring import FILLERS, default_lef
 
 TRACKS = "platforms/ihp-sg13g2/make_tracks.tcl"
@@ -74,11 +74,7 @@ def read_cells(path: str | Path, names: tuple[str, ...] | None = None) -> list[C
     if not path.is_file():
         raise InputError(path, None, "no such file")
     cells, macro, pin = [], None, None
-    for n, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = raw.split("#", 1)[0].replace(";", " ").split()
-        if not words:
-            continue
-        key, args = words[0], words[1:]
+    for n, key, args in statements(path.read_text(errors="replace").splitlines()):
         if macro is None:
             if key == "MACRO":
                 macro = {"name": args[0] if args else "", "line": n, "class": [], "size": None, "pins": []}

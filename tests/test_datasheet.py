@@ -530,13 +530,18 @@ def test_run_without_record_fails(run_tree):
         datasheet.read_run(Path("signoff/crenel.toml"))
 
 
-def test_configuration_without_cells_writes_no_page(run_tree, capsys):
-    (run_tree / "signoff" / "crenel.toml").write_text("[library]\ncells = []\n")
+def run_without_values(run_tree, cells: str) -> None:
+    """signoff/crenel.toml listing `cells`, and a recorded run of it that measured nothing."""
+    (run_tree / "signoff" / "crenel.toml").write_text(f"[library]\ncells = {cells}\n")
     (run_tree / "build" / "signoff" / "crenel" / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n")
     out = run_tree / "printed.txt"
     out.write_text("SIGNOFF OPEN crenel (not signed off): 0 passed; open: spec, goals\n")
     datasheet.record(Path("signoff/crenel.toml"), out)
+
+
+def test_configuration_without_cells_writes_no_page(run_tree, capsys):
+    run_without_values(run_tree, "[]")
     for extra in ([], ["--check"]):
         assert datasheet.main(["signoff/crenel.toml", "--out", "pages"] + extra) == 0
     assert not (run_tree / "pages").exists() and not (run_tree / "build" / "datasheets").exists()
@@ -544,12 +549,7 @@ def test_configuration_without_cells_writes_no_page(run_tree, capsys):
 
 
 def test_cell_without_a_spec_gets_no_page(run_tree, capsys):
-    (run_tree / "signoff" / "crenel.toml").write_text('[library]\ncells = ["crenel_abut"]\n')
-    (run_tree / "build" / "signoff" / "crenel" / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\n")
-    out = run_tree / "printed.txt"
-    out.write_text("SIGNOFF OPEN crenel (not signed off): 1 passed; open: lvs, pex, spec, goals\n")
-    datasheet.record(Path("signoff/crenel.toml"), out)
+    run_without_values(run_tree, '["crenel_abut"]')
     assert datasheet.main(["signoff/crenel.toml", "--out", "pages"]) == 0
     assert not (run_tree / "pages").exists()
     err = capsys.readouterr().err
