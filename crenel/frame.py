@@ -148,14 +148,15 @@ def _nbulay_sizing(path: Path) -> tuple[float, float]:
     raise InputError(path, None, "no derivation of nBuLay from NWell (nwell_drw.sized(...).sized(...))")
 
 
-def read_gds(path: Path) -> db.Layout:
+def read_gds(path: Path, missing: str = "no such file") -> db.Layout:
+    """A GDS file as a layout; `missing` says what to do when there is none."""
     if not path.is_file():
-        raise InputError(path, None, "no such file")
+        raise InputError(path, None, missing)
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except Exception as err:
-        raise InputError(path, None, f"GDS reader: {err}") from err
+    except RuntimeError as err:
+        raise InputError(path, None, f"not a readable layout: {err}") from None
     return layout
 
 

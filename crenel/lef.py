@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from crenel.errors import InputError
-from crenel.frame import METAL_GDS, DRAWING, PIN, TEXT, PR_BOUNDARY
+from crenel.frame import METAL_GDS, DRAWING, PIN, TEXT, PR_BOUNDARY, read_gds
 from crenel.ring import FILLERS, SITE, default_lef, read_lef_layout
 
 RAIL_USE = {"iovdd": "POWER", "vdd": "POWER", "iovss": "GROUND", "vss": "GROUND"}
@@ -113,13 +113,7 @@ def _rects(region: db.Region) -> list[db.Box]:
 
 def abstract(gds: Path, name: str, lef_class: str, directions: dict[str, str],
              kit: Kit | None = None) -> str:
-    if not gds.exists():
-        raise InputError(gds, None, "no layout: run `crenel layout` first")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as err:
-        raise InputError(gds, None, f"not a readable layout: {err}")
+    ly = read_gds(gds, "no layout: run `crenel layout` first")
     cell = ly.cell(name)
     if cell is None:
         raise InputError(gds, None, f"no cell '{name}' in the layout")

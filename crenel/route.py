@@ -289,6 +289,10 @@ def count_drc(path: Path) -> int:
     return count
 
 
+def unrouted(log: Log) -> list[str]:
+    return [net for net, (pins, reached) in log.nets.items() if reached < pins]
+
+
 def failures(log: Log, code: int, drc: int | None) -> list[str]:
     """Why the run fails; empty when it passes."""
     out = []
@@ -296,9 +300,9 @@ def failures(log: Log, code: int, drc: int | None) -> list[str]:
         out.append(f"openroad exited {code}")
     if log.access:
         out.append(f"{len(log.access)} pin-access errors, first: {log.access[0]}")
-    unrouted = [net for net, (pins, reached) in log.nets.items() if reached < pins]
-    if unrouted:
-        out.append(f"{len(unrouted)} unrouted nets, first: {unrouted[0]}")
+    missed = unrouted(log)
+    if missed:
+        out.append(f"{len(missed)} unrouted nets, first: {missed[0]}")
     if log.congestion:
         out.append("the global router left congestion")
     if log.errors:
@@ -322,9 +326,6 @@ class Outcome:
     drc: int | None
     code: int
     reasons: list[str]
-
-    def unrouted(self) -> list[str]:
-        return [net for net, (pins, reached) in self.log.nets.items() if reached < pins]
 
 
 def route(lef_dir: Path, run: Path) -> Outcome:
@@ -361,7 +362,7 @@ def main(argv: list[str]) -> int:
     times = ", ".join(f"{step} {out.log.times[step]:.2f} s" for step in ("global_route", "detailed_route")
                       if step in out.log.times)
     print(f"route-test: router time: {times or 'none logged'}")
-    print(f"route-test: unrouted nets {len(out.unrouted()) if out.log.ended else 'not checked'}, "
+    print(f"route-test: unrouted nets {len(unrouted(out.log)) if out.log.ended else 'not checked'}, "
           f"pin-access errors {len(out.log.access)}, "
           f"router violations {'no report' if out.drc is None else out.drc}")
     for reason in out.reasons:

@@ -101,9 +101,9 @@ def test_committed_lefs_route_clean(tmp_path):
 def test_buried_pins_fail_on_access(tmp_path):
     out = route.route(buried_copy(tmp_path / "lef"), tmp_path / "run")
     assert out.reasons
-    assert out.log.access or out.unrouted()
+    assert out.log.access or route.unrouted(out.log)
     assert all(re.match(r"DRT-0073 No access point for \w+_crenel_\w+/\w+ ", line) for line in out.log.access)
-    assert all("_crenel_" in net for net in out.unrouted())
+    assert all("_crenel_" in net for net in route.unrouted(out.log))
 
 
 def test_bury_moves_every_core_pin_under_the_obs():

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from crenel.errors import InputError
-from crenel.frame import DRAWING, METAL_GDS, TEXT
+from crenel.frame import DRAWING, METAL_GDS, TEXT, read_gds
 from crenel.spec import read_spec, write_atomic
 
 # SG13G2 Process Specification, sections 2.8 Rppd and 2.15 Maximum Current
@@ -148,13 +148,7 @@ def needed_cuts(layer: str, current_ma: float) -> int:
 
 class Drawn:
     def __init__(self, gds: Path, cell: str):
-        if not gds.is_file():
-            raise InputError(gds, None, f"no layout: run `crenel layout {cell}`")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(gds))
-        except RuntimeError as err:
-            raise InputError(gds, None, f"not a readable layout: {err}") from None
+        self.layout = read_gds(gds, f"no layout: run `crenel layout {cell}`")
         self.top = self.layout.cell(cell)
         if self.top is None:
             raise InputError(gds, None, f"no cell {cell} in the layout")
