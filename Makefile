@@ -9,13 +9,13 @@ VPY := $(VENV)/bin/python
 CRENEL := $(VPY) -m crenel
 STATS := $(VPY) -m crenel.runstats
 # Ring cells drawn so far
-CELLS := crenel_term100 crenel_ibias
+CELLS := crenel_term100 crenel_ibias crenel_clamp33
 # Drawn after the ring cells, from their GDS; no LEF
 ABUT := crenel_abut
 # Signoff configurations in the order they run: the central cells first
 CONFIGS := signoff/crenel_central.toml signoff/crenel.toml
 
-.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest route-test stats clean
+.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest route-test kit-clamp stats clean
 
 all: signoff reports datasheets
 
@@ -76,6 +76,10 @@ stats:
 # The ring cells among the kit's pads in OpenROAD, each core-side pin routed to a core cell.
 route-test: venv
 	$(STATS) run route-test -- $(CRENEL) route-test
+
+# The clamp of the kit's sg13g2_IOPadIOVdd on crenel_clamp33's ESD bench: reports/kit-clamp33.md
+kit-clamp: venv
+	$(STATS) run kit-clamp -- $(CRENEL) kit-clamp
 
 test: pytest check-em route-test signoff datasheets-check
 	@$(MAKE) --no-print-directory stats

@@ -68,10 +68,11 @@ R30 are about parts not built yet and have no rows here yet.
      - Three benches: an HBM source for ``vclamp_v``, a supply step for
        ``ton_us`` (timed as R16 sets out), and a slow ramp for ``ramp_ma`` and
        ``leak_ua``.
-     - Step 5 (crenel_clamp33): benches ``clamp33_esd``, ``clamp33_trigger``
-       and ``clamp33_ramp``, and the fault ``clamp_r_times_two``, which must
-       fail ``spec:clamp33_ton_us``. Pending under ``todo:cell:crenel_clamp33``
-       and ``todo:fault:clamp_r_times_two``.
+     - Benches ``clamp33_esd``, ``clamp33_trigger`` and ``clamp33_ramp`` in
+       ``signoff/crenel_central.toml``, and its fault ``clamp_r_times_two``
+       (``tests/faults/clamp_r_times_two.patch``), which fails
+       ``spec:clamp33_ton_us``. The benches' own cases are in
+       ``tests/test_clamp33.py``.
    * - R5. Converter's bias had no source
      - The demonstrator's crenel_ibias fed only rx and tx, so
        crenel_cml2cmos's ``IB`` floats. Three 120 uA outputs also break a
@@ -250,8 +251,9 @@ R30 are about parts not built yet and have no rows here yet.
        ``iovdd`` is past the HV NMOS's drain breakdown.
      - serious
      - ``clamp33_vclamp_v`` at most 5.0 V binding and 4.0 V stretch.
-     - The rows are written. Step 5 measures them with bench
-       ``clamp33_esd``. Pending under ``todo:cell:crenel_clamp33``.
+     - Row ``clamp33_vclamp_v``, measured by bench ``clamp33_esd`` on the
+       extracted cell, and
+       ``tests/test_clamp33.py::test_vclamp_against_clamp_device_alone``.
    * - R16. Strong clamp collapsed the trigger bench
      - A 10 ohm step source gives at most 330 mA, so a clamp strong enough for
        the pads pulls the rail down and its gate never switches cleanly.
@@ -260,10 +262,9 @@ R30 are about parts not built yet and have no rows here yet.
      - The trigger step comes from 0.1 ohm, ``ton_us`` is timed on the clamp
        current, and ``gate_crossings`` must be 1. The 10 ohm power-up is
        judged for no oscillation and no latch-on.
-     - Step 5: rows ``clamp33_ton_us``, ``clamp33_trigger_gate_crossings``
-       and ``clamp33_ramp_gate_crossings``, and the fault
-       ``clamp_r_times_two``. Pending under ``todo:cell:crenel_clamp33`` and
-       ``todo:fault:clamp_r_times_two``.
+     - Rows ``clamp33_ton_us``, ``clamp33_trigger_gate_crossings`` and
+       ``clamp33_ramp_gate_crossings``, the fault ``clamp_r_times_two``, and
+       the stand-in cases of ``tests/test_clamp33.py``.
    * - R17. CI estimate was 118 CPU-minutes
      - The rate search's runs, the 150 C twins and the clamp fault were on no
        line of the estimate.
@@ -278,9 +279,10 @@ R30 are about parts not built yet and have no rows here yet.
      - serious
      - One HBM source, 100 pF at 2 kV through 1.5 kohm and 7.5 uH, for every
        ESD bench.
-     - Step 5: bench ``clamp33_esd``. Steps 7 and 8: the pad HBM benches.
-       Each says the source in its title. Pending under
-       ``todo:cell:crenel_clamp33`` and ``todo:case:review2_pad_hbm``.
+     - Bench ``clamp33_esd``, whose source the title gives, with a stand-in
+       case against the series RLC by hand in ``tests/test_clamp33.py``.
+       Steps 7 and 8: the pad HBM benches, pending under
+       ``todo:case:review2_pad_hbm``.
    * - R19. Start-up timing and the demonstrator's ``en``
      - Timed from the start of a 1 ms ramp, any design reads at least 450 us,
        and timed from its end a late start passes. The demonstrator had no

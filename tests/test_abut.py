@@ -136,7 +136,7 @@ def test_junction_count():
     print(f"crenel_abut: {count} junctions")
     n = len(abut.DRAWN)
     # each edge of ours against each kit group, and each pair of our edges, the same edge twice included
-    assert count == 2 * n * len(abut.KIT_EDGES) + n * (2 * n + 1) == 42
+    assert count == 2 * n * len(abut.KIT_EDGES) + n * (2 * n + 1) == 69
 
 
 def test_rows_hold_each_junction_once():

@@ -1,6 +1,7 @@
 """`crenel lef`: the committed abstracts, their site and OBS against the kit, and bad layouts."""
 from __future__ import annotations
 
+import importlib
 import os
 import re
 import shutil
@@ -104,7 +105,8 @@ def test_core_pins_have_the_kits_stub(lef):
     rails = [r for r in RING.rails if r.layer == stub.layer]
     obs_top = max(hi for layer, _, hi in read_kit().obs if layer == stub.layer)
     signals = {n: p for n, p in macro["pins"].items() if n not in NETS}
-    assert signals
+    cell = importlib.import_module(f"crenel.cells.{lef.stem}")
+    assert set(signals) == set(cell.PIN_DIRECTIONS), "the LEF's signal pins are not the generator's"
     for name, pin in signals.items():
         metal2 = [r for r in pin["rects"] if r[0] == "Metal2" and r[4] == height]
         stubs = [r for r in pin["rects"] if r[0] == stub.layer]

@@ -1,0 +1,41 @@
+* clamp33_ramp: iovdd rises 0 to vddio in 10 us through 10 ohm, then holds
+* ramp_ma is the peak supply current on the way up, gate_crossings as in
+* clamp33_trigger, and leak_ua the supply current at the settled operating point.
+.param vsup={vdd}
+
+Xdut iovdd iovss vdd vss crenel_clamp33
+
+Vramp src 0 dc {vddio} pwl(0 0 10u {vddio})
+Rsrc src iovdd 10
+Vref ref 0 dc {vddio}
+Viovss iovss 0 dc 0
+Vvdd vdd 0 dc {vsup}
+Vvss vss 0 dc 0
+
+.control
+set num_threads=1
+tran 50n 15u 0 100n
+* a transient cut short prints no figures
+let tend = 0
+let tend = time[length(time) - 1]
+if tend < 15u
+  echo "error: the transient stopped at $&tend s, short of 15 us"
+  quit 1
+end
+
+let isupply = -i(vramp)
+let peak = vecmax(isupply) * 1e3
+echo "ramp_ma = $&peak"
+
+let n = length(time)
+let high = v(xdut.gate) gt 0.5 * v(iovdd)
+let armed = v(iovdd) ge 0.5 * v(ref)
+let flips = abs(high[1,n-1] - high[0,n-2]) * armed[0,n-2]
+let crossings = mean(flips) * (n - 1)
+echo "gate_crossings = $&crossings"
+
+op
+let leak = -i(vramp) * 1e6
+echo "leak_ua = $&leak"
+.endc
+.end

@@ -10,7 +10,9 @@ its layout generator, hand-written CDL, LEF, benches and specification.
 Built so far: `crenel_term100`, the 100 ohm differential termination with a
 centre tap (a 14 um ring slice), and `crenel_ibias`, the current reference
 that feeds the pads and converters (three 100 uA outputs that follow rppd, an
-enable at `vdd` levels, 21 um wide). Every cell's specification is written in `specs/`;
+enable at `vdd` levels, 21 um wide), and `crenel_clamp33`, the RC-triggered
+`iovdd`-`iovss` rail clamp (a 2016 um HV NMOS, 28 um wide). Every cell's
+specification is written in `specs/`;
 what is not built or not yet measured is on the pending list,
 `signoff/pending`, with its reason.
 
@@ -31,8 +33,8 @@ Debian packages it uses.
 ## Sign-off
 
 `signoff run signoff/crenel_central.toml` judges the central cells
-(crenel_term100 and crenel_ibias so far; crenel_rx, crenel_tx and
-crenel_clamp33 join it as they are drawn): the kit's DRC, LVS, extraction, the
+(crenel_term100, crenel_ibias and crenel_clamp33 so far; crenel_rx and
+crenel_tx join it as they are drawn): the kit's DRC, LVS, extraction, the
 LEF abstracts, the specification rows on the extracted netlists at every corner
 and temperature, and the committed views against rebuilt ones.
 `signoff/crenel.toml` holds `crenel_abut`, the other ring cells and the
@@ -86,8 +88,8 @@ drawn ring cell, and signoff holds it to the kit's DRC. Kit edges that are
 equal where they can meet a shape of ours (per layer, the deck's widest
 spacing from that layer less what our zone keeps clear) form one group, and
 the group's smallest cell stands for it: the 42 edges of the kit fall into 8
-groups, and the list written in `crenel/cells/crenel_abut.py` gives 42
-junctions in 5 rows. `tests/test_abut.py` recomputes the groups from the
+groups, and the list written in `crenel/cells/crenel_abut.py` gives 69
+junctions in 10 rows for the three drawn ring cells. `tests/test_abut.py` recomputes the groups from the
 kit's GDS. A new ring cell joins the list when it is drawn. Signoff cannot
 run LVS on the kit's pads (see the pending list). `make route-test`
 places the drawn ring cells among the kit's pads in all four rows of a small
@@ -109,7 +111,23 @@ at 105 C) and, as a goal for 125 C, against half of them. It prints one line a
 region and exits non-zero on any miss of the process values. crenel_term100's
 three pins are rated at 4.5 mA, an LVDS driver's highest loop current, and its
 `term100_em_ratio` row carries the worst region's current over its process
-value into signoff and the datasheet.
+value into signoff and the datasheet. crenel_clamp33's paths run from the
+`iovdd` and `iovss` rails to one drain and one source strip of its clamp
+NMOS, rated at 0.1 mA each, above its leakage and power-up current.
+
+## The rail clamp
+
+crenel_clamp33 holds `iovdd` to `iovss` during an ESD event. An rppd (32 legs
+in series, about 895 kohm) charges an HV MOS capacitor, and while that node is
+low a chain of three HV inverters holds the gate of a 2016/0.45 um
+`sg13_hv_nmos` at the rail. The specification's sizing comment gives the
+working. Three benches judge it. `clamp33_esd` drives a 2 kV HBM zap (100 pF,
+1.5 kohm, 7.5 uH) into `iovdd`. `clamp33_trigger` steps the rail to `vddio`
+from 0.1 ohm and times the clamp's current. `clamp33_ramp` is a 10 us
+power-up through 10 ohm that must not turn the clamp on. The fault
+`clamp_r_times_two` doubles the trigger resistor and must fail `clamp33_ton_us`.
+`make kit-clamp` runs the clamp of the kit's sg13g2_IOPadIOVdd on the same
+HBM bench and writes `reports/kit-clamp33.md`, which the datasheet quotes.
 
 ## Layout of the repository
 

@@ -8,10 +8,25 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 
 | shape | path | why |
 |---|---|---|
-| 5 rows of abutted cells, 10 um apart, one junction a shared edge | klayout.db | placement of existing cells only, with klayout.db |
-| drawn ring cells (crenel_term100, crenel_ibias): instances of build/gds/CELL.gds, plain and flipped in x | klayout.db | each cell is read from its own GDS; its generator draws it first where that is missing |
+| 10 rows of abutted cells, 10 um apart, one junction a shared edge | klayout.db | placement of existing cells only, with klayout.db |
+| drawn ring cells (crenel_term100, crenel_ibias, crenel_clamp33): instances of build/gds/CELL.gds, plain and flipped in x | klayout.db | each cell is read from its own GDS; its generator draws it first where that is missing |
 | kit ring cells: instances of the kit's own cells, read from sg13g2_io.gds at build time | klayout.db | PDKMaster places only cells that it drew; the kit's cells keep their names, and nothing of the kit is committed |
 | rail labels (iovdd, iovss, vdd, vss) on each rail's metal text datatype (25) in the top cell | klayout.db | signoff takes a label in the top cell as a port; each row's rails are pieces that the level above joins |
+
+## crenel_clamp33
+
+| shape | path | why |
+|---|---|---|
+| PolyRes (128/0) over each Rppd body (R0 to R31) | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
+| frame: cell outline on prBoundary (189/4) | klayout.db | PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4 |
+| MOS capacitor MCAP, 20/10 um (sg13g2_hv_nmos), its gate on a contacted GatPoly tab | pdkmaster | drawn by PDKMaster's layouter |
+| Metal2 over the guard ring's sides: iovdd from the rail to the resistor and the PMOS, trig from the resistor to the capacitor and the first inverter | pdkmaster | drawn by PDKMaster's layouter |
+| clamp NMOS MCL, 24 fingers of 84/0.45 um (sg13g2_hv_nmos); Metal1, Via1 and Metal2 along each strip, Via2 onto the iovdd and iovss rails | pdkmaster | drawn by PDKMaster's layouter |
+| closed ptap1 guard ring around the clamp (Activ, pSD, Cont, Metal1) | pdkmaster | drawn by PDKMaster's layouter |
+| frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
+| inverter chain: MP1, MP2, MP3 (sg13g2_hv_pmos) in an NWell on iovdd with its tie; MN1, MN2 under MP1 and MP2 on shared gates, MN3 (sg13g2_hv_nmos); substrate tie | pdkmaster | drawn by PDKMaster's layouter |
+| one ThickGateOx box over the clamp, the capacitor and the inverter chain | pdkmaster | drawn by PDKMaster's layouter |
+| trigger resistor: 32 Rppd legs of 0.5 x 54.4 um in series, joined on Metal1 | pdkmaster | drawn by PDKMaster's layouter |
 
 ## crenel_ibias
 
@@ -44,10 +59,13 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 ## Cells that took the klayout.db path
 
 - crenel_abut:
-  - 5 rows of abutted cells, 10 um apart, one junction a shared edge: placement of existing cells only, with klayout.db
-  - drawn ring cells (crenel_term100, crenel_ibias): instances of build/gds/CELL.gds, plain and flipped in x: each cell is read from its own GDS; its generator draws it first where that is missing
+  - 10 rows of abutted cells, 10 um apart, one junction a shared edge: placement of existing cells only, with klayout.db
+  - drawn ring cells (crenel_term100, crenel_ibias, crenel_clamp33): instances of build/gds/CELL.gds, plain and flipped in x: each cell is read from its own GDS; its generator draws it first where that is missing
   - kit ring cells: instances of the kit's own cells, read from sg13g2_io.gds at build time: PDKMaster places only cells that it drew; the kit's cells keep their names, and nothing of the kit is committed
   - rail labels (iovdd, iovss, vdd, vss) on each rail's metal text datatype (25) in the top cell: signoff takes a label in the top cell as a port; each row's rails are pieces that the level above joins
+- crenel_clamp33:
+  - PolyRes (128/0) over each Rppd body (R0 to R31): the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
+  - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
 - crenel_ibias:
   - PolyRes (128/0) over each Rppd body (R0, R1): the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
   - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
