@@ -1,6 +1,7 @@
 * crenel_clamp33: RC-triggered iovdd-iovss rail clamp (CDL, written by hand)
 .SUBCKT crenel_clamp33 iovdd iovss vdd vss
-* trigger: 32 rppd legs in series from iovdd, a MOS capacitor to iovss
+* trigger: R0 is the 32 drawn rppd legs of 54.4 um in series, merged as LVS
+* merges them; MCAP is an HV NMOS used as the capacitor to iovss
 R0 iovdd trig iovss rppd w=0.5u l=1740.8u b=0 m=1
 MCAP iovss trig iovss iovss sg13_hv_nmos w=20u l=10u ng=1 m=1
 * inverter chain on iovdd

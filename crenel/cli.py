@@ -18,6 +18,7 @@ COMMANDS = {
     "datasheet": ("crenel.datasheet", "write datasheets/CELL.md from a signoff run's measured values"),
     "check-em": ("crenel.checks.em", "judge the drawn current paths against the process's current densities"),
     "route-test": ("crenel.route", "route the ring cells' core-side pins to a small core in OpenROAD"),
+    "kit-clamp": ("crenel.kitclamp", "run the clamp of the kit's sg13g2_IOPadIOVdd on the clamp33 ESD bench"),
 }
 
 
