@@ -16,7 +16,7 @@ Vvss vss 0 dc 0
 
 .control
 set num_threads=1
-tran 1n 2u 0 10n
+tran 1n 2u 0 2n
 * a transient cut short prints no figures
 let tend = 0
 let tend = time[length(time) - 1]

@@ -41,11 +41,15 @@ HOT_REASON = "the 150 C column is information only"
 
 TOP_REQUIRED = ("cell", "short", "about", "supplies")
 TOP_OPTIONAL = ("config", "figures", "paths", "termination_ohm", "bias_current_ua", "swing_mv",
-                "target_rate_gbps", "width_goal")
+                "target_rate_gbps", "width_goal", "kit_comparison")
 NOMINAL_FIELDS = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps")
 FIGURE_REQUIRED = ("name", "bench", "unit", "about", "binding")
 FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason", "note", "resolution")
 PATH_KEYS = ("pin", "terminal", "rated_ma")
+KIT_REQUIRED = ("cell", "report")
+KIT_OPTIONAL = ("figures", "width")
+KIT_CELL = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+KIT_TEMP = 27                                   # a cell's figures beside the kit's: typ at 27 C
 NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
 TERMINAL = re.compile(r"([A-Za-z][A-Za-z0-9_]*)\.([1-9][0-9]*)\Z")     # CDL element and node number
 
@@ -157,7 +161,8 @@ def awaiting(limits: dict) -> list[str]:
 
 
 def read_spec(path: Path) -> dict:
-    """Check one spec and return {cell, short, about, config, ring, width_goal, figures: [{..., line}]}."""
+    """Check one spec and return {cell, short, about, config, ring, width_goal, figures: [{..., line}],
+    paths, kit_comparison}."""
     s = _Spec(path)
     top = s.mapping(s.root, "the spec", TOP_REQUIRED, TOP_OPTIONAL)
     cell = s.name(top["cell"], "cell")
@@ -203,8 +208,47 @@ def read_spec(path: Path) -> dict:
     if "figures" in top:
         for item in s.items(top["figures"], "figures", "figures"):
             figures.append(read_figure(s, item))
+
+    kit = read_kit_comparison(s, top["kit_comparison"], figures, ring) if "kit_comparison" in top else None
     return {"cell": cell, "short": short, "about": about, "config": config, "ring": ring,
-            "width_goal": width_goal, "figures": figures, "paths": paths}
+            "width_goal": width_goal, "figures": figures, "paths": paths, "kit_comparison": kit}
+
+
+def read_kit_comparison(s: _Spec, node, figures: list[dict], ring: bool) -> dict:
+    """A kit cell, the report of its run, and which of the report's figures stand beside
+    the spec's figures (by row) and beside the width in the ring."""
+    f = s.mapping(node, "kit_comparison", KIT_REQUIRED, KIT_OPTIONAL)
+    cell = s.text(f["cell"], "kit_comparison cell")
+    if not KIT_CELL.match(cell):
+        s.fail(f["cell"], f"kit_comparison cell '{cell}' must be a cell name")
+    report = s.text(f["report"], "kit_comparison report")
+    if Path(report).is_absolute() or ".." in Path(report).parts:
+        s.fail(f["report"], f"kit_comparison report '{report}' must be a path inside the project")
+    if "figures" not in f and "width" not in f:
+        s.fail(node, "kit_comparison needs figures, width or both")
+
+    # A figure is named by its row, which is unique in the spec where its name may not be.
+    rows = {fig["row"]: fig for fig in figures}
+    compared = {}
+    if "figures" in f:
+        mapped = s.mapping(f["figures"], "kit_comparison figures")
+        if not mapped:
+            s.fail(f["figures"], "kit_comparison figures must name one or more figures")
+        for key_node, value_node in f["figures"].value:
+            row = s.name(key_node, "kit_comparison figure")
+            if row not in rows:
+                s.fail(key_node, f"kit_comparison figures: '{row}' is no figure of the spec (its "
+                                 f"figures, by row: {', '.join(rows) or 'none'})")
+            fig = rows[row]
+            if "typ" not in fig.get("corners", CORNER_NAMES) or KIT_TEMP not in fig.get("temps", TEMPS):
+                s.fail(key_node, f"kit_comparison figures: '{row}' is not run at typ, {KIT_TEMP} C")
+            compared[row] = s.name(value_node, f"kit_comparison figures {row}")
+    width = None
+    if "width" in f:
+        if not ring:
+            s.fail(f["width"], "kit_comparison width: the cell is no ring cell")
+        width = s.name(f["width"], "kit_comparison width")
+    return {"cell": cell, "report": report, "figures": compared, "width": width}
 
 
 def read_path(s: _Spec, item) -> dict:

@@ -392,6 +392,125 @@ def test_figure_with_no_values_and_no_pending_row_fails(tmp_path):
         term100_page(tmp_path, without_em_ratio(), pending={})
 
 
+# --- beside the kit ----------------------------------------------------------
+
+KIT_REPORT = ROOT / "reports" / "kit-clamp33.md"
+CLAMP_WIDTH = 20.5
+
+
+def clamp33_vclamp(row, corner, temp):
+    """typ, 27 C apart from the worst value, so the kit table must pick typ."""
+    if (corner, temp) == ("typ", 27):
+        return 4.213
+    return 4.62 if corner == "slow" else 4.05
+
+
+def clamp33_page(tmp_path: Path, monkeypatch, report: list[str] | None, measured: str = "vclamp_v") -> str:
+    """crenel_clamp33's page from a values.csv of one figure, with `report` standing in
+    for reports/kit-clamp33.md (None: no report)."""
+    monkeypatch.chdir(tmp_path)
+    if report is not None:
+        (tmp_path / "reports").mkdir()
+        (tmp_path / "reports" / "kit-clamp33.md").write_text("\n".join(report) + "\n")
+    spec, _ = spec_of("crenel_clamp33")
+    value_at = clamp33_vclamp if measured == "vclamp_v" else (lambda row, corner, temp: 0.002)
+    values_path = write_csv(tmp_path / "values.csv", figure_rows(spec, figure(spec, measured), value_at))
+    return datasheet.page("crenel_clamp33", SPECS, run_for(values_path, "crenel_clamp33", CLAMP_WIDTH),
+                          datasheet.read_values(values_path), pending_for(spec, measured))
+
+
+def kit_section(text: str) -> tuple[str, list[str]]:
+    assert text.count("## Beside the kit") == 1
+    body = text.split("## Beside the kit", 1)[1].split("\n## ", 1)[0]
+    return body, [ln for ln in body.splitlines() if ln.startswith("| `")]
+
+
+def report_lines() -> list[str]:
+    return KIT_REPORT.read_text().splitlines()
+
+
+def report_edit(start: str, new: str | None) -> list[str]:
+    """The committed report with its first line starting `start` replaced (None: dropped)."""
+    lines = report_lines()
+    n = next(i for i, ln in enumerate(lines) if ln.startswith(start))
+    return lines[:n] + ([new] if new is not None else []) + lines[n + 1:]
+
+
+def kit_figures() -> dict[str, tuple[float, str]]:
+    from crenel import kitclamp
+    return kitclamp.read_figures(KIT_REPORT)
+
+
+def test_clamp33_spec_names_the_kit_clamp():
+    spec, _ = spec_of("crenel_clamp33")
+    kit = spec["kit_comparison"]
+    assert (kit["cell"], kit["report"], kit["figures"], kit["width"]) == (
+        "sg13g2_IOPadIOVdd", "reports/kit-clamp33.md", {"vclamp_v": "vclamp_v"}, "width_um")
+
+
+def test_kit_section_sets_typ_27c_beside_the_report(tmp_path, monkeypatch):
+    text = clamp33_page(tmp_path, monkeypatch, report_lines())
+    body, rows = kit_section(text)
+    kit = kit_figures()
+    assert rows == [f"| `vclamp_v` | 4.213 | {datasheet.number(kit['vclamp_v'][0])} | V |",
+                    f"| `width_um` | {datasheet.number(CLAMP_WIDTH)} | {datasheet.number(kit['width_um'][0])} | um |"]
+    assert "| figure | crenel_clamp33 | sg13g2_IOPadIOVdd | unit |" in body
+    assert "read from reports/kit-clamp33.md, which `.venv/bin/python -m crenel kit-clamp` wrote" in body
+    [figure_row] = figure_table_rows(text)
+    assert "4.62 (4.213), met" in figure_row, "the case's worst and typ must differ"
+    assert text.index("## Beside the kit") < text.index("## Not measured yet")
+
+
+def test_kit_report_reads_as_kit_clamp_reads_it(tmp_path):
+    command, figures = datasheet.read_report(KIT_REPORT, SPECS / "crenel_clamp33.yaml")
+    assert command == ".venv/bin/python -m crenel kit-clamp"
+    assert {name: (value, unit) for name, (value, unit, _) in figures.items()} == kit_figures()
+
+
+def test_kit_section_with_the_figure_pending(tmp_path, monkeypatch):
+    _, rows = kit_section(clamp33_page(tmp_path, monkeypatch, report_lines(), measured="ramp_ma"))
+    assert rows[0] == f"| `vclamp_v` | not measured yet | {datasheet.number(kit_figures()['vclamp_v'][0])} | V |"
+
+
+def test_page_without_kit_comparison_has_no_kit_section(tmp_path):
+    assert "Beside the kit" not in term100_page(tmp_path, fixture_lines())
+
+
+def test_missing_kit_report_fails(tmp_path, monkeypatch):
+    with pytest.raises(InputError) as err:
+        clamp33_page(tmp_path, monkeypatch, None)
+    assert err.value.path == "reports/kit-clamp33.md"
+    assert "no such report" in err.value.message and "crenel_clamp33.yaml" in err.value.message
+
+
+BAD_REPORTS = [
+    ("no vclamp_v", lambda: report_edit("| vclamp_v |", None), None,
+     "no figure vclamp_v, which"),
+    ("no width_um", lambda: report_edit("| width_um |", None), None,
+     "no figure width_um, which"),
+    ("vclamp_v in mV", lambda: report_edit("| vclamp_v |", "| vclamp_v | 7567 | mV |"), "| vclamp_v |",
+     "figure vclamp_v is in mV, but figure vclamp_v in"),
+    ("row garbled", lambda: report_edit("| vclamp_v |", "| vclamp_v | 7.567 V |"), "| vclamp_v |",
+     "unparsed figure row"),
+    ("value no number", lambda: report_edit("| vclamp_v |", "| vclamp_v | 7.5.67 | V |"), "| vclamp_v |",
+     "value '7.5.67' is no number"),
+    ("no table", lambda: report_edit("| figure | value | unit |", None), None,
+     "no table '| figure | value | unit |'"),
+    ("no command", lambda: report_edit("Generated by", "A report."), "A report.",
+     "its first line names no command"),
+]
+
+
+@pytest.mark.parametrize("report, at, words", [b[1:] for b in BAD_REPORTS], ids=[b[0] for b in BAD_REPORTS])
+def test_bad_kit_report_fails(tmp_path, monkeypatch, report, at, words):
+    lines = report()
+    with pytest.raises(InputError) as err:
+        clamp33_page(tmp_path, monkeypatch, lines)
+    assert err.value.path == "reports/kit-clamp33.md"
+    assert err.value.line == (lines.index(next(ln for ln in lines if ln.startswith(at))) + 1 if at else None)
+    assert words in err.value.message
+
+
 # --- the committed datasheets ----------------------------------------------
 
 def test_printed_worst_equals_values_csv():

@@ -190,6 +190,11 @@ def test_case_forms_make_their_rows(tmp_path):
     ("spec_unknown_config", 5, "config 'crenel_io' is none of"),
     ("spec_swing_range", 6, "the range 900 to 500"),
     ("spec_resolution_zero", 11, "resolution must be above 0"),
+    ("spec_kit_unknown_figure", 16, "'v_pad' is no figure of the spec"),
+    ("spec_kit_not_typ", 18, "'r_ohm' is not run at typ, 27 C"),
+    ("spec_kit_nothing", 14, "kit_comparison needs figures, width or both"),
+    ("spec_kit_absolute_report", 9, "must be a path inside the project"),
+    ("spec_kit_row_cell_width", 16, "kit_comparison width: the cell is no ring cell"),
 ])
 def test_bad_spec_names_file_and_line(tmp_path, case, line, words):
     out = tmp_path / "crenel.limits.toml"

@@ -1,0 +1,18 @@
+# Test case: kit_comparison names r_ohm, which runs at slow only (line 18); `crenel spec` must fail there.
+cell: crenel_x
+short: x
+about: a ring cell
+supplies: {vdd: 1.2, iovdd: 3.3}
+figures:
+  - name: r_ohm
+    bench: x_dc
+    unit: ohm
+    about: a resistance at slow only
+    binding: {min: 85, max: 115}
+    corners: [slow]
+    reason: a case
+width_goal: narrower than a kit cell
+kit_comparison:
+  cell: sg13g2_IOPadIOVdd
+  report: reports/kit-x.md
+  figures: {r_ohm: r_ohm}
