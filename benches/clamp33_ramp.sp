@@ -1,6 +1,8 @@
 * clamp33_ramp: iovdd rises 0 to vddio in 10 us through 10 ohm, then holds
-* ramp_ma is the peak supply current on the way up, gate_crossings as in
-* clamp33_trigger, and leak_ua the supply current at the settled operating point.
+* ramp_ma is the peak supply current on the way up, and leak_ua the supply
+* current at the settled operating point.  gate_crossings counts the gate's
+* crossings of half the rail once the rail has reached half of vddio, and one
+* more when the gate is already above half the rail then (a clamp latched on).
 .param vsup={vdd}
 
 Xdut iovdd iovss vdd vss crenel_clamp33
@@ -28,9 +30,9 @@ let peak = vecmax(isupply) * 1e3
 echo "ramp_ma = $&peak"
 
 let n = length(time)
-let high = v(xdut.gate) gt 0.5 * v(iovdd)
 let armed = v(iovdd) ge 0.5 * v(ref)
-let flips = abs(high[1,n-1] - high[0,n-2]) * armed[0,n-2]
+let high = (v(xdut.gate) gt 0.5 * v(iovdd)) * armed
+let flips = abs(high[1,n-1] - high[0,n-2])
 let crossings = mean(flips) * (n - 1)
 echo "gate_crossings = $&crossings"
 

@@ -253,7 +253,7 @@ R30 are about parts not built yet and have no rows here yet.
      - ``clamp33_vclamp_v`` at most 5.0 V binding and 4.0 V stretch.
      - Row ``clamp33_vclamp_v``, measured by bench ``clamp33_esd`` on the
        extracted cell, and
-       ``tests/test_clamp33.py::test_vclamp_against_clamp_device_alone``.
+       ``tests/test_clamp33.py::test_vclamp_against_clamp_alone``.
    * - R16. Strong clamp collapsed the trigger bench
      - A 10 ohm step source gives at most 330 mA, so a clamp strong enough for
        the pads pulls the rail down and its gate never switches cleanly.

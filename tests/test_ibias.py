@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import csv
 import os
-import re
 import shutil
 import subprocess
 import time
@@ -11,32 +10,14 @@ from pathlib import Path
 
 import pytest
 
+from benchtools import ROOT, printed, run_bench
 from handcalc import hand_iout
-from kitmodels import NUM, models
+from kitmodels import models
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-BENCHES = ROOT / "benches"
 SIM = ROOT / "build" / "signoff"
 
 
-def printed(stdout: str, name: str) -> list[float]:
-    return [float(v) for v in re.findall(rf"^{name} = {NUM}\s*$", stdout, re.M)]
-
-
 # --- benches on ideal stand-ins --------------------------------------------
-
-def run_bench(tmp_path: Path, bench: str, case: str) -> str:
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is missing"
-    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    deck = tmp_path / f"{bench}.sp"
-    deck.write_text("\n".join([lines[0], ".param vdd=1.2 vddio=3.3", f".include {CASES / case}", *lines[1:]]) + "\n")
-    run = subprocess.run([exe, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "error" not in run.stdout.lower(), run.stdout
-    return run.stdout
-
 
 def test_dc_bench_on_ideal_cell(tmp_path):
     out = run_bench(tmp_path, "ibias_dc", "ibias_ideal_dc.sp")

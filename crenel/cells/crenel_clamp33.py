@@ -54,7 +54,12 @@ TGO_BOX = (XC - 11.15, 0.7, XC + 11.15, 123.26)
 # to the PMOS, trig down to the capacitor
 IOVDD_X = LEG_X0 - 0.13
 TRIG_X = LEG_X0 + (LEGS - 1) * LEG_PITCH + 0.13
-STACK_X = (XC - 6.0, XC, XC + 6.0)      # Via2 stacks onto the iovss rail
+# Every iovss connection below the clamp goes up to the iovss rail above it
+# (34.5 to 60 um), which the clamp's sources use: tied to the lower rail as well,
+# the two rails would be one piece through the substrate, and the extraction
+# would return the clamp's current through the ties.
+STRAP_X = (XC - 4.5, XC + 7.0)         # Metal2 straps from the capacitor and the tie to the ring
+NMOS_RAIL_Y = 35.0                      # Via2 of the NMOS sources onto that rail
 
 # cdl/crenel_clamp33.cdl: name -> (kind, w, l, drain, gate, source)
 DEVICES = {f"MCL.{i}": ("n", CLAMP_W, CLAMP_L, "iovdd", "gate", "iovss") for i in range(CLAMP_FINGERS)}
@@ -147,8 +152,13 @@ def _draw_ring(b: Builder) -> None:
     for box in sides[:2] + [(left, bottom, left + w, top), (right - w, bottom, right, top)]:
         b.lay.add_wire(net=b.nets["iovss"], wire=b.activ, implant=b.psd, oxide=b.tgo, shape=b.rect(*box))
         b.wire("iovss", b.m1, *box)
-    b.lay.add_portless(prim=b.prims["Substrate"], shape=b.rect(*RING_BOX))
-    b.report.pdkmaster("closed ptap1 guard ring around the clamp (Activ, pSD, Cont, Metal1)")
+        # the ptap1 marker, as the kit's ptap1 cell draws it over its tie
+        b.lay.add_portless(prim=b.prims["Substrate"], shape=b.rect(*box))
+    # its bottom side lies on the lower iovss rail: Via1 and Via2 up to it
+    for x in STRAP_X:
+        b.stack("iovss", x, bottom + w / 2)
+    b.report.pdkmaster("closed ptap1 guard ring around the clamp (Activ, pSD, Cont, Metal1, Substrate), "
+                       "tied to the iovss rail through Via1 and Via2 on its bottom side")
 
 
 def _draw_resistor(b: Builder) -> None:
@@ -188,8 +198,9 @@ def _draw_cap(b: Builder) -> None:
     # both plates' diffusions to iovss, the top one on the rail
     x = XC - CAP_W / 2 + 0.3
     b.vline("iovss", b.m1, x, bottom.y, top.y, w=0.3)
-    for x in STACK_X:
-        b.stack("iovss", x, top.y)
+    for x in STRAP_X:
+        b.v1("iovss", x, top.y)
+        b.vline("iovss", b.m2, x, top.y, RING_BOX[1] + RING_W / 2)
     # gate contacts on a GatPoly tab at the right, to trig
     b.wire("trig", b.poly, gate.right - 0.01, gate.bottom, TRIG_X + 0.23, gate.top)
     y0, y1 = CAP_CONTACT_Y
@@ -228,7 +239,9 @@ def _draw_chain(b: Builder) -> None:
     b.v1("iovdd", IOVDD_X, CHAIN_SOURCE_Y, along="x")
     for strip in (*ns, *n3.strips):
         if strip.net == "iovss":
-            b.stack("iovss", strip.x, strip.y)
+            b.v1("iovss", strip.x, strip.y)
+            b.vline("iovss", m2, strip.x, strip.y, NMOS_RAIL_Y)
+            b.v2("iovss", strip.x, NMOS_RAIL_Y)
 
     # gate: MP3 drains up to a bar, MN3 drain, the clamp's gate bar, joined by Metal2
     drains = [s for s in ps if s.net == "gate"]
@@ -276,7 +289,7 @@ def _draw_chain(b: Builder) -> None:
 
     # substrate tie between the capacitor and the NMOS
     b.tap("iovss", TIE_BOX, "p")
-    for x in STACK_X:
-        b.stack("iovss", x, (TIE_BOX[1] + TIE_BOX[3]) / 2)
+    for x in STRAP_X:
+        b.v1("iovss", x, (TIE_BOX[1] + TIE_BOX[3]) / 2, along="x")
     b.report.pdkmaster("inverter chain: MP1, MP2, MP3 (sg13g2_hv_pmos) in an NWell on iovdd with its tie; "
                        "MN1, MN2 under MP1 and MP2 on shared gates, MN3 (sg13g2_hv_nmos); substrate tie")

@@ -22,7 +22,7 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | MOS capacitor MCAP, 20/10 um (sg13g2_hv_nmos), its gate on a contacted GatPoly tab | pdkmaster | drawn by PDKMaster's layouter |
 | Metal2 over the guard ring's sides: iovdd from the rail to the resistor and the PMOS, trig from the resistor to the capacitor and the first inverter | pdkmaster | drawn by PDKMaster's layouter |
 | clamp NMOS MCL, 24 fingers of 84/0.45 um (sg13g2_hv_nmos); Metal1, Via1 and Metal2 along each strip, Via2 onto the iovdd and iovss rails | pdkmaster | drawn by PDKMaster's layouter |
-| closed ptap1 guard ring around the clamp (Activ, pSD, Cont, Metal1) | pdkmaster | drawn by PDKMaster's layouter |
+| closed ptap1 guard ring around the clamp (Activ, pSD, Cont, Metal1, Substrate), tied to the iovss rail through Via1 and Via2 on its bottom side | pdkmaster | drawn by PDKMaster's layouter |
 | frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
 | inverter chain: MP1, MP2, MP3 (sg13g2_hv_pmos) in an NWell on iovdd with its tie; MN1, MN2 under MP1 and MP2 on shared gates, MN3 (sg13g2_hv_nmos); substrate tie | pdkmaster | drawn by PDKMaster's layouter |
 | one ThickGateOx box over the clamp, the capacitor and the inverter chain | pdkmaster | drawn by PDKMaster's layouter |
