@@ -114,7 +114,7 @@ def test_no_operating_point_fails(tmp_path):
 
 # --- against the extracted cell --------------------------------------------
 
-# one signoff sim a bench for the session
+# one signoff sim a bench for the whole pytest run
 signoff_runs = functools.cache(signoff_sim)
 TYP_27 = "typ temp=27"
 

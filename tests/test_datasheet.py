@@ -20,7 +20,7 @@ CASES = ROOT / "tests" / "cases"
 FIXTURE = ROOT / "tests" / "fixtures" / "crenel_central_values.csv"
 PENDING = ROOT / "signoff" / "pending"
 DATASHEETS = ROOT / "datasheets"
-RUN_CELLS = ("crenel_term100", "crenel_ibias")
+RUN_CELLS = ("crenel_term100", "crenel_ibias", "crenel_clamp33")
 
 
 def spec_of(cell: str) -> tuple[dict, Path]:
