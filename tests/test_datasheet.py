@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import csv
+import importlib
 import json
 import re
 import tomllib
@@ -532,15 +533,14 @@ def test_printed_worst_equals_values_csv():
 
 
 @pytest.mark.parametrize("cell", RUN_CELLS)
-def test_committed_datasheet_equals_its_run(cell):
+def test_committed_datasheet_equals_its_run(cell, monkeypatch):
     """The fixture is the values.csv of the run that each committed datasheet names."""
-    spec, spec_path = spec_of(cell)
+    monkeypatch.chdir(ROOT)
     values = datasheet.read_values(FIXTURE)
     pending = datasheet.pending_reasons(PENDING)
-    lines = datasheet.judge(spec, spec_path.relative_to(ROOT), values, FIXTURE, pending,
-                            "crenel_central")
+    width = importlib.import_module(f"crenel.cells.{cell}").WIDTH_UM
     committed = (DATASHEETS / f"{cell}.md").read_text()
-    built = datasheet.render(spec, spec_path.relative_to(ROOT), lines, run_for(FIXTURE, cell))
+    built = datasheet.page(cell, Path("specs"), run_for(FIXTURE, cell, width), values, pending)
     assert figure_table_rows(committed) == figure_table_rows(built)
     assert datasheet.stale(DATASHEETS / f"{cell}.md", built) == []
     assert re.search(r"^\| commit \| `[0-9a-f]{40}` \|$", committed, re.M), "not a run of a commit"

@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `401eefea1005877fc67c3a66b9c70a930cd9bc5c` |
-| date | 2026-12-20 23:44 UTC |
+| commit | `e9c05b13759bdecad634c3dce3e49c5daa027e09` |
+| date | 2026-12-21 01:34 UTC |
 | verdict | SIGNOFF OPEN crenel_central (not signed off): 6 passed; open: spec, goals; not applicable: lock |
 
 ## Conditions
