@@ -154,7 +154,7 @@ def _draw_ring(b: Builder) -> None:
         b.wire("iovss", b.m1, *box)
         # the ptap1 marker, as the kit's ptap1 cell draws it over its tie
         b.lay.add_portless(prim=b.prims["Substrate"], shape=b.rect(*box))
-    # its bottom side lies on the lower iovss rail: Via1 and Via2 up to it
+    # its bottom side lies on the iovss rail of 34.5 to 60 um: Via1 and Via2 up to it
     for x in STRAP_X:
         b.stack("iovss", x, bottom + w / 2)
     b.report.pdkmaster("closed ptap1 guard ring around the clamp (Activ, pSD, Cont, Metal1, Substrate), "
@@ -195,7 +195,7 @@ def _draw_cap(b: Builder) -> None:
     row = b.row("iovss", ["MCAP"], XC, CAP_Y0, vertical=True)
     gate = row.gates["MCAP"]
     bottom, top = row.strips
-    # both plates' diffusions to iovss, the top one on the rail
+    # both diffusions to iovss, through the straps up to the guard ring's rail vias
     x = XC - CAP_W / 2 + 0.3
     b.vline("iovss", b.m1, x, bottom.y, top.y, w=0.3)
     for x in STRAP_X:

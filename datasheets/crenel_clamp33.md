@@ -35,11 +35,15 @@ Each temperature column gives the worst value over the corners above, then the t
 | figure | limit | unit | -40 C | 27 C | 125 C | 150 C (information only) |
 |---|---|---|---|---|---|---|
 | `vclamp_v`: peak iovdd voltage on a 2 kV HBM zap (1.33 A through 1.5 kohm); 5.0 V is below the HV NMOS's 5.3 V drain breakdown | at most 5 | V | 3.823 (3.478), met | 3.968 (3.632), met | 4.254 (3.93), met | 4.014 |
-| `ton_us`: from the edge until the clamp's current falls below 10% of its peak, or the run's length | 0.4 to 1.2 | us | 0.5135 (0.5802), met | 0.6037 (0.6635), met | 0.8707 (0.8027), met | 0.843 |
+| `ton_us`: from the edge until the clamp's current falls below 10% of its peak, or the run's length | 0.4 to 1.2 | us | 0.51 (0.58), met | 0.60 (0.66), met | 0.87 (0.80), met | 0.84 |
 | `gate_crossings`: the clamp gate's crossings of half the supply on the trigger step, exactly 1 (more is an oscillation) | exactly 1 | count | 1 (1), met | 1 (1), met | 1 (1), met | 1 |
 | `ramp_ma`: peak clamp current on the 10 us power-up | at most 1 | mA | 0.0009038 (0.0008183), met | 0.0008798 (0.0007974), met | 0.001654 (0.0009266), met | 0.001341 |
 | `gate_crossings`: the clamp gate's crossings of half the supply on the power-up, none (no oscillation, no latch-on) | exactly 0 | count | 0 (0), met | 0 (0), met | 0 (0), met | 0 |
-| `leak_ua`: clamp leakage once settled, at the corner's iovdd | at most 1 | uA | 5.799e-05 (1.096e-06), met | 0.001043 (0.0001232), met | 0.208 (0.04588), met | 0.1524 |
+| `leak_ua`: clamp leakage once settled, at the corner's iovdd | at most 1 | uA | 0.000 (0.000), met | 0.001 (0.000), met | 0.208 (0.046), met | 0.152 |
+
+- `ton_us` is given to 0.01 us.
+- `leak_ua` is given to 0.001 uA.
+- `leak_ua`: below 125 C the leakage is at the simulator's floor of a few pA, where its value means little.
 
 ## Goals
 
@@ -48,7 +52,7 @@ Goals are tighter than the limits. Signoff prints them and never fails a cell on
 | figure | goal | unit | -40 C | 27 C | 125 C |
 |---|---|---|---|---|---|
 | `vclamp_v` | at most 4 | V | 3.823 (3.478), met | 3.968 (3.632), met | 4.254 (3.93), missed |
-| `leak_ua` | at most 0.1 | uA | 5.799e-05 (1.096e-06), met | 0.001043 (0.0001232), met | 0.208 (0.04588), missed |
+| `leak_ua` | at most 0.1 | uA | 0.000 (0.000), met | 0.001 (0.000), met | 0.208 (0.046), missed |
 
 ## Beside the kit
 
