@@ -132,9 +132,11 @@ HBM bench and writes `reports/kit-clamp33.md`, which the datasheet quotes.
 ## Layout of the repository
 
     crenel/          ring.py (reads the sg13g2_io LEF), frame.py (rails, outline,
-                     edge zone), spec.py, lef.py, layout.py, report.py, datasheet.py,
-                     checks/ (em.py: `crenel check-em`), cells/ (one generator a
-                     cell), cli.py (the `crenel` command)
+                     edge zone), builder.py (drawing steps the generators share),
+                     spec.py, lef.py, layout.py, report.py, datasheet.py,
+                     kitclamp.py (`crenel kit-clamp`), checks/ (em.py:
+                     `crenel check-em`), cells/ (one generator a cell), cli.py
+                     (the `crenel` command)
     specs/           one YAML specification a cell; `crenel spec` writes
                      signoff/crenel_central.limits.toml (central cells),
                      signoff/crenel.limits.toml (other ring cells, demonstrator)
