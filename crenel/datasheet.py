@@ -276,11 +276,12 @@ FIGURES_RULE = "|---|---|---|"
 KIT_FIGURE = re.compile(r"\| ([a-z][a-z0-9_]*) \| (\S+) \| (\S+) \|\Z")
 
 
-def read_report(path: Path, spec_path: Path) -> tuple[str, dict[str, tuple[float, str, int]]]:
+def read_report(path: Path, spec_path: Path | None = None) -> tuple[str, dict[str, tuple[float, str, int]]]:
     """The command that a report's first line names, and the report's Figures table
     as name -> (value, unit, line)."""
     if not path.is_file():
-        raise InputError(path, None, f"no such report (the kit cell's run that {spec_path} names)")
+        named = f" (the kit cell's run that {spec_path} names)" if spec_path is not None else ""
+        raise InputError(path, None, f"no such report{named}")
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
     except (OSError, UnicodeError) as err:

@@ -46,7 +46,6 @@ PEAK = ".meas tran ipeak_a max i(lhbm)"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILED = re.compile(r"\berror\b|timestep too small|aborted|fatal", re.IGNORECASE)
-FIGURE_ROW = re.compile(rf"^\| (\w+) \| ({NUMBER}) \| (\S+) \|$")
 
 
 @dataclass(frozen=True)
@@ -501,25 +500,13 @@ def render(clamp: Clamp, rows: list[dict], layout: dict, corner: dict, run: Run)
 
 def read_figures(path: Path) -> dict[str, tuple[float, str]]:
     """The Figures table of a report that this command wrote."""
-    if not path.is_file():
-        raise InputError(path, None, "no such file")
-    lines = path.read_text().splitlines()
-    try:
-        start = lines.index("| figure | value | unit |")
-    except ValueError:
-        raise InputError(path, None, "no table '| figure | value | unit |'") from None
-    figures = {}
-    for number, line in enumerate(lines[start + 2:], start + 3):
-        if not line.startswith("|"):
-            break
-        m = FIGURE_ROW.match(line)
-        if not m:
-            raise InputError(path, number, f"not a figure row: {line}")
-        figures[m.group(1)] = (float(m.group(2)), m.group(3))
-    missing = [name for name, *_ in FIGURES if name not in figures]
+    from crenel.datasheet import read_report
+
+    _, table = read_report(path)
+    missing = [name for name, *_ in FIGURES if name not in table]
     if missing:
         raise InputError(path, None, f"no figure {missing[0]}")
-    return figures
+    return {name: (value, unit) for name, (value, unit, _) in table.items()}
 
 
 def main(argv: list[str]) -> int:
