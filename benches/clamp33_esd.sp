@@ -1,15 +1,15 @@
-* clamp33_esd: a 2 kV HBM zap into iovdd, iovss grounded
-* The source is 100 pF at 2 kV through 1.5 kohm and 7.5 uH (a step of 2 kV in
-* series with the uncharged 100 pF), so the current rises in about 10 ns to
-* about 1.2 A.  vclamp_v is the peak rail voltage.
+* clamp33_esd: an HBM zap into iovdd, iovss grounded
+* The source is hbm_c charged to hbm_v, through hbm_r and hbm_l (a step of
+* hbm_v in series with the uncharged hbm_c), so the current rises in about
+* 10 ns to about 1.2 A.  vclamp_v is the peak rail voltage.
 .param vsup={vdd}
 
 Xdut iovdd iovss vdd vss crenel_clamp33
 
-Vzap zap 0 dc 0 pwl(0 0 1n 2k)
-Chbm zap hbm1 100p
-Rhbm hbm1 hbm2 1.5k
-Lhbm hbm2 iovdd 7.5u
+Vzap zap 0 dc 0 pwl(0 0 1n {hbm_v})
+Chbm zap hbm1 {hbm_c}
+Rhbm hbm1 hbm2 {hbm_r}
+Lhbm hbm2 iovdd {hbm_l}
 Viovss iovss 0 dc 0
 Vvdd vdd 0 dc {vsup}
 Vvss vss 0 dc 0
@@ -27,5 +27,6 @@ end
 
 let peak = vecmax(v(iovdd))
 echo "vclamp_v = $&peak"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,4 +1,4 @@
-* clamp33_ramp: iovdd rises 0 to vddio in 10 us through 10 ohm, then holds
+* clamp33_ramp: iovdd rises 0 to vddio in ramp through ramp_r, then holds
 * ramp_ma is the peak supply current on the way up, and leak_ua the supply
 * current at the settled operating point.  gate_crossings counts the gate's
 * crossings of half the rail once the rail has reached half of vddio, and one
@@ -7,8 +7,8 @@
 
 Xdut iovdd iovss vdd vss crenel_clamp33
 
-Vramp src 0 dc {vddio} pwl(0 0 10u {vddio})
-Rsrc src iovdd 10
+Vramp src 0 dc {vddio} pwl(0 0 {ramp} {vddio})
+Rsrc src iovdd {ramp_r}
 Vref ref 0 dc {vddio}
 Viovss iovss 0 dc 0
 Vvdd vdd 0 dc {vsup}
@@ -39,5 +39,6 @@ echo "gate_crossings = $&crossings"
 op
 let leak = -i(vramp) * 1e6
 echo "leak_ua = $&leak"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

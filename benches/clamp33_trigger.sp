@@ -1,4 +1,4 @@
-* clamp33_trigger: iovdd steps 0 to vddio in 10 ns from 0.1 ohm, 4 us
+* clamp33_trigger: iovdd steps 0 to vddio in step_rise from step_r, 4 us
 * ton_us runs from the edge to the last time the clamp's current is at or above
 * 10% of its peak (the run's length when it never falls).  gate_crossings counts
 * the gate's crossings of half the rail once the rail has reached half of vddio.
@@ -6,8 +6,8 @@
 
 Xdut iovdd iovss vdd vss crenel_clamp33
 
-Vstep src 0 dc 0 pwl(0 0 10n {vddio})
-Rsrc src iovdd 0.1
+Vstep src 0 dc 0 pwl(0 0 {step_rise} {vddio})
+Rsrc src iovdd {step_r}
 Vref ref 0 dc {vddio}
 Viovss iovss 0 dc 0
 Vvdd vdd 0 dc {vsup}
@@ -35,5 +35,6 @@ let armed = v(iovdd) ge 0.5 * v(ref)
 let flips = abs(high[1,n-1] - high[0,n-2]) * armed[0,n-2]
 let crossings = mean(flips) * (n - 1)
 echo "gate_crossings = $&crossings"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

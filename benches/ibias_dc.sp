@@ -1,5 +1,5 @@
 * ibias_dc: output currents, own supply current and disabled current of crenel_ibias
-* Every output sinks into one node, held at 0.9 V and then at vddio - 1.0 V;
+* Every output sinks into one node, held at vout_low and then at vout_high;
 * iout_ua is printed for each output at both, isupply_ua (both supplies less
 * the three outputs) at both, then ioff_ua (both supplies) with en low.
 .param vsup={vdd}
@@ -12,9 +12,9 @@ Vvdd vdd 0 dc {vsup}
 Vvss vss 0 dc 0
 Ven en 0 dc {vsup}
 
-* output node: 0.9 V with sel = 0, vddio - 1.0 V with sel = 1
+* output node: vout_low with sel = 0, vout_high with sel = 1
 Vsel sel 0 dc 0
-Bout out 0 v = 0.9 + v(sel) * ({vddio} - 1.9)
+Bout out 0 v = {vout_low} + v(sel) * ({vout_high} - {vout_low})
 Vmrx ib_rx out dc 0
 Vmtx ib_tx out dc 0
 Vmcore ib_core out dc 0
@@ -45,5 +45,6 @@ alter ven dc = 0
 op
 let ioff = -(i(viovdd) + i(vvdd)) * 1e6
 echo "ioff_ua = $&ioff"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

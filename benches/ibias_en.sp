@@ -11,9 +11,9 @@ Viovss iovss 0 dc 0
 Vvdd vdd 0 dc {vsup}
 Vvss vss 0 dc 0
 Ven en 0 dc {vsup} pwl(0 0 1u 0 1.01u {vsup})
-Vmrx ib_rx 0 dc 0.9
-Vmtx ib_tx 0 dc 0.9
-Vmcore ib_core 0 dc 0.9
+Vmrx ib_rx 0 dc {vout}
+Vmtx ib_tx 0 dc {vout}
+Vmcore ib_core 0 dc {vout}
 
 .control
 set num_threads=1
@@ -41,5 +41,6 @@ let tout = vecmax(time * (i(vmcore) lt 0.9 * $icore))
 let delay = (tout - ton) * 1e6
 let delay = delay * (delay gt 0) + 0
 echo "startup_en_us = $&delay"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,4 +1,4 @@
-* ibias_ramp: start-up of crenel_ibias on a 1 ms iovdd ramp, en high
+* ibias_ramp: start-up of crenel_ibias on an iovdd ramp of 1 ms, en high
 * startup_ramp_us runs from iovdd crossing 90% of vddio to the last time each
 * output is below 90% of its settled (DC) value; 0 when the output is there
 * first, and the run's length when it never gets there.
@@ -6,14 +6,14 @@
 
 Xdut ib_rx ib_tx ib_core en iovdd iovss vdd vss crenel_ibias
 
-Viovdd iovdd 0 dc {vddio} pwl(0 0 1m {vddio})
+Viovdd iovdd 0 dc {vddio} pwl(0 0 {ramp} {vddio})
 Viovss iovss 0 dc 0
 Vvdd vdd 0 dc {vsup}
 Vvss vss 0 dc 0
 Ven en 0 dc {vsup}
-Vmrx ib_rx 0 dc 0.9
-Vmtx ib_tx 0 dc 0.9
-Vmcore ib_core 0 dc 0.9
+Vmrx ib_rx 0 dc {vout}
+Vmtx ib_tx 0 dc {vout}
+Vmcore ib_core 0 dc {vout}
 
 .control
 set num_threads=1
@@ -41,5 +41,6 @@ let tout = vecmax(time * (i(vmcore) lt 0.9 * $icore))
 let delay = (tout - tsup) * 1e6
 let delay = delay * (delay gt 0) + 0
 echo "startup_ramp_us = $&delay"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

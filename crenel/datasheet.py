@@ -17,12 +17,14 @@ from pathlib import Path
 
 from crenel import plan
 from crenel.errors import InputError
-from crenel.spec import (CORNERS, CORNER_NAMES, HOT, KIT_TEMP, TEMPS, awaiting, read_spec,
-                         row_names, write_atomic)
+from crenel.spec import (CORNERS, CORNER_NAMES, HOT, KIT_TEMP, TEMPS, awaiting, condition_points,
+                         figure_conditions, read_spec, row_names, write_atomic)
 
 TYP = "typ"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-WHERE = re.compile(r"([a-z][a-z0-9_]*) temp=(-?\d+)\Z")
+CORNER = re.compile(r"[a-z][a-z0-9_]*\Z")
+CONDITION = re.compile(r"([a-z][a-z0-9_]*)=(\S+)\Z")
+TEMP = re.compile(r"-?\d+\Z")
 OUT = Path("datasheets")
 CHECK_OUT = Path("build/datasheets")
 
@@ -35,6 +37,7 @@ class Value:
     value: float
     unit: str
     line: int
+    at: tuple[tuple[str, str], ...] = ()     # the row's other conditions, sorted
 
 
 @dataclass
@@ -116,9 +119,10 @@ def read_values(path: Path) -> list[Value]:
         row, where, number, unit, netlist = (fields[col[c]].strip() for c in COLUMNS)
         if not row:
             raise InputError(path, n, "unparsed row: no row name")
-        m = WHERE.match(where)
-        if not m:
-            raise InputError(path, n, f"unparsed row {row}: where '{where}' is not 'CORNER temp=T'")
+        point = parse_where(where)
+        if point is None:
+            raise InputError(path, n, f"unparsed row {row}: where '{where}' is not "
+                                      "'CORNER temp=T' with other NAME=VALUE conditions")
         try:
             value = float(number)
         except ValueError:
@@ -128,10 +132,28 @@ def read_values(path: Path) -> list[Value]:
         if netlist != "layout":
             raise InputError(path, n, f"row {row} was simulated on the {netlist or 'unnamed'} "
                                       "netlist, not the extracted layout")
-        values.append(Value(row, m.group(1), int(m.group(2)), value, unit, n))
+        corner, temp, at = point
+        values.append(Value(row, corner, temp, value, unit, n, at))
     if not values:
         raise InputError(path, None, "holds a header and no values")
     return values
+
+
+def parse_where(where: str) -> tuple[str, int, tuple[tuple[str, str], ...]] | None:
+    """'typ idiff=3.5m temp=27' as (corner, temperature, other conditions), or None."""
+    words = where.split()
+    if not words or not CORNER.match(words[0]):
+        return None
+    pairs = [CONDITION.match(word) for word in words[1:]]
+    if not all(pairs):
+        return None
+    named = [m.groups() for m in pairs]
+    if len({name for name, _ in named}) != len(named):
+        return None
+    temps = [value for name, value in named if name == "temp"]
+    if len(temps) != 1 or not TEMP.match(temps[0]):
+        return None
+    return words[0], int(temps[0]), tuple(sorted((n, v) for n, v in named if n != "temp"))
 
 
 # judging
@@ -178,11 +200,14 @@ def number(value: float, limits: dict | None = None, resolution: float | None = 
 
 
 def _points(name: str, values: list[Value], limits: dict, corners: list[str], temps: list[int],
-            where: Path) -> dict[int, Point]:
+            where: Path, conditions: set | None = None) -> dict[int, Point]:
+    """The worst over corners and conditions at each temperature; every combination must be there."""
+    conditions = conditions or {()}
     expected = {(c, t) for c in corners for t in temps}
     for v in values:
-        if (v.corner, v.temp) not in expected:
-            raise InputError(where, v.line, f"row {name} at {v.corner} temp={v.temp} is not a "
+        if (v.corner, v.temp) not in expected or v.at not in conditions:
+            shown = " ".join([f"temp={v.temp}"] + [f"{k}={x}" for k, x in v.at])
+            raise InputError(where, v.line, f"row {name} at {v.corner} {shown} is not a "
                                             "point of its spec: the run and the spec differ")
     points = {}
     for t in temps:
@@ -190,8 +215,10 @@ def _points(name: str, values: list[Value], limits: dict, corners: list[str], te
         if not at:
             raise InputError(where, None, f"row {name}: temperature {t} C is absent")
         for c in corners:
-            if not any(v.corner == c for v in at):
-                raise InputError(where, None, f"row {name}: no value at {c} temp={t}")
+            for point in sorted(conditions):
+                if not any(v.corner == c and v.at == point for v in at):
+                    shown = "".join(f" {k}={x}" for k, x in point)
+                    raise InputError(where, None, f"row {name}: no value at {c} temp={t}{shown}")
         typ = [v.value for v in at if v.corner == TYP]
         all_values = [v.value for v in at]
         points[t] = Point(worst(all_values, limits), worst(typ, limits) if typ else None,
@@ -229,10 +256,11 @@ def judge_figure(spec: dict, fig: dict, spec_path: Path, by_row: dict[str, list[
                              f"row {name} is in {v.unit}, its spec ({spec_path}) says {fig['unit']}")
     corners = fig.get("corners", CORNER_NAMES)
     temps = fig.get("temps", TEMPS)
-    line.points = _points(name, by_row[name], limits, corners, temps, values_path)
+    conditions = condition_points(figure_conditions(spec, fig))
+    line.points = _points(name, by_row[name], limits, corners, temps, values_path, conditions)
 
     if "temps" not in fig:
-        hot = _points(hot_name, by_row.get(hot_name, []), limits, [TYP], [HOT], values_path)
+        hot = _points(hot_name, by_row.get(hot_name, []), limits, [TYP], [HOT], values_path, conditions)
         line.hot = hot[HOT].worst
     elif hot_name in by_row:
         raise InputError(values_path, by_row[hot_name][0].line,
@@ -240,7 +268,7 @@ def judge_figure(spec: dict, fig: dict, spec_path: Path, by_row: dict[str, list[
 
     if line.goal is not None:
         line.goal_points = _points(goal_name, by_row.get(goal_name, []), line.goal, corners,
-                                   temps, values_path)
+                                   temps, values_path, conditions)
     elif goal_name in by_row:
         raise InputError(values_path, by_row[goal_name][0].line,
                          f"row {goal_name}: {spec_path} gives no stretch limit")

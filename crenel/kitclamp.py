@@ -344,8 +344,25 @@ def typ_corner(limits: Path) -> dict:
     raise InputError(limits, None, f"no [[corner]] named {CORNER}")
 
 
-def run_deck(corner: dict, models: Path, bench: str) -> str:
-    """The deck as signoff writes one: the corner's model sections, then the bench as it stands."""
+def bench_conditions(limits: Path, bench: str) -> dict:
+    """The `at` of the rows that a bench measures, less the temperature; every such row
+    must give the same conditions."""
+    data = tomllib.loads(limits.read_text())
+    found = [{k: v for k, v in row.get("at", {}).items() if k != "temp"}
+             for row in data.get("spec", []) if row.get("figure", "").split(".")[0] == bench]
+    if not found:
+        raise InputError(limits, None, f"no [[spec]] row is measured by bench {bench}")
+    if any(at != found[0] for at in found):
+        raise InputError(limits, None, f"the rows of bench {bench} give different conditions")
+    for name, value in found[0].items():
+        if isinstance(value, list):
+            raise InputError(limits, None, f"bench {bench}: {name} lists several values; one run takes one")
+    return found[0]
+
+
+def run_deck(corner: dict, models: Path, bench: str, params: dict | None = None) -> str:
+    """The deck as signoff writes one: the corner's model sections, the row's conditions
+    (params), then the bench as it stands."""
     process, res, cap = corner["process"], corner.get("res", "typ"), corner.get("cap", "typ")
     sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
                 ("cornerRES.lib", f"res_{res}"), ("cornerCAP.lib", f"cap_{cap}"),
@@ -358,8 +375,9 @@ def run_deck(corner: dict, models: Path, bench: str) -> str:
     lines += [f".include {models / 'sg13g2_bondpad.lib'}", ".option seed=1", f".temp {corner['temp']:g}",
               f".param vdd={corner['vdd']:g}"]
     lines += [f".param {key}={value:g}" for key, value in corner.get("params", {}).items()]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     lines += [".include cells.spice", PEAK]
-    return "\n".join(lines) + "\n" + bench
+    return "\n".join(lines) + "\n" + bench.replace("$ROOT", str(Path.cwd()))
 
 
 def ngspice_version(exe: str) -> str:
@@ -471,7 +489,8 @@ def render(clamp: Clamp, rows: list[dict], layout: dict, corner: dict, run: Run)
            f"The kit's {PAD} holds an RC-triggered clamp between iovdd and iovss, built from three subcircuits "
            f"of $PDK_ROOT/{KIT_NETLIST} ({parts}). "
            f"We wrap these, as the pad calls them, in a subcircuit `{CELL} {' '.join(PORTS)}` and run "
-           f"{BENCH} unchanged on it, so the kit's clamp sees the same 2 kV HBM source into iovdd as ours. "
+           f"{BENCH} on it unchanged, with the conditions of its rows in {LIMITS}, so the kit's clamp sees the "
+           "same 2 kV HBM source into iovdd as ours. "
            f"The run is ngspice-{run.version}, one thread, at {corner['name']} "
            f"(mos_{corner['process']}, res_{corner.get('res', 'typ')}, cap_{corner.get('cap', 'typ')}, "
            f"dio_{corner['process']}, {corner['temp']:g} C).", "",
@@ -542,7 +561,8 @@ def main(argv: list[str]) -> int:
     for name in ("cells.spice", "run.sp", "run.log", ".spiceinit"):
         (run / name).unlink(missing_ok=True)
     (run / "cells.spice").write_text(clamp.netlist)
-    (run / "run.sp").write_text(run_deck(corner, models, bench_text))
+    params = bench_conditions(Path(args.limits), BENCH.stem)
+    (run / "run.sp").write_text(run_deck(corner, models, bench_text, params))
     progress(f"ngspice on {run / 'run.sp'} (one thread)")
     result = simulate(run, kit_path(KIT_SPICEINIT))
     progress(f"vclamp_v {result.figures['vclamp_v']:.4g} V, ipeak_a {result.figures['ipeak_a']:.4g} A, "

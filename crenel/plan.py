@@ -266,8 +266,8 @@ PLAN: tuple[Item, ...] = (
           "one CML swing and common-mode range for every cell; crenel_cml2cmos judged at its "
           "input limits; errors and duty at Y when driven by extracted crenel_rx, every corner",
           AllOf((Files("crenel/cells/crenel_cml2cmos.py"), Files("crenel/cells/crenel_rx.py"),
-                 LimitsNames(("cml2cmos_duty_pct",), "signoff/crenel_core.limits.toml"),
-                 LimitsNames(("rx_y_errors", "rx_y_duty_pct"))))),
+                 LimitsNames(("cml2cmos_duty_pct", "cml2cmos_rx_errors", "cml2cmos_rx_duty_pct"),
+                             "signoff/crenel_core.limits.toml")))),
 )
 
 KINDS = ("cell", "fault", "case")

@@ -40,17 +40,24 @@ HOT = 150
 HOT_REASON = "the 150 C column is information only"
 
 TOP_REQUIRED = ("cell", "short", "about", "supplies")
-TOP_OPTIONAL = ("config", "figures", "paths", "termination_ohm", "bias_current_ua", "swing_mv",
-                "target_rate_gbps", "width_goal", "kit_comparison")
+TOP_OPTIONAL = ("config", "figures", "paths", "conditions", "termination_ohm", "bias_current_ua",
+                "swing_mv", "target_rate_gbps", "width_goal", "kit_comparison")
 NOMINAL_FIELDS = ("termination_ohm", "bias_current_ua", "swing_mv", "target_rate_gbps")
 FIGURE_REQUIRED = ("name", "bench", "unit", "about", "binding")
 FIGURE_OPTIONAL = ("row", "stretch", "corners", "temps", "reason", "note", "resolution")
-PATH_KEYS = ("pin", "terminal", "rated_ma")
+PATH_REQUIRED = ("pin", "rated_ma")
+PATH_OPTIONAL = ("terminal",)       # the CDL's, once the cell is drawn
+# The figure of crenel check-em, whose rows carry each path's rating as PIN_rated_ma
+EM_FIGURE = "em_ratio"
 KIT_REQUIRED = ("cell", "report")
 KIT_OPTIONAL = ("figures", "width")
 KIT_CELL = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 KIT_TEMP = 27                                   # a cell's figures beside the kit's: typ at 27 C
 NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
+# A condition's value: a number, or a SPICE value or expression with no spaces ("3.5m", "vddio-0.3")
+CONDITION_TEXT = re.compile(r"[A-Za-z0-9_.+\-*/()]+\Z")
+# Set by the corners or by signoff, never by a row's conditions
+RESERVED = ("temp", "vdd", "vddio", "seed", "root")
 TERMINAL = re.compile(r"([A-Za-z][A-Za-z0-9_]*)\.([1-9][0-9]*)\Z")     # CDL element and node number
 
 
@@ -209,9 +216,61 @@ def read_spec(path: Path) -> dict:
         for item in s.items(top["figures"], "figures", "figures"):
             figures.append(read_figure(s, item))
 
+    conditions = read_conditions(s, top["conditions"], figures) if "conditions" in top else {}
+    em = [fig for fig in figures if fig["name"] == EM_FIGURE]
+    if paths and not em:
+        s.fail(top["paths"], f"current paths are rated, but no figure {EM_FIGURE} judges them")
+    if em and not paths:
+        s.fail(s.root, f"figure {EM_FIGURE} (line {em[0]['line']}) has no current paths to judge")
+    for fig in em:
+        taken = [name for name in conditions.get(fig["bench"], {}) if name.endswith("_rated_ma")]
+        if taken:
+            s.fail(top["conditions"], f"conditions of {fig['bench']}: {taken[0]} comes from the paths' rated_ma")
     kit = read_kit_comparison(s, top["kit_comparison"], figures, ring) if "kit_comparison" in top else None
     return {"cell": cell, "short": short, "about": about, "config": config, "ring": ring,
-            "width_goal": width_goal, "figures": figures, "paths": paths, "kit_comparison": kit}
+            "width_goal": width_goal, "figures": figures, "paths": paths, "conditions": conditions,
+            "kit_comparison": kit}
+
+
+def read_conditions(s: _Spec, node, figures: list[dict]) -> dict[str, dict]:
+    """BENCH -> {parameter: value or list of values}: the conditions under which every
+    row of that bench is measured, written into the rows' `at`."""
+    benches = {fig["bench"] for fig in figures}
+    out = {}
+    for bench, params_node in s.mapping(node, "conditions").items():
+        if bench not in benches:
+            s.fail(params_node, f"conditions: '{bench}' is the bench of no figure (the figures' benches: "
+                                f"{', '.join(sorted(benches)) or 'none'})")
+        params = {}
+        for name, value_node in s.mapping(params_node, f"conditions of {bench}").items():
+            what = f"conditions of {bench}: {name}"
+            if not NAME.match(name):
+                s.fail(value_node, f"{what}: a parameter name is lower case letters, digits and _")
+            if name in RESERVED:
+                s.fail(value_node, f"{what}: '{name}' is set by the corners or by signoff, not by a row")
+            params[name] = condition_value(s, value_node, what)
+        if not params:
+            s.fail(params_node, f"conditions of {bench}: name one or more parameters")
+        out[bench] = params
+    return out
+
+
+def condition_value(s: _Spec, node, what: str):
+    """A number or a SPICE value without spaces; a list of them is one run each."""
+    value = s.value(node)
+    values = value if isinstance(value, list) else [value]
+    if not values:
+        s.fail(node, f"{what}: an empty list")
+    for item in values:
+        if isinstance(item, bool) or not isinstance(item, (int, float, str)):
+            s.fail(node, f"{what}: {item!r} is neither a number nor a SPICE value")
+        if isinstance(item, str) and not CONDITION_TEXT.match(item):
+            s.fail(node, f"{what}: '{item}' is no SPICE value (letters, digits and . + - * / ( ) _, no spaces)")
+        if isinstance(item, float) and not math.isfinite(item):
+            s.fail(node, f"{what}: {item} is not finite")
+    if len({str(v) for v in values}) != len(values):
+        s.fail(node, f"{what}: a value is given twice")
+    return value
 
 
 def read_kit_comparison(s: _Spec, node, figures: list[dict], ring: bool) -> dict:
@@ -252,17 +311,24 @@ def read_kit_comparison(s: _Spec, node, figures: list[dict], ring: bool) -> dict
 
 
 def read_path(s: _Spec, item) -> dict:
-    """A current path: the pin, the device terminal it feeds (CDL element.node) and its rated mA."""
-    f = s.mapping(item, "a current path", PATH_KEYS, ())
-    terminal = s.text(f["terminal"], "terminal")
-    if not TERMINAL.match(terminal):
-        s.fail(f["terminal"], f"terminal '{terminal}' must be a CDL element and its node number, "
-                              "e.g. RP.1")
+    """A current path: the pin, its rated mA and the device terminal it feeds (CDL element.node)."""
+    f = s.mapping(item, "a current path", PATH_REQUIRED, PATH_OPTIONAL)
     rated = s.number(f["rated_ma"], "rated_ma")
     if rated <= 0:
         s.fail(f["rated_ma"], "rated_ma must be above 0")
-    return {"pin": s.name(f["pin"], "pin"), "terminal": terminal, "rated_ma": rated,
-            "line": item.start_mark.line + 1}
+    path = {"pin": s.name(f["pin"], "pin"), "rated_ma": rated, "line": item.start_mark.line + 1}
+    if "terminal" in f:
+        terminal = s.text(f["terminal"], "terminal")
+        if not TERMINAL.match(terminal):
+            s.fail(f["terminal"], f"terminal '{terminal}' must be a CDL element and its node number, "
+                                  "e.g. RP.1")
+        path["terminal"] = terminal
+    return path
+
+
+def rating_conditions(paths: list[dict]) -> dict[str, float]:
+    """The `at` of the check-em rows: each path's rated mA."""
+    return {f"{p['pin']}_rated_ma": p["rated_ma"] for p in paths}
 
 
 def read_figure(s: _Spec, item) -> dict:
@@ -333,20 +399,40 @@ def rows_of(spec: dict) -> list[tuple[dict, int]]:
         base = {"figure": f"{fig['bench']}.{fig['name']}", "unit": fig["unit"], "about": fig["about"]}
         narrow = {k: fig[k] for k in ("corners", "reason") if k in fig}
         temps = fig.get("temps", TEMPS)
+        conditions = figure_conditions(spec, fig)
         sources = awaiting(fig["binding"])
         if sources:
             rows.append(({"awaiting": name, "sources": sources}, fig["line"]))
         else:
-            rows.append(({"name": name, **base, **fig["binding"], **narrow, "at": {"temp": temps}},
-                         fig["line"]))
+            rows.append(({"name": name, **base, **fig["binding"], **narrow,
+                          "at": {"temp": temps, **conditions}}, fig["line"]))
             if "temps" not in fig:
                 rows.append(({"name": hot_name, **base, **fig["binding"], "stretch": True,
-                              "corners": ["typ"], "reason": HOT_REASON, "at": {"temp": [HOT]}},
-                             fig["line"]))
+                              "corners": ["typ"], "reason": HOT_REASON,
+                              "at": {"temp": [HOT], **conditions}}, fig["line"]))
         if "stretch" in fig:
             rows.append(({"name": goal_name, **base, **fig["stretch"], "stretch": True,
-                          **narrow, "at": {"temp": temps}}, fig["line"]))
+                          **narrow, "at": {"temp": temps, **conditions}}, fig["line"]))
     return rows
+
+
+def figure_conditions(spec: dict, fig: dict) -> dict:
+    """The conditions of a figure's rows, besides the temperature: its bench's, and
+    for crenel check-em's figure each path's rating."""
+    conditions = dict(spec.get("conditions", {}).get(fig["bench"], {}))
+    if fig["name"] == EM_FIGURE:
+        conditions.update(rating_conditions(spec["paths"]))
+    return conditions
+
+
+def condition_points(conditions: dict) -> set[tuple[tuple[str, str], ...]]:
+    """Every combination of the conditions' values, as signoff names a point:
+    sorted (name, value) pairs with the values as text."""
+    points = [()]
+    for name in sorted(conditions):
+        value = conditions[name]
+        points = [p + ((name, str(v)),) for p in points for v in (value if isinstance(value, list) else [value])]
+    return set(points)
 
 
 def toml_value(value) -> str:

@@ -8,7 +8,7 @@ import pytest
 
 from benchtools import printed, run_bench, run_deck
 from handcalc import hand_ton
-from test_ibias import rerun, signoff_sim, value_at
+from test_ibias import rerun, run_folder, signoff_sim, typ_27, value_at
 
 FIGURES = {
     "clamp33_trigger": ["ton_us", "gate_crossings"],
@@ -116,20 +116,20 @@ def test_no_operating_point_fails(tmp_path):
 
 # one signoff sim a bench for the whole pytest run
 signoff_runs = functools.cache(signoff_sim)
-TYP_27 = "typ temp=27"
 
 
 def test_ton_against_hand_calculation(tmp_path):
     hand = hand_ton()
     folder = signoff_runs("clamp33_trigger")
-    sim = value_at(folder, "clamp33_ton_us", TYP_27)
+    where = typ_27(folder, "clamp33_ton_us")
+    sim = value_at(folder, "clamp33_ton_us", where)
 
     # split the run at the instant n1 falls through half of vddio
     ton = 'echo "ton_us = $&ton"'
     split = "\n".join([ton, "meas tran tswitch when v(xdut.n1)=1.65 fall=1",
                        "meas tran vswitch find v(xdut.trig) when v(xdut.n1)=1.65 fall=1",
                        "let switch = tswitch * 1e6", 'echo "switch_us = $&switch"', 'echo "trig_v = $&vswitch"'])
-    out = rerun(tmp_path, folder / "clamp33_trigger" / "typ_temp_27", {ton: split})
+    out = rerun(tmp_path, run_folder(folder, "clamp33_trigger", where), {ton: split})
     assert printed(out, "ton_us") == pytest.approx([sim], abs=1e-4)
     switch, trig = printed(out, "switch_us"), printed(out, "trig_v")
     assert len(switch) == len(trig) == 1
@@ -145,8 +145,9 @@ def test_ton_against_hand_calculation(tmp_path):
 
 def test_vclamp_against_clamp_alone(tmp_path):
     folder = signoff_runs("clamp33_esd")
-    sim = value_at(folder, "clamp33_vclamp_v", TYP_27)
-    run_dir = folder / "clamp33_esd" / "typ_temp_27"
+    where = typ_27(folder, "clamp33_vclamp_v")
+    sim = value_at(folder, "clamp33_vclamp_v", where)
+    run_dir = run_folder(folder, "clamp33_esd", where)
 
     # the zap's peak current, and the clamp's gate and the rail at that instant
     peak = 'echo "vclamp_v = $&peak"'
@@ -191,8 +192,9 @@ echo "alone_v = $&vdrain_at"
 ])
 def test_against_finer_step(tmp_path, bench, row, name, edits):
     folder = signoff_runs(bench)
-    sim = value_at(folder, row, TYP_27)
-    fine = printed(rerun(tmp_path, folder / bench / "typ_temp_27", edits), name)
+    where = typ_27(folder, row)
+    sim = value_at(folder, row, where)
+    fine = printed(rerun(tmp_path, run_folder(folder, bench, where), edits), name)
     assert len(fine) == 1
     print(f"clamp33 {name} at typ, 27 C: bench {sim:.4f}, second run at a fifth of its step {fine[0]:.4f}")
     assert sim > 0

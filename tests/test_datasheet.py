@@ -12,7 +12,8 @@ import pytest
 
 from crenel import datasheet
 from crenel.errors import InputError
-from crenel.spec import CORNER_NAMES, CORNERS, HOT, TEMPS, read_spec, row_names
+from crenel.spec import (CORNER_NAMES, CORNERS, HOT, TEMPS, condition_points, figure_conditions, read_spec,
+                         row_names)
 from handcalc import hand_iout, hand_rdiff
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,25 +36,33 @@ def figure(spec: dict, name: str) -> dict:
     return found[0]
 
 
+def where_text(corner: str, temp: int, point: tuple = ()) -> str:
+    """A point as signoff writes it: the corner, then every condition sorted by name."""
+    return " ".join([corner] + [f"{k}={v}" for k, v in sorted(point + (("temp", str(temp)),))])
+
+
 def write_csv(path: Path, rows: list[tuple]) -> Path:
+    """Rows (row, corner, temp, value, unit) or (row, corner, temp, value, unit, conditions)."""
     with path.open("w", newline="") as handle:
         out = csv.writer(handle, lineterminator="\n")
         out.writerow(("row", "where", "value", "unit", "netlist"))
-        for row, corner, temp, value, unit in rows:
-            out.writerow((row, f"{corner} temp={temp}", repr(value), unit, "layout"))
+        for row, corner, temp, value, unit, *point in rows:
+            out.writerow((row, where_text(corner, temp, point[0] if point else ()), repr(value), unit, "layout"))
     return path
 
 
 def figure_rows(spec: dict, fig: dict, value_at) -> list[tuple]:
-    """Every row signoff writes for one figure; value_at(row, corner, temp) gives each value."""
+    """Every row signoff writes for one figure, at each combination of its conditions;
+    value_at(row, corner, temp) gives each value."""
     name, hot_name, goal_name = row_names(spec, fig)
     corners = fig.get("corners", CORNER_NAMES)
     temps = fig.get("temps", TEMPS)
+    points = sorted(condition_points(figure_conditions(spec, fig)))
     rows = []
     for row in (name, goal_name) if "stretch" in fig else (name,):
-        rows += [(row, c, t, value_at(row, c, t), fig["unit"]) for c in corners for t in temps]
+        rows += [(row, c, t, value_at(row, c, t), fig["unit"], p) for c in corners for t in temps for p in points]
     if "temps" not in fig:
-        rows.append((hot_name, "typ", HOT, value_at(hot_name, "typ", HOT), fig["unit"]))
+        rows += [(hot_name, "typ", HOT, value_at(hot_name, "typ", HOT), fig["unit"], p) for p in points]
     return rows
 
 
@@ -283,8 +292,10 @@ def without_column(column: str) -> list[str]:
     return [",".join(r[:drop] + r[drop + 1:]) for r in rows]
 
 
-RDIFF = "term100_rdiff_ohm,typ temp=-40,"
-LEG = "term100_leg_ratio,typ temp=27,"
+# term100_dc's conditions, as signoff names a point
+TERM = (("idiff", "3.5m"), ("vcm", "1.2"))
+RDIFF = f"term100_rdiff_ohm,{where_text('typ', -40, TERM)},"
+LEG = f"term100_leg_ratio,{where_text('typ', 27, TERM)},"
 GARBLED = [
     ("missing unit column", lambda: without_column("unit"), lambda: r"values\.csv:1: missing column unit"),
     ("missing where column", lambda: without_column("where"), lambda: r"values\.csv:1: missing column where"),
@@ -309,7 +320,8 @@ def test_garbled_values_fail(tmp_path, lines, message):
 
 
 def test_absent_temperature_fails(tmp_path):
-    lines = [ln for ln in fixture_lines() if not ln.startswith("term100_rdiff_ohm,") or "temp=125," not in ln]
+    lines = [ln for ln in fixture_lines()
+             if not ln.startswith("term100_rdiff_ohm,") or "temp=125" not in ln.split(",")[1].split()]
     with pytest.raises(InputError, match=r"values\.csv: row term100_rdiff_ohm: temperature 125 C is absent"):
         term100_page(tmp_path, lines)
 
@@ -322,15 +334,16 @@ def test_absent_hot_temperature_fails(tmp_path):
 
 @pytest.mark.parametrize("corner", ["fast", "bias_high"])
 def test_absent_corner_fails(tmp_path, corner):
-    lines = [ln for ln in fixture_lines() if not ln.startswith(f"term100_rdiff_ohm,{corner} temp=27,")]
-    with pytest.raises(InputError, match=rf"values\.csv: row term100_rdiff_ohm: no value at {corner} temp=27"):
+    lines = [ln for ln in fixture_lines() if not ln.startswith(f"term100_rdiff_ohm,{where_text(corner, 27, TERM)},")]
+    with pytest.raises(InputError, match=rf"values\.csv: row term100_rdiff_ohm: no value at {corner} temp=27 "
+                                         r"idiff=3\.5m vcm=1\.2"):
         term100_page(tmp_path, lines)
 
 
 def test_fixture_holds_every_corner():
     with FIXTURE.open() as handle:
         where = {r["where"] for r in csv.DictReader(handle) if r["row"] == "term100_rdiff_ohm"}
-    assert where == {f"{c} temp={t}" for c in CORNER_NAMES for t in TEMPS}
+    assert where == {where_text(c, t, TERM) for c in CORNER_NAMES for t in TEMPS}
 
 
 def test_conditions_table_lists_every_corner(tmp_path):
@@ -348,9 +361,49 @@ def test_conditions_table_lists_every_corner(tmp_path):
 
 
 def test_point_outside_the_spec_fails(tmp_path):
-    lines = fixture_lines() + ["term100_rdiff_ohm,typ temp=85,100.0,ohm,layout"]
+    lines = fixture_lines() + [f"term100_rdiff_ohm,{where_text('typ', 85, TERM)},100.0,ohm,layout"]
     with pytest.raises(InputError, match=rf"values\.csv:{len(lines)}: row term100_rdiff_ohm at typ temp=85"):
         term100_page(tmp_path, lines)
+
+
+@pytest.mark.parametrize("point", [
+    (("idiff", "3.5m"), ("vcm", "1.3")),               # another value
+    (("idiff", "3.5m"),),                               # one condition missing
+    (("idiff", "3.5m"), ("rload", "100"), ("vcm", "1.2")),   # one too many
+])
+def test_point_at_other_conditions_fails(tmp_path, point):
+    lines = fixture_lines() + [f"term100_rdiff_ohm,{where_text('typ', 27, point)},100.0,ohm,layout"]
+    with pytest.raises(InputError, match=rf"values\.csv:{len(lines)}: row term100_rdiff_ohm at typ temp=27.* is not a "
+                                         "point of its spec"):
+        term100_page(tmp_path, lines)
+
+
+@pytest.mark.parametrize("where", ["typ idiff=3.5m vcm=1.2", "typ temp=27 temp=27 idiff=3.5m vcm=1.2",
+                                   "typ temp=27 idiff vcm=1.2", "Typ temp=27", "typ temp=2x7"])
+def test_unparsed_point_fails(tmp_path, where):
+    lines = fixture_lines() + [f"term100_rdiff_ohm,{where},100.0,ohm,layout"]
+    with pytest.raises(InputError, match=rf"values\.csv:{len(lines)}: unparsed row term100_rdiff_ohm: where"):
+        term100_page(tmp_path, lines)
+
+
+def test_worst_over_a_listed_condition(tmp_path):
+    """A condition with two values is two runs at each point; the worst over both counts,
+    whichever run holds it, and each run must be there."""
+    spec = {"cell": "crenel_x", "short": "x", "paths": [],
+            "conditions": {"x_dc": {"vcm": [1.2, "vddio-0.3"]}}}
+    fig = {"name": "r_ohm", "bench": "x_dc", "unit": "ohm", "binding": {"min": 85, "max": 115}}
+    points = sorted(condition_points(figure_conditions(spec, fig)))
+    assert points == [(("vcm", "1.2"),), (("vcm", "vddio-0.3"),)]
+    for high in points:
+        values = [datasheet.Value("x_r_ohm", c, t, 116.0 if (p == high and c == "slow") else 100.0, "ohm", 1, p)
+                  for c in CORNER_NAMES for t in TEMPS for p in points]
+        found = datasheet._points("x_r_ohm", values, fig["binding"], CORNER_NAMES, TEMPS, tmp_path,
+                                  condition_points(figure_conditions(spec, fig)))
+        assert all(found[t].worst == 116.0 and not found[t].met for t in TEMPS)
+    missing = [v for v in values if not (v.corner == "fast" and v.temp == 27 and v.at == points[1])]
+    with pytest.raises(InputError, match="no value at fast temp=27 vcm=vddio-0.3"):
+        datasheet._points("x_r_ohm", missing, fig["binding"], CORNER_NAMES, TEMPS, tmp_path,
+                          condition_points(figure_conditions(spec, fig)))
 
 
 def test_row_without_limit_fails(tmp_path):
@@ -516,7 +569,7 @@ def test_bad_kit_report_fails(tmp_path, monkeypatch, report, at, words):
 def test_printed_worst_equals_values_csv():
     with FIXTURE.open() as handle:
         rows = [r for r in csv.DictReader(handle)
-                if r["row"] == "ibias_isupply_ua" and r["where"].endswith(" temp=125")]
+                if r["row"] == "ibias_isupply_ua" and "temp=125" in r["where"].split()]
     assert {r["where"].split()[0] for r in rows} == set(CORNER_NAMES)
     direct = max(float(r["value"]) for r in rows)
     typ = max(float(r["value"]) for r in rows if r["where"].startswith("typ "))

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -85,13 +86,38 @@ def test_strap_against_hand_calculation(work):
     assert strap.ratio == pytest.approx(RATED_MA / (2.0 * 2.5))
 
 
-def test_command_lines_and_exit(work, capsys):
+RATINGS = {"SIGNOFF_INP_RATED_MA": "4.5", "SIGNOFF_VCM_RATED_MA": "4.5", "SIGNOFF_INN_RATED_MA": "4.5"}
+
+
+def test_command_lines_and_exit(work, capsys, monkeypatch):
     args = [CELL, "--specs", str(work["specs"]), "--gds", str(work["gds"]), "--cdl", str(work["cdl"])]
     assert em.main(args) == 0
     out = capsys.readouterr().out.splitlines()
     assert len(out) == 12 and all(line.startswith(CELL) for line in out)
+    for name, value in RATINGS.items():
+        monkeypatch.setenv(name, value)
     assert em.main(args + ["--bench"]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "em_ratio = 0.9"
+    out = capsys.readouterr().out.splitlines()
+    assert out[-2] == "em_ratio = 0.9"
+    assert out[-1].startswith("command cpu: ") and out[-1].endswith(" s")
+
+
+# signoff passes each rating of the row's `at` as SIGNOFF_<PIN>_RATED_MA
+@pytest.mark.parametrize("name, value, words", [
+    ("SIGNOFF_VCM_RATED_MA", None, "SIGNOFF_VCM_RATED_MA is not set"),
+    ("SIGNOFF_INN_RATED_MA", "4.5 mA", "SIGNOFF_INN_RATED_MA='4.5 mA' is not a number"),
+    ("SIGNOFF_INP_RATED_MA", "0", "is not a current above 0"),
+    ("SIGNOFF_INP_RATED_MA", "2.0", "the spec rates pin inp at 4.5 mA and the row at 2.0 mA"),
+])
+def test_bench_ratings_from_the_row(work, monkeypatch, name, value, words):
+    for key, rating in RATINGS.items():
+        monkeypatch.setenv(key, rating)
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    with pytest.raises(InputError, match=words):
+        em.check_cell(CELL, work["specs"], work["gds"], work["cdl"], environ=dict(os.environ))
 
 
 # --- just past each limit, and just inside -----------------------------------

@@ -71,6 +71,20 @@ def values_at(folder: Path, row: str, where: str) -> list[float]:
     return [float(r["value"]) for r in rows]
 
 
+def typ_27(folder: Path, row: str) -> str:
+    """The one point of a row at typ, 27 C, as values.csv names it with the row's conditions."""
+    with (folder / "values.csv").open() as f:
+        points = {r["where"] for r in csv.DictReader(f)
+                  if r["row"] == row and r["where"].split()[0] == "typ" and "temp=27" in r["where"].split()}
+    assert len(points) == 1, f"{folder / 'values.csv'}: {row} at typ, 27 C: {sorted(points)}"
+    return points.pop()
+
+
+def run_folder(folder: Path, bench: str, where: str) -> Path:
+    """signoff's folder of the run at one point: 'typ ramp=10u temp=27' runs in typ_ramp_10u_temp_27."""
+    return folder / bench / where.replace(" ", "_").replace("=", "_")
+
+
 def value_at(folder: Path, row: str, where: str) -> float:
     found = values_at(folder, row, where)
     assert len(found) == 1, f"{folder / 'values.csv'}: {len(found)} values of {row} at {where}, not one"
@@ -82,7 +96,7 @@ def test_iout_against_hand_calculation():
     hand, iptat, ictat, vbe = calc["iout_ua"], calc["iptat_ua"], calc["ictat_ua"], calc["vbe_v"]
 
     folder = signoff_sim("ibias_dc")
-    sims = values_at(folder, "ibias_iout_ua", "typ temp=27")
+    sims = values_at(folder, "ibias_iout_ua", typ_27(folder, "ibias_iout_ua"))
     print(f"ibias iout at typ, 27 C: hand {hand:.2f} uA (PTAT {iptat:.2f}, CTAT {ictat:.2f} "
           f"a branch, Vbe {vbe:.3f} V), signoff sim {min(sims):.2f} to {max(sims):.2f} uA")
     for sim in sims:
@@ -108,9 +122,10 @@ def rerun(tmp_path: Path, run_dir: Path, edits: dict[str, str]) -> str:
 
 def test_startup_en_against_finer_step(tmp_path):
     folder = signoff_sim("ibias_en")
-    sim = value_at(folder, "ibias_startup_en_us", "typ temp=27")
+    where = typ_27(folder, "ibias_startup_en_us")
+    sim = value_at(folder, "ibias_startup_en_us", where)
     # a fifth of the step, over the first 3 us only
-    fine = printed(rerun(tmp_path, folder / "ibias_en" / "typ_temp_27", {"tran 2n 4u": "tran 0.4n 3u"}),
+    fine = printed(rerun(tmp_path, run_folder(folder, "ibias_en", where), {"tran 2n 4u": "tran 0.4n 3u"}),
                    "startup_en_us")
     assert len(fine) == 3
     print(f"ibias startup_en_us at typ, 27 C: bench (2 ns) {sim:.4f} us, second run (0.4 ns) {max(fine):.4f} us")
@@ -122,13 +137,14 @@ def test_startup_against_finer_step_and_longer_ramp(tmp_path):
     """startup_us is 0 where the outputs settle before the supply reaches 90%, so the
     instant each output crosses 90% is compared, printed by a copy of the deck."""
     folder = signoff_sim("ibias_startup")
-    sim = value_at(folder, "ibias_startup_us", "typ temp=27")
-    run_dir = folder / "ibias_startup" / "typ_temp_27"
+    where = typ_27(folder, "ibias_startup_us")
+    sim = value_at(folder, "ibias_startup_us", where)
+    run_dir = run_folder(folder, "ibias_startup", where)
     crossing = 'echo "startup_us = $&delay"'
     shown = crossing + '\nlet tcross = tout * 1e6\necho "tcross_us = $&tcross"'
     base = rerun(tmp_path / "base", run_dir, {crossing: shown})
     # twice the ramp at half the step: an output that follows the supply crosses twice as late
-    slow = rerun(tmp_path / "slow", run_dir, {crossing: shown, "pwl(0 0 10u": "pwl(0 0 20u",
+    slow = rerun(tmp_path / "slow", run_dir, {crossing: shown, ".param ramp=10u": ".param ramp=20u",
                                               "tran 10n 20u": "tran 5n 30u"})
     assert printed(base, "startup_us") == pytest.approx([sim] * 3, abs=1e-3)
     t_base, t_slow = printed(base, "tcross_us"), printed(slow, "tcross_us")

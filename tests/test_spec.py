@@ -113,6 +113,9 @@ def test_rows_carry_the_specs_limits():
         for fig in cell.get("figures", []):
             name = f"{cell['short']}_{fig.get('row', fig['name'])}"
             temps = fig.get("temps", [-40, 27, 125])
+            conditions = dict(cell.get("conditions", {}).get(fig["bench"], {}))
+            if fig["name"] == "em_ratio":
+                conditions.update({f"{p['pin']}_rated_ma": p["rated_ma"] for p in cell["paths"]})
             narrow = {k: fig[k] for k in ("corners", "reason") if k in fig}
             if "max_from" in fig["binding"] or "min_from" in fig["binding"]:
                 assert name not in rows and f"{name}_150c" not in rows
@@ -122,18 +125,19 @@ def test_rows_carry_the_specs_limits():
                 made[config].add(name)
                 assert row["figure"] == f"{fig['bench']}.{fig['name']}"
                 assert pick(row) == fig["binding"] and "stretch" not in row
-                assert row["at"] == {"temp": temps}
+                assert row["at"] == {"temp": temps, **conditions}
                 assert {k: row[k] for k in ("corners", "reason") if k in row} == narrow
                 if "temps" not in fig:
                     hot = rows[f"{name}_150c"]
                     made[config].add(f"{name}_150c")
                     assert pick(hot) == fig["binding"] and hot["stretch"] is True
-                    assert hot["corners"] == ["typ"] and hot["at"] == {"temp": [150]} and hot["reason"]
+                    assert hot["corners"] == ["typ"] and hot["at"] == {"temp": [150], **conditions}
+                    assert hot["reason"]
             if "stretch" in fig:
                 stretch = rows[f"{name}_stretch"]
                 made[config].add(f"{name}_stretch")
                 assert pick(stretch) == fig["stretch"] and stretch["stretch"] is True
-                assert stretch["at"] == {"temp": temps}
+                assert stretch["at"] == {"temp": temps, **conditions}
     for config in CONFIGS:
         assert made[config] == {r["name"] for r in docs[config]["spec"]}
 
@@ -149,7 +153,13 @@ def test_case_forms_make_their_rows(tmp_path):
         "x_r_ohm", "x_r_ohm_150c", "x_r_ohm_stretch",
         "x_rate_gbps", "x_rate_gbps_150c", "x_rate_gbps_stretch",
         "x_v_pad_stretch",
-        "x_step_crossings", "x_step_crossings_150c", "x_ramp_crossings", "x_ramp_crossings_150c"])
+        "x_step_crossings", "x_step_crossings_150c", "x_ramp_crossings", "x_ramp_crossings_150c",
+        "x_em_ratio"])
+    dc = {"idiff": "1m", "vcm": [1.2, "vddio-0.3"]}
+    assert rows["x_r_ohm"]["at"] == {"temp": [-40, 27, 125], **dc}
+    assert rows["x_r_ohm_150c"]["at"] == {"temp": [150], **dc}
+    assert rows["x_r_ohm_stretch"]["at"] == {"temp": [-40, 27, 125], **dc}
+    assert rows["x_em_ratio"]["at"] == {"temp": [27], "inp_rated_ma": 2.5, "inn_rated_ma": 2.5}
     assert rows["x_rate_gbps"]["corners"] == ["typ"] and rows["x_rate_gbps"]["reason"]
     assert "note" not in rows["x_r_ohm"] and "datasheet note" not in (tmp_path / "crenel.limits.toml").read_text()
     [r_ohm] = [f for f in spec.read_spec(Path("tests/cases/spec_forms/crenel_x.yaml"))["figures"]
@@ -161,7 +171,8 @@ def test_case_forms_make_their_rows(tmp_path):
     assert rows["x_v_pad_stretch"] == {
         "name": "x_v_pad_stretch", "figure": "x_hbm.v_pad", "unit": "V",
         "about": "a pad voltage whose binding limit comes from a run not made yet", "max": 7.0,
-        "stretch": True, "corners": ["typ"], "reason": "the zap sets the current", "at": {"temp": [27]}}
+        "stretch": True, "corners": ["typ"], "reason": "the zap sets the current",
+        "at": {"temp": [27], "hbm_v": "2k", "rail_r": 1}}
     assert "# x_v_pad: binding row left out until its limit is measured: a kit pad's run, not made yet" in (
         tmp_path / "crenel.limits.toml").read_text()
     assert (rows["x_step_crossings"]["figure"], pick(rows["x_step_crossings"])) == (
@@ -195,6 +206,13 @@ def test_case_forms_make_their_rows(tmp_path):
     ("spec_kit_nothing", 14, "kit_comparison needs figures, width or both"),
     ("spec_kit_absolute_report", 9, "must be a path inside the project"),
     ("spec_kit_row_cell_width", 16, "kit_comparison width: the cell is no ring cell"),
+    ("spec_condition_unknown_bench", 9, "'x_ac' is the bench of no figure"),
+    ("spec_condition_reserved", 8, "'vddio' is set by the corners or by signoff"),
+    ("spec_condition_spaced", 8, "'vddio - 0.3' is no SPICE value"),
+    ("spec_condition_twice", 8, "a value is given twice"),
+    ("spec_paths_no_em", 7, "no figure em_ratio judges them"),
+    ("spec_em_no_paths", 2, "has no current paths to judge"),
+    ("spec_em_rating_as_condition", 9, "inp_rated_ma comes from the paths' rated_ma"),
 ])
 def test_bad_spec_names_file_and_line(tmp_path, case, line, words):
     out = tmp_path / "crenel.limits.toml"

@@ -1,7 +1,6 @@
 """crenel_term100: the simulated rdiff against a hand calculation, and the bench's sense on ideal legs."""
 from __future__ import annotations
 
-import csv
 import re
 import shutil
 import subprocess
@@ -10,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
+from benchtools import run_deck
 from handcalc import hand_rdiff
 from kitmodels import NUM
+from test_ibias import typ_27, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 VALUES = ROOT / "build" / "signoff" / "crenel_central.sim.term100_dc" / "spec" / "values.csv"
-BENCH = ROOT / "benches" / "term100_dc.sp"
 
 
 def test_rdiff_simulated_against_hand_calculation():
@@ -29,10 +28,7 @@ def test_rdiff_simulated_against_hand_calculation():
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert VALUES.is_file() and VALUES.stat().st_mtime >= start - 1, f"{VALUES} was not written by this run"
-    with VALUES.open() as f:
-        rows = [r for r in csv.DictReader(f) if (r["row"], r["where"]) == ("term100_rdiff_ohm", "typ temp=27")]
-    assert len(rows) == 1, f"{VALUES}: no single row term100_rdiff_ohm at typ temp=27"
-    sim = float(rows[0]["value"])
+    sim = value_at(VALUES.parent, "term100_rdiff_ohm", typ_27(VALUES.parent, "term100_rdiff_ohm"))
     # Known differences, of opposite sign: the extracted netlist sets
     # postsim=1, so the model takes rqrc = 4.5 ohm*um of each end's contact
     # resistance out (1.7 ohm in all for four ends of 10.5 um legs), as the
@@ -43,12 +39,7 @@ def test_rdiff_simulated_against_hand_calculation():
 
 
 def bench_out(tmp_path: Path, case: str) -> dict[str, float]:
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is missing"
-    lines = BENCH.read_text().splitlines()
-    deck = tmp_path / "term100_dc.sp"
-    deck.write_text("\n".join([lines[0], ".param vdd=1.2 vddio=3.3", f".include {CASES / case}", *lines[1:]]) + "\n")
-    run = subprocess.run([exe, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    run = run_deck(tmp_path, "term100_dc", case)
     assert run.returncode == 0, run.stdout + run.stderr
     out = {}
     for name in ("rdiff_ohm", "leg_ratio"):

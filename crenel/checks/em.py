@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import argparse
+import os
+import resource
 import json
 import math
 import re
@@ -304,11 +306,34 @@ def cross_check(findings: list[Finding], netlist: Path, cell: str) -> None:
                                             f"(the extraction has {', '.join(map(str, widths)) or 'none'})")
 
 
-def check_cell(cell: str, specs: Path, gds_dir: Path, cdl_dir: Path) -> list[Finding]:
+def condition_ratings(spec_file: Path, paths: list[dict], environ) -> dict[str, float]:
+    """Each path's rated mA as its signoff row passes it, SIGNOFF_<PIN>_RATED_MA."""
+    ratings = {}
+    for path in paths:
+        name = f"SIGNOFF_{path['pin'].upper()}_RATED_MA"
+        text = environ.get(name)
+        if text is None:
+            raise InputError(spec_file, path["line"], f"{name} is not set: the row's at must rate pin {path['pin']}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise InputError(spec_file, path["line"], f"{name}={text!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise InputError(spec_file, path["line"], f"{name}={text} is not a current above 0")
+        if value != path["rated_ma"]:
+            raise InputError(spec_file, path["line"], f"the spec rates pin {path['pin']} at {path['rated_ma']} mA "
+                                                      f"and the row at {value} mA ({name})")
+        ratings[path["pin"]] = value
+    return ratings
+
+
+def check_cell(cell: str, specs: Path, gds_dir: Path, cdl_dir: Path, environ=None) -> list[Finding]:
+    """Every path's regions against its rating; with environ, the ratings are the row's."""
     spec_file = specs / f"{cell}.yaml"
     spec = read_spec(spec_file)
     if not spec["paths"]:
         raise InputError(spec_file, None, "names no current path")
+    ratings = condition_ratings(spec_file, spec["paths"], environ) if environ is not None else {}
     record_file = record_path(gds_dir, cell)
     record = read_record(record_file, cell)
     drawn = Drawn(gds_dir / f"{cell}.gds", cell)
@@ -323,6 +348,8 @@ def check_cell(cell: str, specs: Path, gds_dir: Path, cdl_dir: Path) -> list[Fin
         if pin not in record:
             raise InputError(spec_file, path["line"], f"the layout has no current path for pin {pin} "
                                                       f"({record_file} records {', '.join(record) or 'none'})")
+        if "terminal" not in path:
+            raise InputError(spec_file, path["line"], f"the path of pin {pin} names no terminal")
         net = terminal_net(cdl_dir / f"{cell}.cdl", cell, path["terminal"])
         if net != pin:
             raise InputError(spec_file, path["line"], f"terminal {path['terminal']} is on net {net}, "
@@ -334,7 +361,7 @@ def check_cell(cell: str, specs: Path, gds_dir: Path, cdl_dir: Path) -> list[Fin
                                             for layer, point in drawn.labels(pin)):
             raise InputError(record_file, None, f"path {pin} does not start at its pin label "
                                                 "on its first metal")
-        current = path["rated_ma"]
+        current = ratings.get(pin, path["rated_ma"])
         for region in regions:
             findings.append(judge(cell, pin, region, current, drawn))
     return findings
@@ -365,14 +392,15 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of CELL.gds and CELL.em.json")
     ap.add_argument("--cdl", type=Path, default=Path("cdl"))
     ap.add_argument("--bench", action="store_true",
-                    help="print em_ratio for signoff, and exit 0 once every path is measured")
+                    help="signoff's bench: ratings from SIGNOFF_<PIN>_RATED_MA, print em_ratio, and exit 0 "
+                         "once every path is measured")
     ap.add_argument("--netlist", type=Path,
                     help="an extracted netlist whose rppd widths must equal the bodies measured here")
     args = ap.parse_args(argv)
 
     highest, misses = 0.0, 0
     for cell in args.cells:
-        findings = check_cell(cell, args.specs, args.gds, args.cdl)
+        findings = check_cell(cell, args.specs, args.gds, args.cdl, os.environ if args.bench else None)
         if args.netlist:
             cross_check(findings, args.netlist, cell)
         for finding in findings:
@@ -386,5 +414,7 @@ def main(argv: list[str]) -> int:
         highest, misses = max(highest, top.ratio), misses + len(missed)
     if args.bench:
         print(f"em_ratio = {highest:.4g}")
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        print(f"command cpu: {usage.ru_utime + usage.ru_stime:.3f} s")
         return 0
     return 1 if misses else 0

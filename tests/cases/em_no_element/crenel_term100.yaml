@@ -8,3 +8,12 @@ paths:
   - {pin: inp, terminal: RP.1, rated_ma: 4.5}
   - {pin: vcm, terminal: RP.2, rated_ma: 4.5}
   - {pin: inn, terminal: RQ.2, rated_ma: 4.5}
+figures:
+  - name: em_ratio
+    bench: term100_check_em
+    unit: ratio
+    about: current density over the process value
+    binding: {max: 1.0}
+    corners: [typ]
+    temps: [27]
+    reason: a check of the drawn layout

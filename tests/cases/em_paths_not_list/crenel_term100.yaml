@@ -6,3 +6,12 @@ supplies: {vdd: 1.2, iovdd: 3.3}
 width_goal: no kit cell
 paths:
   pin: inp
+figures:
+  - name: em_ratio
+    bench: term100_check_em
+    unit: ratio
+    about: current density over the process value
+    binding: {max: 1.0}
+    corners: [typ]
+    temps: [27]
+    reason: a check of the drawn layout

@@ -5,6 +5,14 @@ about: a ring cell
 supplies: {vdd: 1.2, iovdd: 3.3}
 swing_mv: {min: 500, max: 900}
 target_rate_gbps: 1.25
+paths:
+  - {pin: inp, terminal: R1.1, rated_ma: 2.5}
+  - {pin: inn, rated_ma: 2.5}
+conditions:
+  x_dc:
+    idiff: 1m
+    vcm: [1.2, vddio-0.3]
+  x_hbm: {hbm_v: 2k, rail_r: 1}
 figures:
   - name: r_ohm
     bench: x_dc
@@ -43,4 +51,12 @@ figures:
     unit: count
     about: crossings on a ramp, none
     binding: {min: 0, max: 0}
+  - name: em_ratio
+    bench: x_check_em
+    unit: ratio
+    about: current density over the process value
+    binding: {max: 1.0}
+    corners: [typ]
+    temps: [27]
+    reason: a check of the drawn layout
 width_goal: narrower than a kit cell

@@ -1,0 +1,123 @@
+"""Bench decks against the conditions of the rows they measure."""
+from __future__ import annotations
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from crenel.errors import InputError
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "mil": 25.4e-6}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*\Z")
+# Where a deck sets a condition: device lines, .param lines, and alter in .control
+ELEMENT = re.compile(r"[rclvibegfhkdxmqjsw]", re.IGNORECASE)
+SEPARATORS = re.compile(r"[\s=(),{}]+")
+
+
+def spice_number(text: str) -> float | None:
+    """A SPICE number with its scale suffix ('3.5m', '1.25g', '10'), or None."""
+    m = NUMBER.match(text.strip().lower())
+    if not m:
+        return None
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def logical_lines(text: str) -> list[tuple[int, str]]:
+    """(line number, text) without comments, '+' continuations joined; the title line dropped."""
+    out: list[tuple[int, str]] = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if number == 1:
+            continue
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
+        else:
+            out.append((number, line.strip()))
+    return out
+
+
+def setting_lines(text: str) -> list[tuple[int, str]]:
+    """The lines that can set a condition."""
+    found, control = [], False
+    for number, line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control:
+            if word in ("alter", "altermod"):
+                found.append((number, line))
+        elif word == ".param" or ELEMENT.match(word):
+            found.append((number, line))
+    return found
+
+
+def deck_problems(path: Path, conditions: dict) -> list[str]:
+    """Every parameter of the rows that the deck never uses as {NAME}, and every value of
+    theirs that the deck writes as a literal.  A condition of 0 is not looked for, since
+    every source rests at 0."""
+    if not path.is_file():
+        raise InputError(path, None, "no such bench deck")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise InputError(path, None, "empty bench deck")
+    problems = []
+    for name in conditions:
+        if not re.search(rf"\{{{re.escape(name)}\}}", text, re.IGNORECASE):
+            problems.append(f"{path}: never uses {{{name}}}, a condition of its rows")
+
+    numbers, expressions = [], []
+    for name, value in conditions.items():
+        for item in value if isinstance(value, list) else [value]:
+            number = item if isinstance(item, (int, float)) else spice_number(str(item))
+            if number is not None:
+                if number != 0:
+                    numbers.append((name, item, float(number)))
+            else:
+                expressions.append((name, item, re.sub(r"[\s{}]", "", str(item)).lower()))
+    for line_number, line in setting_lines(text):
+        bare = re.sub(r"[\s{}]", "", line).lower()
+        for name, item, expression in expressions:
+            if expression in bare:
+                problems.append(f"{path}:{line_number}: writes {item} (the condition {name}) as a literal")
+        for token in SEPARATORS.split(line):
+            found = spice_number(token) if token else None
+            if found is None:
+                continue
+            for name, item, number in numbers:
+                if math.isclose(found, number, rel_tol=1e-9):
+                    problems.append(f"{path}:{line_number}: writes {token} (the condition {name} = {item}) "
+                                    "as a literal")
+    return problems
+
+
+def config_decks(config: Path) -> dict[str, Path]:
+    """bench name -> deck of each [[bench]] of a configuration that runs a deck."""
+    if not config.is_file():
+        raise InputError(config, None, "no such configuration")
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise InputError(config, None, f"not TOML: {err}") from None
+    return {b["name"]: Path(b["deck"]) for b in data.get("bench", []) if "deck" in b}
+
+
+def row_conditions(limits: Path) -> dict[str, dict]:
+    """bench name -> the union of its rows' `at`, less the temperature."""
+    if not limits.is_file():
+        raise InputError(limits, None, "no such limits file")
+    try:
+        data = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise InputError(limits, None, f"not TOML: {err}") from None
+    out: dict[str, dict] = {}
+    for row in data.get("spec", []):
+        bench = row.get("figure", "").split(".")[0]
+        at = {k: v for k, v in row.get("at", {}).items() if k != "temp"}
+        out.setdefault(bench, {}).update(at)
+    return out

@@ -1,0 +1,15 @@
+# Test case: a condition that lists one value twice (line 8); `crenel spec` must fail naming line 8.
+cell: crenel_x
+short: x
+about: a ring cell
+supplies: {vdd: 1.2, iovdd: 3.3}
+conditions:
+  x_dc:
+    vcm: [1.2, 1.2]
+figures:
+  - name: r_ohm
+    bench: x_dc
+    unit: ohm
+    about: a resistance
+    binding: {min: 85, max: 115}
+width_goal: no kit cell
