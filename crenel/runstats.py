@@ -11,15 +11,17 @@ of the whole tree, from the kernel's rusage of waited-for children); peak
 memory as the largest sum of resident sets over the tree, sampled every 0.2 s.
 It exits with CMD's exit code.
 
-A bench's figures come from signoff's run folders (build/signoff/NAME/spec/BENCH/RUN/):
-each run's time is from its deck (run.sp) being written to its log's last
-write; ngspice runs one thread a run, so the summed run times are its
-CPU time.  A step or bench with nothing recorded is an error, never a zero.
+A bench's CPU time is the sum over its runs (build/signoff/NAME/spec/BENCH/RUN/),
+each read from the one `ngspice cpu: X s` line of its run.log (benches/cpu_time.sh)
+or `command cpu: X s` line of its command.log. ngspice's own time figures are wall
+time, so we don't use them. A run without exactly one such line is an error, as is
+a step or bench with nothing recorded.
 """
 from __future__ import annotations
 
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -28,7 +30,10 @@ import tomllib
 from pathlib import Path
 
 STATS = Path("build/stats")
-RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+# a run folder's log and the source its CPU line names
+RUN_LOGS = {"run.log": "ngspice", "command.log": "command"}
+CPU_LINE = re.compile(r"(ngspice|command) cpu: (\d+(?:\.\d+)?) s")
+CPU_MENTION = re.compile(r"(ngspice|command) cpu\b")
 BUDGET_CPU_MIN = 100
 MEMORY_GB = 16
 
@@ -100,27 +105,43 @@ def ci(cmd: list[str]) -> int:
     return record["exit"]
 
 
+def run_cpu(rundir: Path) -> float:
+    """CPU seconds that one run folder's log states for the run."""
+    logs = [rundir / name for name in RUN_LOGS if (rundir / name).exists()]
+    if len(logs) != 1:
+        raise FileNotFoundError(f"{rundir}: needs exactly one of run.log (a deck) "
+                                f"or command.log (a command), found {len(logs)}")
+    log = logs[0]
+    source = RUN_LOGS[log.name]
+    found = []
+    for number, line in enumerate(log.read_text(errors="replace").split("\n"), 1):
+        # ngspice's sweep progress ends in a carriage return, so a CPU line can follow it on one line
+        for piece in line.split("\r"):
+            if not CPU_MENTION.search(piece):
+                continue
+            match = CPU_LINE.fullmatch(piece.strip())
+            if not match or match.group(1) != source:
+                raise ValueError(f"{log}:{number}: garbled CPU line, expected "
+                                 f"'{source} cpu: X s': {piece.strip()!r}")
+            found.append((number, float(match.group(2))))
+    if len(found) != 1:
+        where = ", ".join(f"line {number}" for number, _ in found)
+        raise ValueError(f"{log}: {len(found)} '{source} cpu' lines, needs exactly one"
+                         + (f" ({where})" if where else ""))
+    return found[0][1]
+
+
 def bench_times(signoff_dir: Path) -> dict[str, tuple[int, float]]:
-    """{bench: (runs, summed run seconds)} from one signoff run's spec folder."""
+    """{bench: (runs, summed CPU seconds)} from one signoff run's spec folder."""
     spec = signoff_dir / "spec"
     if not spec.is_dir():
         raise FileNotFoundError(f"{spec}: no spec folder; did signoff run its spec check?")
     found: dict[str, tuple[int, float]] = {}
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-        runs, seconds = 0, 0.0
-        for rundir in sorted(p for p in bench.iterdir() if p.is_dir()):
-            # a deck's run, or a command's: written as it starts, then its log
-            pairs = [(rundir / start, rundir / log) for start, log in RUN_FILES]
-            found_pairs = [(d, lg) for d, lg in pairs if d.exists() and lg.exists()]
-            if len(found_pairs) != 1:
-                raise FileNotFoundError(f"{rundir}: run.sp or run.log missing "
-                                        "(or command.log.cmd or command.log)")
-            deck, log = found_pairs[0]
-            runs += 1
-            seconds += max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
-        if runs == 0:
+        rundirs = sorted(p for p in bench.iterdir() if p.is_dir())
+        if not rundirs:
             raise FileNotFoundError(f"{bench}: no runs")
-        found[bench.name] = (runs, seconds)
+        found[bench.name] = (len(rundirs), sum(run_cpu(rundir) for rundir in rundirs))
     return found
 
 
@@ -139,9 +160,16 @@ def summary(configs: list[str]) -> int:
               f"peak {r['peak_mb']:.0f} MB, exit {r['exit']}")
     for config in configs:
         name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
-        for bench, (runs, seconds) in bench_times(Path("build/signoff") / name).items():
-            print(f"bench {name}/{bench}: {runs} run{'' if runs == 1 else 's'}, wall {seconds:.1f} s summed over runs, "
-                  f"{seconds / 60:.2f} CPU-minutes (one thread a run)")
+        benches = bench_times(Path("build/signoff") / name)
+        for bench, (runs, seconds) in benches.items():
+            print(f"bench {name}/{bench}: {runs} run{'' if runs == 1 else 's'}, "
+                  f"{seconds / 60:.2f} CPU-minutes (the runs' own CPU time)")
+        total_runs = sum(count for count, _ in benches.values())
+        minutes = sum(seconds for _, seconds in benches.values()) / 60
+        if total_runs:
+            print(f"benches of {name}: {total_runs} runs, {minutes:.2f} CPU-minutes (the runs' own CPU time)")
+        else:
+            print(f"benches of {name}: no bench ran")
     print(f"total: {total_cpu:.2f} CPU-minutes; peak memory of any step {peak:.0f} MB")
     print(f"steps' total: {budget_line(total_cpu)}")
     return 0
@@ -151,7 +179,11 @@ def main(argv: list[str]) -> int:
     if argv[:1] == ["run"] and len(argv) >= 3 and argv[2] == "--":
         return run(argv[1], argv[3:])
     if argv[:1] == ["summary"]:
-        return summary(argv[1:])
+        try:
+            return summary(argv[1:])
+        except (OSError, ValueError) as error:
+            print(f"runstats summary: {error}", file=sys.stderr)
+            return 1
     if argv[:2] == ["ci", "--"]:
         return ci(argv[2:])
     print(__doc__, file=sys.stderr)

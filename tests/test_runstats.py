@@ -1,55 +1,215 @@
-"""Tests of crenel.runstats: the CI's wall time, CPU-minutes and peak memory."""
+"""crenel.runstats and benches/cpu_time.sh"""
 from __future__ import annotations
 
 import json
 import os
+import resource
+import subprocess
 import sys
+import time
+from pathlib import Path
 
 import pytest
 
 from crenel import runstats
 
 
-def make_run(folder, bench, run, start, end, files=("run.sp", "run.log")):
+ROOT = Path(__file__).resolve().parent.parent
+CPU_TIME = ROOT / "benches" / "cpu_time.sh"
+# Benches' CPU over the signoff step's was 0.76 to 0.81 in five runs of
+# runstats_trial. Half the runs counted would give about 0.4, and wall time on
+# a machine loaded twice over about 1.6.
+SHARE_FLOOR = 0.6
+
+
+def make_run(folder, bench, run, text, log="run.log"):
     d = folder / "spec" / bench / run
     d.mkdir(parents=True)
-    first, log = files
-    (d / first).write_text("* start\n")
-    (d / log).write_text("log\n")
-    os.utime(d / first, (start, start))
-    os.utime(d / log, (end, end))
+    (d / log).write_text(text)
+    return d / log
 
 
-def test_bench_times_sum_each_runs_time(tmp_path):
-    make_run(tmp_path, "a", "typ_temp_27", 1000.0, 1002.5)
-    make_run(tmp_path, "a", "slow_temp_27", 2000.0, 2004.0)
-    make_run(tmp_path, "b", "typ_temp_27", 3000.0, 3000.5)
-    assert runstats.bench_times(tmp_path) == {"a": (2, 6.5), "b": (1, 0.5)}
+def deck_log(cpu):
+    return f"Circuit: * run at tt\nrdiff_ohm = 99.6\nngspice cpu: {cpu} s\nNote: done\n"
 
 
-def test_command_bench_times_from_its_own_files(tmp_path):
-    make_run(tmp_path, "c", "typ_temp_27", 1000.0, 1000.5, files=("command.log.cmd", "command.log"))
-    make_run(tmp_path, "d", "typ_temp_27", 2000.0, 2002.0)
-    assert runstats.bench_times(tmp_path) == {"c": (1, 0.5), "d": (1, 2.0)}
+@pytest.mark.parametrize("first, second", [("1.250", "4.500"), ("4.500", "1.250")])
+def test_bench_times_sum_each_runs_cpu(tmp_path, first, second):
+    make_run(tmp_path, "a", "slow_temp_27", deck_log(first))
+    make_run(tmp_path, "a", "typ_temp_27", deck_log(second))
+    make_run(tmp_path, "b", "typ_temp_27", deck_log("0.500"))
+    assert runstats.bench_times(tmp_path) == {"a": (2, 5.75), "b": (1, 0.5)}
 
 
-def test_command_bench_without_its_log_fails(tmp_path):
-    make_run(tmp_path, "c", "typ_temp_27", 1000.0, 1000.5, files=("command.log.cmd", "command.log"))
-    (tmp_path / "spec" / "c" / "typ_temp_27" / "command.log").unlink()
-    with pytest.raises(FileNotFoundError, match="run.log missing"):
+def test_command_run_reads_command_cpu(tmp_path):
+    make_run(tmp_path, "c", "typ_temp_27", "region strap: 0.41\ncommand cpu: 2.5 s\n", log="command.log")
+    make_run(tmp_path, "d", "typ_temp_27", deck_log("0.25"))
+    assert runstats.bench_times(tmp_path) == {"c": (1, 2.5), "d": (1, 0.25)}
+
+
+def test_run_without_a_cpu_line_fails(tmp_path):
+    log = make_run(tmp_path, "a", "typ_temp_27", "rdiff_ohm = 99.6\n")
+    with pytest.raises(ValueError, match=rf"{log}: 0 'ngspice cpu' lines"):
         runstats.bench_times(tmp_path)
 
 
-def test_bench_without_a_log_fails(tmp_path):
-    make_run(tmp_path, "a", "typ_temp_27", 1000.0, 1001.0)
-    (tmp_path / "spec" / "a" / "typ_temp_27" / "run.log").unlink()
-    with pytest.raises(FileNotFoundError, match="run.log missing"):
+def test_run_with_two_cpu_lines_fails(tmp_path):
+    make_run(tmp_path, "a", "typ_temp_27", deck_log("0.25") + "ngspice cpu: 0.30 s\n")
+    with pytest.raises(ValueError, match=r"2 'ngspice cpu' lines.*\(line 3, line 5\)"):
+        runstats.bench_times(tmp_path)
+
+
+def test_cpu_line_after_sweep_progress_is_read(tmp_path):
+    make_run(tmp_path, "a", "typ_temp_27", "Reference value :  8.7e-01\r Reference value :  7.5e-02\r"
+             "ngspice cpu: 1.870 s\n")
+    assert runstats.bench_times(tmp_path) == {"a": (1, 1.87)}
+
+
+@pytest.mark.parametrize("line", [
+    "ngspice cpu: 0.2.8 s",
+    "ngspice cpu: nan s",
+    "ngspice cpu: -0.28 s",
+    "ngspice cpu: 0.28",
+    "ngspice cpu: 0.28 ms",
+    "ngspice cpu:  s",
+    "Reference value :  8.7e-02ngspice cpu: 0.28 s",
+    "command cpu: 0.28 s",
+])
+def test_garbled_cpu_line_fails_naming_file_and_line(tmp_path, line):
+    log = make_run(tmp_path, "a", "typ_temp_27", f"Circuit: * run at tt\n{line}\n")
+    with pytest.raises(ValueError, match=rf"{log}:2: garbled CPU line"):
+        runstats.bench_times(tmp_path)
+
+
+def test_command_run_with_an_ngspice_line_fails(tmp_path):
+    make_run(tmp_path, "c", "typ_temp_27", "ngspice cpu: 2.5 s\n", log="command.log")
+    with pytest.raises(ValueError, match="command.log:1: garbled CPU line, expected 'command cpu"):
+        runstats.bench_times(tmp_path)
+
+
+def test_run_without_a_log_fails(tmp_path):
+    (tmp_path / "spec" / "a" / "typ_temp_27").mkdir(parents=True)
+    (tmp_path / "spec" / "a" / "typ_temp_27" / "run.sp").write_text("* deck\n")
+    with pytest.raises(FileNotFoundError, match="typ_temp_27: needs exactly one of run.log"):
+        runstats.bench_times(tmp_path)
+
+
+def test_run_with_both_logs_fails(tmp_path):
+    log = make_run(tmp_path, "a", "typ_temp_27", deck_log("0.25"))
+    (log.parent / "command.log").write_text("command cpu: 1.0 s\n")
+    with pytest.raises(FileNotFoundError, match="found 2"):
+        runstats.bench_times(tmp_path)
+
+
+def test_bench_without_runs_fails(tmp_path):
+    (tmp_path / "spec" / "a").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError, match="no runs"):
         runstats.bench_times(tmp_path)
 
 
 def test_no_spec_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="no spec folder"):
         runstats.bench_times(tmp_path)
+
+
+def test_summary_prints_each_bench_and_their_total(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "trial.toml").write_text('name = "trial"\n')
+    stats = tmp_path / "build/stats"
+    stats.mkdir(parents=True)
+    (stats / "trial.json").write_text(json.dumps(
+        {"label": "trial.toml", "command": ["signoff"], "exit": 0, "wall_s": 90.0, "cpu_min": 2.0, "peak_mb": 500.0}))
+    folder = tmp_path / "build/signoff/trial"
+    make_run(folder, "dc", "slow_temp_27", deck_log("30.0"))
+    make_run(folder, "dc", "typ_temp_27", deck_log("42.0"))
+    make_run(folder, "em", "typ", "command cpu: 6.0 s\n", log="command.log")
+    assert runstats.summary(["trial.toml"]) == 0
+    out = capsys.readouterr().out.strip().splitlines()
+    assert out[2:5] == [
+        "bench trial/dc: 2 runs, 1.20 CPU-minutes (the runs' own CPU time)",
+        "bench trial/em: 1 run, 0.10 CPU-minutes (the runs' own CPU time)",
+        "benches of trial: 3 runs, 1.30 CPU-minutes (the runs' own CPU time)",
+    ]
+
+
+def test_summary_says_when_no_bench_ran(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "trial.toml").write_text('name = "trial"\n')
+    (tmp_path / "build/stats").mkdir(parents=True)
+    (tmp_path / "build/stats/x.json").write_text(json.dumps(
+        {"label": "x", "command": ["x"], "exit": 0, "wall_s": 1.0, "cpu_min": 0.1, "peak_mb": 1.0}))
+    (tmp_path / "build/signoff/trial/spec").mkdir(parents=True)
+    assert runstats.summary(["trial.toml"]) == 0
+    assert capsys.readouterr().out.splitlines()[2] == "benches of trial: no bench ran"
+
+
+def test_summary_fails_on_a_run_without_its_cpu_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "trial.toml").write_text('name = "trial"\n')
+    (tmp_path / "build/stats").mkdir(parents=True)
+    (tmp_path / "build/stats/x.json").write_text(json.dumps(
+        {"label": "x", "command": ["x"], "exit": 0, "wall_s": 1.0, "cpu_min": 0.1, "peak_mb": 1.0}))
+    make_run(tmp_path / "build/signoff/trial", "dc", "typ_temp_27", "rdiff_ohm = 99.6\n")
+    assert runstats.main(["summary", "trial.toml"]) == 1
+    assert "run.log: 0 'ngspice cpu' lines" in capsys.readouterr().err
+
+
+def ngspice_on_one_cpu(deck, cwd):
+    """ngspice and a busy loop pinned to one CPU; the deck's output, the child's own
+    CPU seconds from rusage, and the wall seconds."""
+    cpu = min(os.sched_getaffinity(0))
+    pin = lambda: os.sched_setaffinity(0, {cpu})
+    busy = subprocess.Popen([sys.executable, "-c", "while True: pass"], preexec_fn=pin)
+    try:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=cwd, preexec_fn=pin,
+                              capture_output=True, text=True, check=True)
+        wall = time.monotonic() - start
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    finally:
+        busy.kill()
+        busy.wait()
+    own = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return done.stdout, own, wall
+
+
+def test_cpu_time_script_gives_ngspice_cpu_not_wall_time():
+    """Beside a busy loop on the same CPU, the script's figure is the run's rusage and
+    well under its wall time."""
+    stdout, own, wall = ngspice_on_one_cpu(ROOT / "tests/cases/runstats_cpu.sp", ROOT)
+    lines = [line for line in stdout.splitlines() if runstats.CPU_MENTION.search(line)]
+    assert len(lines) == 1, stdout
+    match = runstats.CPU_LINE.fullmatch(lines[0])
+    assert match and match.group(1) == "ngspice", lines
+    printed = float(match.group(2))
+    assert "vb = 0.5" in stdout
+    assert abs(printed - own) <= 0.05 + 0.05 * own, (printed, own)
+    assert printed < 0.75 * wall, (printed, wall)
+
+
+def test_cpu_time_script_without_ngspice_prints_nothing_and_fails():
+    done = subprocess.run(["sh", str(CPU_TIME)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no ngspice among the callers" in done.stderr
+
+
+def test_benches_cpu_against_the_signoff_steps_own(tmp_path, monkeypatch):
+    """One signoff run of runstats_trial: three deck runs of crenel_term100, whose summed
+    CPU lines must lie between SHARE_FLOOR and all of the step's measured CPU."""
+    monkeypatch.chdir(ROOT)
+    assert (ROOT / "build/gds/crenel_term100.gds").exists(), "build/gds/crenel_term100.gds: run make layout"
+    out = tmp_path / "signoff"
+    record = runstats.measure("trial", ["signoff", "run", "tests/cases/runstats_trial.toml",
+                                        "--only", "spec", "--out", str(out), "-j", "2"])
+    assert record["exit"] == 0
+    benches = runstats.bench_times(out)
+    assert list(benches) == ["runstats_sweep"] and benches["runstats_sweep"][0] == 3
+    step = record["cpu_min"] * 60
+    share = benches["runstats_sweep"][1] / step
+    print(f"benches {benches['runstats_sweep'][1]:.2f} s of step {step:.2f} s: share {share:.2f}")
+    assert SHARE_FLOOR <= share <= 1.0
 
 
 def test_summary_with_nothing_recorded_fails(tmp_path, monkeypatch):

@@ -49,6 +49,16 @@ fails on `SIGNOFF FAIL` or `ERROR`.
 Every binding row runs at six corners and at -40, 27 and 125 C. The 150 C
 twin of each row runs at typ only and is information.
 
+Every other condition of a row is a parameter in the row's `at`, so the limits
+file holds it: a bench's drive, loads and source (the HBM source of 100 pF at
+2 kV through 1.5 kohm and 7.5 uH, crenel_ibias's two output voltages of 0.9 V
+and `vddio` - 1.0 V, the receiver's swing and two input common modes), and the
+rated current of each path that `crenel check-em` judges. A spec gives them
+under `conditions`, one block a bench, and `crenel spec` writes them into each
+of the bench's rows; a list of values is a run for each value. A deck takes
+them as `{name}`, a command as `SIGNOFF_<NAME>`. `tests/test_benches.py`
+fails on a deck that leaves one unused or writes its value as a literal.
+
 | corner | process | vdd (V) | vddio (V) | res, cap |
 |---|---|---|---|---|
 | typ | tt | 1.2 | 3.3 | typical |
@@ -59,7 +69,11 @@ twin of each row runs at typ only and is information.
 | bias_high | ss | 1.08 | 3.0 | bcs |
 
 `.ci/run` ends with the whole run's CPU-minutes against the CI budget of
-100 CPU-minutes, and says "over budget" when the run went past it.
+100 CPU-minutes, and says "over budget" when the run went past it. Each bench's
+CPU-minutes come from its runs' own accounting: a deck ends with
+`shell sh $ROOT/benches/cpu_time.sh`, which prints the CPU time that the
+kernel counted for the ngspice process running it, and a command prints its
+own. ngspice 45 reports only wall time here, under every name it gives a time.
 
 ## The frame and the ring's edges
 
@@ -109,11 +123,16 @@ judges them against the maximum current densities of the SG13G2 Process
 Specification (sections 2.8 Rppd and 2.15 Maximum Current Densities, 11 years
 at 105 C) and, as a goal for 125 C, against half of them. It prints one line a
 region and exits non-zero on any miss of the process values. crenel_term100's
-three pins are rated at 4.5 mA, an LVDS driver's highest loop current, and its
-`term100_em_ratio` row carries the worst region's current over its process
-value into signoff and the datasheet. crenel_clamp33's paths run from the
-`iovdd` and `iovss` rails to one drain and one source strip of its clamp
-NMOS, rated at 0.1 mA each, above its leakage and power-up current.
+three pins are rated at 4.5 mA, an LVDS driver's highest loop current.
+crenel_ibias's outputs are rated at 0.12 mA. crenel_clamp33's paths run from
+the `iovdd` and `iovss` rails to one drain and one source strip of its clamp
+NMOS, rated at 0.1 mA each, above its leakage and power-up current. Each
+cell's `em_ratio` row (`term100_em_ratio`, `ibias_em_ratio`,
+`clamp33_em_ratio`) carries the worst region's current over its process value
+into signoff and the datasheet. Its `at` holds every path's rating as
+`PIN_rated_ma`, and in signoff's bench `crenel check-em --bench` takes the
+ratings from there (`SIGNOFF_PIN_RATED_MA`) and fails where one is missing or
+differs from the spec.
 
 ## The rail clamp
 
