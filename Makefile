@@ -15,7 +15,7 @@ ABUT := crenel_abut
 # Signoff configurations in the order they run: the central cells first
 CONFIGS := signoff/crenel_central.toml signoff/crenel.toml
 
-.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest route-test kit-clamp stats clean
+.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest route-test kit-clamp kit-pad-hbm stats clean
 
 all: signoff reports datasheets
 
@@ -80,6 +80,12 @@ route-test: venv
 # The clamp of the kit's sg13g2_IOPadIOVdd on crenel_clamp33's ESD bench: reports/kit-clamp33.md
 kit-clamp: venv
 	$(STATS) run kit-clamp -- $(CRENEL) kit-clamp
+
+# The kit's sg13g2_IOPadIn zapped on the pad HBM bench, with extracted crenel_clamp33
+# on its rails: reports/kit-pad-hbm.md, whose figures are the pads' binding HBM limits
+kit-pad-hbm: layout
+	signoff extract signoff/crenel_central.toml crenel_clamp33 --to build/extracted
+	$(STATS) run kit-pad-hbm -- $(CRENEL) pad-hbm --kit sg13g2_IOPadIn
 
 test: pytest check-em route-test signoff datasheets-check
 	@$(MAKE) --no-print-directory stats

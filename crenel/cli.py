@@ -19,6 +19,7 @@ COMMANDS = {
     "check-em": ("crenel.checks.em", "judge the drawn current paths against the process's current densities"),
     "route-test": ("crenel.route", "route the ring cells' core-side pins to a small core in OpenROAD"),
     "kit-clamp": ("crenel.kitclamp", "run the clamp of the kit's sg13g2_IOPadIOVdd on the clamp33 ESD bench"),
+    "pad-hbm": ("crenel.padhbm", "zap each pad pin of a pad cell from an HBM source, crenel_clamp33 on its rails"),
 }
 
 

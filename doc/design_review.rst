@@ -194,9 +194,15 @@ R30 are about parts not built yet and have no rows here yet.
      - One core CML standard (300 to 800 mV p-p, common mode ``vdd`` - 0.25 V
        to ``vdd`` - 0.05 V). The converter is judged at its four extremes and
        crenel_rx at the converter's ``Y``.
-     - Rows ``rx_swing_mv``, ``rx_vcm_mv``, ``rx_y_errors`` and
-       ``rx_y_duty_pct`` are written. Step 7 measures them and step 10 builds
-       crenel_cml2cmos's bench. Pending under
+     - Rows ``rx_swing_mv``, ``rx_vcm_mv`` and ``rx_skew_ps`` are written
+       for crenel_rx, and ``cml2cmos_rx_errors`` and ``cml2cmos_rx_duty_pct``
+       (bench ``cml2cmos_rx``, both of crenel_rx's input common modes) and
+       ``cml2cmos_*`` at the four extremes for crenel_cml2cmos. The
+       extremes, the receiver's swing and common modes and the loads are
+       ``at`` parameters of the rows, so the limits files hold them, and
+       ``tests/test_benches.py`` fails on a deck that writes one as a
+       literal or leaves one unused. Step 7 measures crenel_rx's rows and
+       step 10 builds the converter's benches. Pending under
        ``todo:case:review2_cml_levels``.
    * - R11. No path rated for its current
      - crenel_term100 carried up to 4.5 mA through a Metal2 strap, vias and
@@ -216,15 +222,22 @@ R30 are about parts not built yet and have no rows here yet.
        ``term100_em_ratio`` (bench ``term100_check_em`` in
        ``signoff/crenel_central.toml``, binding at most 1.0, stretch at most
        0.5). Fault ``term100_strap_narrow``, whose command runs ``crenel
-       check-em``. Rows ``rx_em_ratio`` and ``tx_em_ratio`` come at steps 7
-       and 8.
+       check-em``. Rows ``ibias_em_ratio`` and ``clamp33_em_ratio`` judge
+       the other drawn cells. Each row's ``at`` holds every path's rating,
+       and ``crenel check-em --bench`` takes them from signoff
+       (``tests/test_em.py::test_bench_ratings_from_the_row``). Rows
+       ``rx_em_ratio`` and ``tx_em_ratio`` come at steps 7 and 8.
    * - R12. CI budget did not fit a 2-core machine
      - 200 CPU-minutes is 100 minutes on 2 cores, past the 60 minutes in
        which CI must end.
      - serious
      - At most 100 CPU-minutes, with the estimate kept as a table in the plan.
      - ``.ci/run`` prints the total CPU-minutes against the budget of 100
-       (``crenel/runstats.py``). No test fails on the figure itself.
+       (``crenel/runstats.py``), and each bench's CPU-minutes from its runs'
+       own CPU lines (``benches/cpu_time.sh``), never from wall time.
+       ``tests/test_runstats.py::test_benches_cpu_against_the_signoff_steps_own``
+       holds the benches' sum to the signoff step's measured CPU at one
+       point. No test fails on the total itself.
    * - R13. Pad HBM bench needed a later clamp
      - crenel_rx's HBM rows need extracted crenel_clamp33, which was to be
        built after it.

@@ -1,0 +1,6 @@
+* padhbm case: no MOS on a pad net
+.subckt padhbm_nomos iovdd iovss vdd vss pad
+R1 pad iovdd 3
+XD1 iovss pad dantenna l=1u w=1u
+XM1 iovss iovdd iovss iovss sg13_hv_nmos l=0.45u w=1u
+.ends padhbm_nomos
