@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `e9c05b13759bdecad634c3dce3e49c5daa027e09` |
-| date | 2026-12-21 01:34 UTC |
+| commit | `1395c99ad179fbb1434847e70af7213cb8627cb4` |
+| date | 2026-12-21 03:24 UTC |
 | verdict | SIGNOFF OPEN crenel_central (not signed off): 6 passed; open: spec, goals; not applicable: lock |
 
 ## Conditions
@@ -40,10 +40,12 @@ Each temperature column gives the worst value over the corners above, then the t
 | `ramp_ma`: peak clamp current on the 10 us power-up | at most 1 | mA | 0.0009038 (0.0008183), met | 0.0008798 (0.0007974), met | 0.001654 (0.0009266), met | 0.001341 |
 | `gate_crossings`: the clamp gate's crossings of half the supply on the power-up, none (no oscillation, no latch-on) | exactly 0 | count | 0 (0), met | 0 (0), met | 0 (0), met | 0 |
 | `leak_ua`: clamp leakage once settled, at the corner's iovdd | at most 1 | uA | 0.000 (0.000), met | 0.001 (0.000), met | 0.208 (0.046), met | 0.152 |
+| `em_ratio`: crenel check-em at the rails' rated currents: current over the process specification's maximum, worst region of any path | at most 1 | ratio | not run | 0.2778 (0.2778), met | not run | not run |
 
 - `ton_us` is given to 0.01 us.
 - `leak_ua` is given to 0.001 uA.
 - `leak_ua`: below 125 C the leakage is at the simulator's floor of a few pA, where its value means little.
+- `em_ratio` runs at typ and 27 C only, because it is a check of the drawn layout, on which no corner or temperature bears.
 
 ## Goals
 
@@ -53,6 +55,7 @@ Goals are tighter than the limits. Signoff prints them and never fails a cell on
 |---|---|---|---|---|---|
 | `vclamp_v` | at most 4 | V | 3.823 (3.478), met | 3.968 (3.632), met | 4.254 (3.93), missed |
 | `leak_ua` | at most 0.1 | uA | 0.000 (0.000), met | 0.001 (0.000), met | 0.208 (0.046), missed |
+| `em_ratio` | at most 0.5 | ratio | not run | 0.2778 (0.2778), met | not run |
 
 ## Beside the kit
 
@@ -60,5 +63,5 @@ The sg13g2_IOPadIOVdd column is read from reports/kit-clamp33.md, which `.venv/b
 
 | figure | crenel_clamp33 | sg13g2_IOPadIOVdd | unit |
 |---|---|---|---|
-| `vclamp_v` | 3.632 | 7.567 | V |
+| `vclamp_v` | 3.632 | 7.568 | V |
 | `width_um` | 28 | 32.79 | um |

@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `e9c05b13759bdecad634c3dce3e49c5daa027e09` |
-| date | 2026-12-21 01:34 UTC |
+| commit | `1395c99ad179fbb1434847e70af7213cb8627cb4` |
+| date | 2026-12-21 03:24 UTC |
 | verdict | SIGNOFF OPEN crenel_central (not signed off): 6 passed; open: spec, goals; not applicable: lock |
 
 ## Conditions
@@ -40,11 +40,13 @@ Each temperature column gives the worst value over the corners above, then the t
 | `startup_us`: start-up on a 10 us supply ramp, from the supply's 90% to the outputs' 90% | at most 2 | us | 0 (0), met | 0 (0), met | 0 (0), met | 0 |
 | `startup_en_us`: start-up from an en edge with both supplies settled, from en's 90% to the outputs' 90% | at most 2 | us | 0.202 (0.09235), met | 0.198 (0.1043), met | 0.214 (0.1296), met | 0.1397 |
 | `startup_ramp_us`: start-up on a 1 ms supply ramp with en high, from the supply's 90% to the outputs' 90% | at most 2 | us | 0 (0), met | 0 (0), met | 0 (0), met | 0 |
+| `em_ratio`: crenel check-em at the outputs' rated currents: current over the process specification's maximum, worst region of any path | at most 1 | ratio | not run | 0.2 (0.2), met | not run | not run |
 
 - `ioff_ua` is given to 0.001 uA.
 - `ioff_ua`: below 125 C the disabled current is at the simulator's floor of a few pA, where its sign means nothing.
 - `startup_us`: 0 means that the outputs reach 90% of their final value before the supply reaches 90% of its own.
 - `startup_ramp_us`: 0 means that the outputs reach 90% of their final value before the supply reaches 90% of its own.
+- `em_ratio` runs at typ and 27 C only, because it is a check of the drawn layout, on which no corner or temperature bears.
 
 ## Goals
 
@@ -58,3 +60,4 @@ Goals are tighter than the limits. Signoff prints them and never fails a cell on
 | `startup_us` | at most 0.5 | us | 0 (0), met | 0 (0), met | 0 (0), met |
 | `startup_en_us` | at most 0.5 | us | 0.202 (0.09235), met | 0.198 (0.1043), met | 0.214 (0.1296), met |
 | `startup_ramp_us` | at most 0.5 | us | 0 (0), met | 0 (0), met | 0 (0), met |
+| `em_ratio` | at most 0.5 | ratio | not run | 0.2 (0.2), met | not run |

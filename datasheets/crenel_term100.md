@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `e9c05b13759bdecad634c3dce3e49c5daa027e09` |
-| date | 2026-12-21 01:34 UTC |
+| commit | `1395c99ad179fbb1434847e70af7213cb8627cb4` |
+| date | 2026-12-21 03:24 UTC |
 | verdict | SIGNOFF OPEN crenel_central (not signed off): 6 passed; open: spec, goals; not applicable: lock |
 
 ## Conditions
