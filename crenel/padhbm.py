@@ -574,7 +574,7 @@ def render(pad: Pad, conditions: dict[str, str], source: str, corner: dict, clam
     ceiling, stop = timing(conditions)
     pad_worst, gate_worst = worst_zaps(results)
     commit = git("rev-parse", "--short", "HEAD")
-    dirty = bool(git("status", "--porcelain"))
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
     command = shlex.join([*COMMAND.split(), *argv])
     made = f" (written by `{EXTRACT}`)" if clamp == CLAMP_FILE else ""
     kept = ", ".join(f"{d.path} ({d.target})" for d in pad.kept) or "none"
