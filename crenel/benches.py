@@ -3,10 +3,9 @@ from __future__ import annotations
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
-from crenel.errors import InputError
+from crenel.errors import InputError, read_toml
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "mil": 25.4e-6}
@@ -98,23 +97,13 @@ def deck_problems(path: Path, conditions: dict) -> list[str]:
 
 def config_decks(config: Path) -> dict[str, Path]:
     """bench name -> deck of each [[bench]] of a configuration that runs a deck."""
-    if not config.is_file():
-        raise InputError(config, None, "no such configuration")
-    try:
-        data = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise InputError(config, None, f"not TOML: {err}") from None
+    data = read_toml(config)
     return {b["name"]: Path(b["deck"]) for b in data.get("bench", []) if "deck" in b}
 
 
 def row_conditions(limits: Path) -> dict[str, dict]:
     """bench name -> the union of its rows' `at`, less the temperature."""
-    if not limits.is_file():
-        raise InputError(limits, None, "no such limits file")
-    try:
-        data = tomllib.loads(limits.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise InputError(limits, None, f"not TOML: {err}") from None
+    data = read_toml(limits)
     out: dict[str, dict] = {}
     for row in data.get("spec", []):
         bench = row.get("figure", "").split(".")[0]

@@ -7,13 +7,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from crenel.errors import InputError
+from crenel.errors import InputError, read_toml
 from crenel.frame import KIT_GDS, PR_BOUNDARY, kit_path, read_gds
 
 KIT = "ihp-sg13g2"
@@ -94,7 +93,9 @@ def parse_instance(path: Path, number: int, text: str) -> Instance:
     return Instance(positional[0], tuple(positional[1:-1]), positional[-1], params, number, text)
 
 
-def read_subckts(path: Path) -> dict[str, Subckt]:
+def read_subckts(path: Path, passive=None) -> dict[str, Subckt]:
+    """Subcircuits by name, the first of two with one name as ngspice keeps it. Only X
+    lines are taken, and R and C lines too where passive(path, number, text) parses them."""
     physical = path.read_text(errors="replace").splitlines() if path.is_file() else []
     subckts: dict[str, Subckt] = {}
     current: Subckt | None = None
@@ -111,12 +112,16 @@ def read_subckts(path: Path) -> dict[str, Subckt]:
             if current is None:
                 raise InputError(path, number, ".ends with no .subckt")
             current.lines = physical[current.start - 1:number]
-            subckts[current.name] = current
+            subckts.setdefault(current.name, current)
             current = None
         elif current is not None and word and not word.startswith("*"):
-            if not word.startswith("x"):
-                raise InputError(path, number, f"{current.name}: a line that is not an instance: {text}")
-            current.instances.append(parse_instance(path, number, text))
+            if word.startswith("x"):
+                current.instances.append(parse_instance(path, number, text))
+            elif passive is not None and word[0] in "rc":
+                current.instances.append(passive(path, number, text))
+            else:
+                kinds = "an instance, R or C line" if passive is not None else "an instance"
+                raise InputError(path, number, f"{current.name}: not {kinds}: {text}")
     if current is not None:
         raise InputError(path, current.start, f"{current.name} has no .ends")
     return subckts
@@ -330,12 +335,7 @@ def total(row: dict) -> str:
 
 
 def typ_corner(limits: Path) -> dict:
-    if not limits.is_file():
-        raise InputError(limits, None, "no such file")
-    try:
-        data = tomllib.loads(limits.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise InputError(limits, None, f"not TOML: {err}") from None
+    data = read_toml(limits)
     for corner in data.get("corner", []):
         if corner.get("name") == CORNER:
             if corner.get("process") not in ("tt", "ss", "ff") or not isinstance(corner.get("temp"), (int, float)):
@@ -347,7 +347,7 @@ def typ_corner(limits: Path) -> dict:
 def bench_conditions(limits: Path, bench: str) -> dict:
     """The `at` of the rows that a bench measures, less the temperature; every such row
     must give the same conditions."""
-    data = tomllib.loads(limits.read_text())
+    data = read_toml(limits)
     found = [{k: v for k, v in row.get("at", {}).items() if k != "temp"}
              for row in data.get("spec", []) if row.get("figure", "").split(".")[0] == bench]
     if not found:

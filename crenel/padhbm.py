@@ -10,12 +10,11 @@ import shlex
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from crenel import kitclamp
-from crenel.errors import InputError
+from crenel.errors import InputError, read_toml
 from crenel.frame import kit_path
 from crenel.kitclamp import DIODES, MOS, NUMBER, RESISTORS, Instance, Subckt
 
@@ -104,12 +103,7 @@ def parse_at(text: str) -> dict[str, str]:
 
 def conditions_from_row(limits: Path, given: dict[str, str] | None) -> tuple[dict[str, str], str]:
     """The conditions and where they came from: the row's at, or --at where the row lacks them."""
-    if not limits.is_file():
-        raise InputError(limits, None, "no such file")
-    try:
-        data = tomllib.loads(limits.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise InputError(limits, None, f"not TOML: {err}") from None
+    data = read_toml(limits)
     row = next((spec for spec in data.get("spec", []) if spec.get("name") == ROW), None)
     if row is None:
         raise InputError(limits, None, f"no [[spec]] named {ROW}")
@@ -142,31 +136,8 @@ def parse_passive(path: Path, number: int, text: str) -> Instance:
 def read_netlist(path: Path) -> dict[str, Subckt]:
     """Subcircuits by lower-case name; the first of two with one name, as ngspice keeps it."""
     subckts: dict[str, Subckt] = {}
-    current: Subckt | None = None
-    for number, text in kitclamp.logical_lines(path):
-        head = text.split()
-        word = head[0].lower() if head else ""
-        if word == ".subckt":
-            if current is not None:
-                raise InputError(path, number, f".subckt inside {current.name}")
-            if len(head) < 2:
-                raise InputError(path, number, ".subckt with no name")
-            current = Subckt(head[1], tuple(head[2:]), number, [], [])
-        elif word == ".ends":
-            if current is None:
-                raise InputError(path, number, ".ends with no .subckt")
-            subckts.setdefault(current.name.lower(), current)
-            current = None
-        elif current is None or not word or word.startswith("*"):
-            continue
-        elif word[0] == "x":
-            current.instances.append(kitclamp.parse_instance(path, number, text))
-        elif word[0] in "rc":
-            current.instances.append(parse_passive(path, number, text))
-        else:
-            raise InputError(path, number, f"{current.name}: not an instance, R or C line: {text}")
-    if current is not None:
-        raise InputError(path, current.start, f"{current.name} has no .ends")
+    for name, subckt in kitclamp.read_subckts(path, passive=parse_passive).items():
+        subckts.setdefault(name.lower(), subckt)
     return subckts
 
 

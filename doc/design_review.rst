@@ -168,8 +168,13 @@ R30 are about parts not built yet and have no rows here yet.
      - A pad HBM bench on each rx and tx pad, both polarities, against both
        rails, with extracted crenel_clamp33. crenel_clamp33 is built before
        the pads.
-     - Steps 7 and 8: the ``hbm_*`` rows of crenel_rx and crenel_tx. Pending
-       under ``todo:case:review2_pad_hbm`` and ``todo:case:kitpad_hbm``.
+     - The bench is ``crenel pad-hbm`` (``crenel/padhbm.py``), with its
+       hand checks in ``tests/test_padhbm.py``. ``make kit-pad-hbm`` ran it
+       on sg13g2_IOPadIn, and its figures (``reports/kit-pad-hbm.md``) are
+       the binding limits of the ``hbm_*`` rows of crenel_rx and crenel_tx.
+       Steps 7 and 8 run it on the pads. Pending under
+       ``todo:case:review2_pad_hbm`` and the rows ``rx_hbm_*`` and
+       ``tx_hbm_*``.
    * - S4. Bias enable had no level and was never switched
      - ``en`` tied to ``iovdd`` passes in the bench. In a chip, ``en`` at
        1.08 V under 3.6 V leaves an input PMOS on, and a reference enabled
@@ -255,10 +260,14 @@ R30 are about parts not built yet and have no rows here yet.
      - Primary diodes sized by geometry (at least 116 um of perimeter per pad
        and direction). The HBM bench uses the kit's forward ESD diode models
        and is judged against sg13g2_IOPadIn.
-     - Steps 7 and 8: ``crenel check-esd`` with rows
-       ``rx_diode_perimeter_um`` and ``tx_diode_perimeter_um``, and the
-       ``hbm_*`` rows with their limits from the kit pad's run. Pending under
-       ``todo:case:check-esd`` and ``todo:case:kitpad_hbm``.
+     - ``crenel pad-hbm`` replaces every antenna diode on a pad net, primary
+       and secondary, by the kit's ``diodevss_mod`` or ``diodevdd_mod``
+       scaled to its area (``tests/test_padhbm.py``). The ``hbm_*`` rows
+       take their binding limits from its run on sg13g2_IOPadIn
+       (``reports/kit-pad-hbm.md``). Steps 7 and 8: ``crenel check-esd``
+       with rows ``rx_diode_perimeter_um`` and ``tx_diode_perimeter_um``, and
+       the ``hbm_*`` rows measured on the pads. Pending under
+       ``todo:case:check-esd`` and the rows.
    * - R15. Clamp limit left no room for the pads
      - With the clamp at a 6.0 V limit the pad reads about 8.1 V, and 6.0 V on
        ``iovdd`` is past the HV NMOS's drain breakdown.

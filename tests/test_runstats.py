@@ -132,23 +132,24 @@ def test_summary_prints_each_bench_and_their_total(tmp_path, monkeypatch, capsys
     ]
 
 
-def test_summary_says_when_no_bench_ran(tmp_path, monkeypatch, capsys):
+def stats_tree(tmp_path, monkeypatch) -> None:
+    """A project root with configuration trial.toml and one recorded step."""
     monkeypatch.chdir(tmp_path)
     (tmp_path / "trial.toml").write_text('name = "trial"\n')
     (tmp_path / "build/stats").mkdir(parents=True)
     (tmp_path / "build/stats/x.json").write_text(json.dumps(
         {"label": "x", "command": ["x"], "exit": 0, "wall_s": 1.0, "cpu_min": 0.1, "peak_mb": 1.0}))
+
+
+def test_summary_says_when_no_bench_ran(tmp_path, monkeypatch, capsys):
+    stats_tree(tmp_path, monkeypatch)
     (tmp_path / "build/signoff/trial/spec").mkdir(parents=True)
     assert runstats.summary(["trial.toml"]) == 0
     assert capsys.readouterr().out.splitlines()[2] == "benches of trial: no bench ran"
 
 
 def test_summary_fails_on_a_run_without_its_cpu_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
-    (tmp_path / "trial.toml").write_text('name = "trial"\n')
-    (tmp_path / "build/stats").mkdir(parents=True)
-    (tmp_path / "build/stats/x.json").write_text(json.dumps(
-        {"label": "x", "command": ["x"], "exit": 0, "wall_s": 1.0, "cpu_min": 0.1, "peak_mb": 1.0}))
+    stats_tree(tmp_path, monkeypatch)
     make_run(tmp_path / "build/signoff/trial", "dc", "typ_temp_27", "rdiff_ohm = 99.6\n")
     assert runstats.main(["summary", "trial.toml"]) == 1
     assert "run.log: 0 'ngspice cpu' lines" in capsys.readouterr().err

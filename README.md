@@ -148,12 +148,35 @@ power-up through 10 ohm that must not turn the clamp on. The fault
 `make kit-clamp` runs the clamp of the kit's sg13g2_IOPadIOVdd on the same
 HBM bench and writes `reports/kit-clamp33.md`, which the datasheet quotes.
 
+## Pad ESD
+
+`crenel pad-hbm` zaps each pad pin of a pad cell with the same HBM source,
+both signs, against `iovss` and against `iovdd`, one ngspice run a zap. The
+pad cell's `iovdd` and `iovss` reach extracted crenel_clamp33 through 1 ohm of
+rail each, and the rail not zapped against floats. It prints `hbm_pad_v`, the
+peak pad voltage, and `hbm_gate_v`, the peak voltage across any gate oxide of
+a MOS on a pad net. The kit's dantenna and dpantenna models are fitted for
+reverse bias only, so every antenna diode on a pad net, primary and secondary,
+is replaced by the kit's forward ESD model (`diodevss_mod`, `diodevdd_mod` of
+`sg13g2_esd.lib`) of the same area. A pad net is a pad pin or any net it
+reaches through wires and resistors.
+
+`make kit-pad-hbm` runs it once on the kit's own sg13g2_IOPadIn and writes
+`reports/kit-pad-hbm.md` (about 7 CPU-minutes, outside `make test`, because it
+also checks each zap at a step four times finer). Its worst figures are the
+binding limits of the `hbm_pad_v` and `hbm_gate_v` rows of crenel_rx and
+crenel_tx, so that our pads are held to be no worse than the kit's, and the
+rows' `about` names that run. crenel_rx and crenel_tx will run the same
+command as their signoff bench.
+
 ## Layout of the repository
 
     crenel/          ring.py (reads the sg13g2_io LEF), frame.py (rails, outline,
                      edge zone), builder.py (drawing steps the generators share),
                      spec.py, lef.py, layout.py, report.py, datasheet.py,
-                     kitclamp.py (`crenel kit-clamp`), checks/ (em.py:
+                     kitclamp.py (`crenel kit-clamp`), padhbm.py (`crenel
+                     pad-hbm`), benches.py (decks against their rows'
+                     conditions), checks/ (em.py:
                      `crenel check-em`), cells/ (one generator a cell), cli.py
                      (the `crenel` command)
     specs/           one YAML specification a cell; `crenel spec` writes
