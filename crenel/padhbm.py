@@ -569,8 +569,8 @@ def render(pad: Pad, conditions: dict[str, str], source: str, corner: dict, clam
            f"bulk. The run was ngspice-{version}, one thread, at {corner['name']} (mos_{corner['process']}, "
            f"{corner['temp']:g} C), {stop * 1e9:.0f} ns long with a step ceiling of {ceiling * 1e12:.0f} ps.",
            "", "## Figures", "", "| figure | value | unit |", "|---|---|---|",
-           f"| hbm_pad_v | {pad_worst.pad_v:.4g} | V |",
-           f"| hbm_gate_v | {gate_worst.gate_v:.4g} | V |",
+           f"| hbm_pad_v | {pad_worst.pad_v:.5g} | V |",
+           f"| hbm_gate_v | {gate_worst.gate_v:.5g} | V |",
            f"| command_cpu_s | {cpu:.1f} | s |", "",
            f"The worst hbm_pad_v came from the zap on {pad_worst.zap}, and the worst hbm_gate_v from the zap on "
            f"{gate_worst.zap}, across {gate_worst.worst_pair} of {gate_worst.worst_mos}.", "",
@@ -579,8 +579,8 @@ def render(pad: Pad, conditions: dict[str, str], source: str, corner: dict, clam
            "| at (ns) | ngspice CPU (s) |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
-        out.append(f"| {r.zap.pad} | {'+' if r.zap.sign > 0 else '-'} | {r.zap.reference} | {r.pad_v:.4g} | "
-                   f"{r.gate_v:.4g} | {r.worst_mos} | {r.worst_pair} | {r.ipeak_a:.4g} | {r.ipeak_s * 1e9:.1f} | "
+        out.append(f"| {r.zap.pad} | {'+' if r.zap.sign > 0 else '-'} | {r.zap.reference} | {r.pad_v:.5g} | "
+                   f"{r.gate_v:.5g} | {r.worst_mos} | {r.worst_pair} | {r.ipeak_a:.4g} | {r.ipeak_s * 1e9:.1f} | "
                    f"{r.cpu_s:.1f} |")
     if not checks:
         out += ["", "The zaps were not repeated at a finer step (--no-step-check)."]
@@ -591,8 +591,8 @@ def render(pad: Pad, conditions: dict[str, str], source: str, corner: dict, clam
         coarse = {r.zap: r for r in results}
         for r in checks:
             base = coarse[r.zap]
-            out.append(f"| {r.zap} | {r.pad_v:.4g} | {(r.pad_v / base.pad_v - 1) * 100:+.3f}% | "
-                       f"{r.gate_v:.4g} | {(r.gate_v / base.gate_v - 1) * 100:+.3f}% |")
+            out.append(f"| {r.zap} | {r.pad_v:.5g} | {(r.pad_v / base.pad_v - 1) * 100:+.3f}% | "
+                       f"{r.gate_v:.5g} | {(r.gate_v / base.gate_v - 1) * 100:+.3f}% |")
     out += ["", "## Replaced diodes", "",
             "| instance | kit device | model | anode | cathode | area (um2) | pj (um) |",
             "|---|---|---|---|---|---|---|"]
