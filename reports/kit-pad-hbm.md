@@ -12,9 +12,9 @@ hbm_pad_v is the peak of |v(pad) - v(reference)|. hbm_gate_v is, over every MOS 
 
 | figure | value | unit |
 |---|---|---|
-| hbm_pad_v | 11.9 | V |
-| hbm_gate_v | 7.605 | V |
-| command_cpu_s | 401.0 | s |
+| hbm_pad_v | 11.903 | V |
+| hbm_gate_v | 7.6046 | V |
+| command_cpu_s | 394.0 | s |
 
 The worst hbm_pad_v came from the zap on pad + against iovss, and the worst hbm_gate_v from the zap on pad + against iovss, across gate to source of xleveldown.xn_hvinv.
 
@@ -22,19 +22,19 @@ The worst hbm_pad_v came from the zap on pad + against iovss, and the worst hbm_
 
 | pad | sign | reference | hbm_pad_v (V) | hbm_gate_v (V) | worst MOS | across | peak current (A) | at (ns) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| pad | + | iovss | 11.9 | 7.605 | xleveldown.xn_hvinv | gate to source | 1.213 | 18.3 | 24.2 |
-| pad | - | iovss | 4.586 | 1.548 | xleveldown.xn_hvinv | gate to bulk | 1.218 | 18.4 | 24.3 |
-| pad | + | iovdd | 6.061 | 1.473 | xleveldown.xn_hvinv | gate to bulk | 1.217 | 18.4 | 21.9 |
-| pad | - | iovdd | 10.63 | 1.605 | xleveldown.xn_hvinv | gate to source | 1.214 | 18.3 | 18.5 |
+| pad | + | iovss | 11.903 | 7.6046 | xleveldown.xn_hvinv | gate to source | 1.213 | 18.3 | 30.9 |
+| pad | - | iovss | 4.586 | 1.5479 | xleveldown.xn_hvinv | gate to bulk | 1.218 | 18.4 | 19.3 |
+| pad | + | iovdd | 6.0611 | 1.4732 | xleveldown.xn_hvinv | gate to bulk | 1.217 | 18.4 | 19.2 |
+| pad | - | iovdd | 10.626 | 1.6049 | xleveldown.xn_hvinv | gate to source | 1.214 | 18.3 | 19.7 |
 
 The same zaps at a step ceiling 4 times finer (62.5 ps) give these figures:
 
 | zap | hbm_pad_v (V) | change | hbm_gate_v (V) | change |
 |---|---|---|---|---|
-| pad + against iovss | 11.9 | -0.001% | 7.605 | -0.001% |
-| pad - against iovss | 4.586 | -0.002% | 1.548 | -0.000% |
-| pad + against iovdd | 6.061 | -0.002% | 1.473 | -0.009% |
-| pad - against iovdd | 10.63 | -0.002% | 1.605 | -0.001% |
+| pad + against iovss | 11.903 | -0.001% | 7.6045 | -0.001% |
+| pad - against iovss | 4.5859 | -0.002% | 1.5479 | -0.000% |
+| pad + against iovdd | 6.061 | -0.002% | 1.4731 | -0.009% |
+| pad - against iovdd | 10.626 | -0.002% | 1.6049 | -0.001% |
 
 ## Replaced diodes
 
@@ -52,7 +52,7 @@ The same zaps at a step ceiling 4 times finer (62.5 ps) give these figures:
 | item | value |
 |---|---|
 | command | `.venv/bin/python -m crenel pad-hbm --kit sg13g2_IOPadIn` |
-| commit | 1395c99 with uncommitted changes |
+| commit | 5d0acbd |
 | date | 2026-12-21 |
 | ngspice | 45 |
-| CPU | 401.0 s, this process and its ngspice runs |
+| CPU | 394.0 s, this process and its ngspice runs |
