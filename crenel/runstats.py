@@ -159,8 +159,13 @@ def summary(configs: list[str]) -> int:
         print(f"step {r['label']}: wall {r['wall_s']:.1f} s, {r['cpu_min']:.2f} CPU-minutes, "
               f"peak {r['peak_mb']:.0f} MB, exit {r['exit']}")
     for config in configs:
-        name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
+        data = tomllib.loads(Path(config).read_text())
+        name = data.get("name", Path(config).stem)
         benches = bench_times(Path("build/signoff") / name)
+        # signoff runs every [[bench]] of a configuration, so one with no run lost its folder
+        unrun = [b["name"] for b in data.get("bench", []) if b.get("name") not in benches]
+        if unrun:
+            raise FileNotFoundError(f"{config}: bench {unrun[0]} has no run in build/signoff/{name}/spec")
         for bench, (runs, seconds) in benches.items():
             print(f"bench {name}/{bench}: {runs} run{'' if runs == 1 else 's'}, "
                   f"{seconds / 60:.2f} CPU-minutes (the runs' own CPU time)")

@@ -141,6 +141,14 @@ def stats_tree(tmp_path, monkeypatch) -> None:
         {"label": "x", "command": ["x"], "exit": 0, "wall_s": 1.0, "cpu_min": 0.1, "peak_mb": 1.0}))
 
 
+def test_summary_fails_on_a_configured_bench_without_runs(tmp_path, monkeypatch, capsys):
+    stats_tree(tmp_path, monkeypatch)
+    (tmp_path / "trial.toml").write_text('name = "trial"\n[[bench]]\nname = "dc"\n[[bench]]\nname = "ac"\n')
+    make_run(tmp_path / "build/signoff/trial", "dc", "typ_temp_27", deck_log("1.0"))
+    assert runstats.main(["summary", "trial.toml"]) == 1
+    assert "bench ac has no run" in capsys.readouterr().err
+
+
 def test_summary_says_when_no_bench_ran(tmp_path, monkeypatch, capsys):
     stats_tree(tmp_path, monkeypatch)
     (tmp_path / "build/signoff/trial/spec").mkdir(parents=True)
