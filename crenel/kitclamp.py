@@ -360,9 +360,9 @@ def bench_conditions(limits: Path, bench: str) -> dict:
     return found[0]
 
 
-def run_deck(corner: dict, models: Path, bench: str, params: dict | None = None) -> str:
-    """The deck as signoff writes one: the corner's model sections, the row's conditions
-    (params), then the bench as it stands."""
+def header(corner: dict, models: Path, params: dict | None = None) -> list[str]:
+    """A deck's head as signoff writes one: the corner's model sections and parameters,
+    and the row's conditions (params)."""
     process, res, cap = corner["process"], corner.get("res", "typ"), corner.get("cap", "typ")
     sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
                 ("cornerRES.lib", f"res_{res}"), ("cornerCAP.lib", f"cap_{cap}"),
@@ -376,7 +376,12 @@ def run_deck(corner: dict, models: Path, bench: str, params: dict | None = None)
               f".param vdd={corner['vdd']:g}"]
     lines += [f".param {key}={value:g}" for key, value in corner.get("params", {}).items()]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
-    lines += [".include cells.spice", PEAK]
+    return lines
+
+
+def run_deck(corner: dict, models: Path, bench: str, params: dict | None = None) -> str:
+    """The header, the clamp's cells and the peak current's measure, then the bench as it stands."""
+    lines = header(corner, models, params) + [".include cells.spice", PEAK]
     return "\n".join(lines) + "\n" + bench.replace("$ROOT", str(Path.cwd()))
 
 

@@ -517,12 +517,8 @@ def show(result: Result) -> None:
 
 
 def kit_header(corner: dict, models: Path) -> str:
-    """kit-clamp's header for the corner, without its cells and its peak measure."""
-    lines = kitclamp.run_deck(corner, models, "").splitlines()
-    extra = [".include cells.spice", kitclamp.PEAK]
-    if lines[-2:] != extra:
-        raise InputError("crenel/kitclamp.py", None, f"run_deck no longer ends with {extra}")
-    return "\n".join(lines[:-2]) + "\n"
+    """The corner's header, as kit-clamp writes it."""
+    return "\n".join(kitclamp.header(corner, models)) + "\n"
 
 
 def cpu_seconds() -> float:
