@@ -413,10 +413,12 @@ def test_row_without_limit_fails(tmp_path):
 
 
 def test_figure_without_limit_fails(tmp_path):
-    spec, spec_path = spec_of("crenel_rx")
-    fig = figure(spec, "hbm_pad_v")
-    with pytest.raises(InputError, match=rf"crenel_rx\.yaml:{fig['line']}: figure hbm_pad_v has no limit yet"):
-        datasheet.judge_figure(spec, fig, spec_path, {}, tmp_path / "values.csv", {}, "crenel_central")
+    # a binding limit still to come from a named run
+    spec_path = CASES / "spec_forms" / "crenel_x.yaml"
+    spec = read_spec(spec_path)
+    fig = figure(spec, "v_pad")
+    with pytest.raises(InputError, match=rf"crenel_x\.yaml:{fig['line']}: figure v_pad has no limit yet"):
+        datasheet.judge_figure(spec, fig, spec_path, {}, tmp_path / "values.csv", {}, "crenel")
 
 
 def test_unit_differing_from_spec_fails(tmp_path):
