@@ -87,40 +87,18 @@ def conditions_from_env() -> dict[str, str]:
     return found
 
 
-def parse_at(text: str) -> dict[str, str]:
-    given = {}
-    for part in filter(None, text.split(",")):
-        key, _, value = part.partition("=")
-        key = key.strip()
-        if key not in CONDITIONS or not value:
-            raise InputError("--at", None, f"'{part}' is not one of {', '.join(CONDITIONS)} with a value")
-        given[key] = checked("--at", key, value)
-    missing = [key for key in CONDITIONS if key not in given]
-    if missing:
-        raise InputError("--at", None, f"no {', '.join(missing)}")
-    return given
-
-
-def conditions_from_row(limits: Path, given: dict[str, str] | None) -> tuple[dict[str, str], str]:
-    """The conditions and where they came from: the row's at, or --at where the row lacks them."""
+def conditions_from_row(limits: Path) -> tuple[dict[str, str], str]:
+    """The conditions of the pads' HBM rows, and where they came from."""
     data = read_toml(limits)
     row = next((spec for spec in data.get("spec", []) if spec.get("name") == ROW), None)
     if row is None:
         raise InputError(limits, None, f"no [[spec]] named {ROW}")
     at = row.get("at", {})
-    found = {key: checked(f"{limits} ({ROW})", key, at[key]) for key in CONDITIONS if key in at}
-    missing = [key for key in CONDITIONS if key not in found]
-    if given is None:
-        if missing:
-            raise InputError(limits, None, f"{ROW} has no {', '.join(missing)} in its at; give them with --at")
-        return found, f"the at of {ROW} in {limits}"
-    differ = [key for key in found if spice_value(found[key]) != spice_value(given[key])]
-    if differ:
-        raise InputError("--at", None, f"{differ[0]} = {given[differ[0]]}, but {ROW} in {limits} "
-                                       f"gives {found[differ[0]]}")
-    if not missing:
-        return found, f"the at of {ROW} in {limits}"
-    return given, f"the command line (--at), because {ROW} in {limits} has no {', '.join(missing)}"
+    missing = [key for key in CONDITIONS if key not in at]
+    if missing:
+        raise InputError(limits, None, f"{ROW} has no {', '.join(missing)} in its at")
+    return ({key: checked(f"{limits} ({ROW})", key, at[key]) for key in CONDITIONS},
+            f"the at of {ROW} in {limits}")
 
 
 # netlist
@@ -613,7 +591,6 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--cell", help="the pad cell (bench mode)")
     ap.add_argument("--clamp", help=f"netlist with {CLAMP} (default {CLAMP_FILE} for --kit)")
     ap.add_argument("--pads", help="pad pins, comma-separated (default: the ports named pad*)")
-    ap.add_argument("--at", help=f"{','.join(k + '=VALUE' for k in CONDITIONS)}, where {ROW} lacks them")
     ap.add_argument("--limits", default=str(LIMITS))
     ap.add_argument("--run", default=str(RUN), help="run folder (--kit)")
     ap.add_argument("--report", default=str(OUT))
@@ -645,7 +622,7 @@ def main(argv: list[str]) -> int:
         return 0
 
     limits = Path(args.limits)
-    conditions, source = conditions_from_row(limits, parse_at(args.at) if args.at else None)
+    conditions, source = conditions_from_row(limits)
     netlist = Path(args.netlist) if args.netlist else kit_path(kitclamp.KIT_NETLIST)
     models = kit_path(kitclamp.KIT_MODELS)
     check_models(models)

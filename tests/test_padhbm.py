@@ -20,7 +20,7 @@ PLUS_IOVSS = padhbm.Zap("pad", "iovss", 1)
 
 
 def conditions() -> dict[str, str]:
-    return padhbm.conditions_from_row(ROOT / padhbm.LIMITS, None)[0]
+    return padhbm.conditions_from_row(ROOT / padhbm.LIMITS)[0]
 
 
 def value(key: str) -> float:
@@ -198,30 +198,21 @@ def test_bench_with_a_garbled_condition_fails(bench_env, monkeypatch, capsys, te
     assert "SIGNOFF_HBM_V" in capsys.readouterr().err
 
 
-def test_conditions_from_the_row_or_the_command_line():
-    full = ROOT / padhbm.LIMITS
-    given = ",".join(f"{key}={text}" for key, text in conditions().items())
-    found, source = padhbm.conditions_from_row(full, padhbm.parse_at(given))
-    assert found == conditions() and padhbm.ROW in source and "--at" not in source
+def test_conditions_from_the_row():
+    found, source = padhbm.conditions_from_row(ROOT / padhbm.LIMITS)
+    assert found == {"hbm_v": "2k", "hbm_c": "100p", "hbm_r": "1.5k", "hbm_l": "7.5u", "rail_r": "1"}
+    assert padhbm.ROW in source
 
-    bare = CASES / "padhbm_limits_bare.toml"
+
+def test_row_without_its_conditions_fails():
     with pytest.raises(InputError) as err:
-        padhbm.conditions_from_row(bare, None)
-    assert "hbm_v" in err.value.message and "--at" in err.value.message
-    found, source = padhbm.conditions_from_row(bare, padhbm.parse_at(given))
-    assert found == conditions() and "--at" in source
-
-
-def test_command_line_that_differs_from_the_row_fails():
-    other = dict(conditions(), hbm_v="4k")
-    with pytest.raises(InputError) as err:
-        padhbm.conditions_from_row(ROOT / padhbm.LIMITS, padhbm.parse_at(",".join(f"{k}={v}" for k, v in other.items())))
+        padhbm.conditions_from_row(CASES / "padhbm_limits_bare.toml")
     assert "hbm_v" in err.value.message
 
 
 def test_row_with_two_values_of_a_condition_fails():
     with pytest.raises(InputError) as err:
-        padhbm.conditions_from_row(CASES / "padhbm_limits_two.toml", None)
+        padhbm.conditions_from_row(CASES / "padhbm_limits_two.toml")
     assert "hbm_v" in err.value.message
 
 
