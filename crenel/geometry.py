@@ -1,0 +1,193 @@
+"""Antenna diode area and perimeter from a drawn rectangle, and their CDL parameters."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from crenel.errors import InputError
+
+GRID_NM = 5
+TOLERANCE = Decimal("1e-6")
+MODELS = ("dantenna", "dpantenna")
+PARAMETERS = ("w", "l", "a", "p", "m")
+REQUIRED = ("w", "l", "a", "p")
+
+# CDL values as the project writes them (1.26u, 608.4f). M is milli, as in SPICE.
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)")
+EXPONENT = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+
+
+def plain(value: Decimal) -> str:
+    text = format(value, "f")
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return text
+
+
+# rectangle
+
+def size_nm(size_um: Decimal, what: str, path: str | Path, line: int | None) -> int:
+    """One side in um as whole nm on the grid."""
+    nm = size_um * 1000
+    if nm <= 0:
+        raise InputError(path, line, f"{what} = {plain(size_um)} um is not a positive size")
+    if nm % GRID_NM != 0:
+        raise InputError(path, line, f"{what} = {plain(size_um)} um is off the {GRID_NM} nm grid")
+    return int(nm)
+
+
+def as_um(value: object, what: str, where: str) -> Decimal:
+    if isinstance(value, bool) or not isinstance(value, (int, float, str, Decimal)):
+        raise InputError(where, None, f"{what} = {value!r} is not a size in um")
+    try:
+        size = Decimal(str(value).strip())
+    except InvalidOperation:
+        size = None
+    if size is None or not size.is_finite():
+        raise InputError(where, None, f"{what} = {value!r} is not a number")
+    return size
+
+
+def rectangle_nm(width_um, length_um, where: str) -> tuple[int, int]:
+    return (size_nm(as_um(width_um, "w", where), "w", where, None),
+            size_nm(as_um(length_um, "l", where), "l", where, None))
+
+
+def area_perimeter(width_um, length_um, *, where: str = "rectangle") -> tuple[float, float]:
+    """(area in um2, perimeter in um) of a w x l rectangle drawn on the 5 nm grid."""
+    width, length = rectangle_nm(width_um, length_um, where)
+    return width * length / 1e6, 2 * (width + length) / 1e3
+
+
+def cdl_parameters(width_um, length_um, *, where: str = "rectangle") -> str:
+    """'w=1.26u l=27.78u a=35.0028p p=58.08u' for a diode drawn as one w x l rectangle."""
+    width, length = rectangle_nm(width_um, length_um, where)
+    area = width * length
+    if area >= 10**6:
+        area_text = plain(Decimal(area).scaleb(-6)) + "p"
+    else:
+        area_text = plain(Decimal(area).scaleb(-3)) + "f"
+    return (f"w={plain(Decimal(width).scaleb(-3))}u l={plain(Decimal(length).scaleb(-3))}u "
+            f"a={area_text} p={plain(Decimal(2 * (width + length)).scaleb(-3))}u")
+
+
+# CDL reader
+
+def cdl_value(text: str, path: str | Path, line: int | None) -> Decimal:
+    """A CDL value in SI units, exactly."""
+    m = NUMBER.fullmatch(text.strip().lower())
+    if not m:
+        raise InputError(path, line, f"'{text}' is not a number with one of the suffixes f p n u m")
+    return Decimal(m.group(1)).scaleb(EXPONENT[m.group(2)])
+
+
+@dataclass
+class Diode:
+    path: str
+    line: int
+    name: str
+    model: str
+    nodes: tuple[str, ...]
+    texts: dict[str, str] = field(default_factory=dict)
+    values: dict[str, Decimal] = field(default_factory=dict)
+
+    @property
+    def where(self) -> str:
+        return f"{self.path}:{self.line}"
+
+
+def read_diode(text: str, path: str | Path = "cdl", line: int = 1) -> Diode | None:
+    """The dantenna or dpantenna element on one joined CDL line, or None for any other line."""
+    words = re.sub(r"\s*=\s*", "=", text.strip()).split()
+    if not words or words[0].startswith((".", "*")):
+        return None
+    name, rest = words[0], words[1:]
+    positional = []
+    while rest and "=" not in rest[0]:
+        word = rest.pop(0)
+        if word != "/":
+            positional.append(word)
+    model = positional[-1].lower() if positional else ""
+    if model not in MODELS:
+        if name[0] in "dD":
+            raise InputError(path, line, f"{name}: model '{model}' is not one of {', '.join(MODELS)}")
+        return None
+    nodes = tuple(positional[:-1])
+    if len(nodes) != 2:
+        raise InputError(path, line, f"{name}: {model} takes two nodes, not {len(nodes)}")
+
+    diode = Diode(str(path), line, name, model, nodes)
+    for word in rest:
+        key, _, value = word.partition("=")
+        key = key.lower()
+        if not key or not value:
+            raise InputError(path, line, f"{name}: '{word}' is not a parameter")
+        if key not in PARAMETERS:
+            raise InputError(path, line, f"{name}: {model} has no parameter {key}")
+        if key in diode.texts:
+            raise InputError(path, line, f"{name}: {key} is given twice")
+        diode.texts[key] = value
+        diode.values[key] = cdl_value(value, path, line)
+    return diode
+
+
+def cdl_lines(path: str | Path) -> list[tuple[int, str]]:
+    """(line number, text) of a CDL with '+' continuations joined and comments dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, None, "no such file")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeError) as err:
+        raise InputError(path, None, f"cannot read: {err}") from None
+
+    out: list[tuple[int, str]] = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise InputError(path, number, "continuation with no line before it")
+            out[-1] = (out[-1][0], f"{out[-1][1]} {line[1:].strip()}")
+        else:
+            out.append((number, line))
+    return out
+
+
+def cdl_diodes(path: str | Path) -> list[Diode]:
+    """Every dantenna and dpantenna element of a CDL file."""
+    found = []
+    for number, line in cdl_lines(path):
+        diode = read_diode(line, path, number)
+        if diode is not None:
+            found.append(diode)
+    return found
+
+
+# agreement
+
+def agrees(given: Decimal, expected: Decimal) -> bool:
+    return abs(given - expected) <= TOLERANCE * abs(expected)
+
+
+def problems(diode: Diode) -> list[str]:
+    """What is missing from a diode, or where its a and p disagree with its w and l."""
+    missing = [key for key in REQUIRED if key not in diode.values]
+    if missing:
+        return [f"{diode.where}: {diode.name} has no {key}" for key in missing]
+
+    width = size_nm(diode.values["w"].scaleb(6), "w", diode.path, diode.line)
+    length = size_nm(diode.values["l"].scaleb(6), "l", diode.path, diode.line)
+    expected = {"a": Decimal(width * length).scaleb(-18), "p": Decimal(2 * (width + length)).scaleb(-9)}
+    found = []
+    for key, value in expected.items():
+        if not agrees(diode.values[key], value):
+            unit = "um2" if key == "a" else "um"
+            scale = 12 if key == "a" else 6
+            found.append(f"{diode.where}: {diode.name} {key}={diode.texts[key]} is "
+                         f"{plain(diode.values[key].scaleb(scale))} {unit}, but w x l gives "
+                         f"{plain(value.scaleb(scale))} {unit}")
+    return found
