@@ -19,7 +19,10 @@ COMMANDS = {
     "check-em": ("crenel.checks.em", "judge the drawn current paths against the process's current densities"),
     "route-test": ("crenel.route", "route the ring cells' core-side pins to a small core in OpenROAD"),
     "kit-clamp": ("crenel.kitclamp", "run the clamp of the kit's sg13g2_IOPadIOVdd on the clamp33 ESD bench"),
+    "lv-oxide": ("crenel.soa", "the largest voltage across a thin-oxide device at a bench's operating point"),
     "pad-hbm": ("crenel.padhbm", "zap each pad pin of a pad cell from an HBM source, crenel_clamp33 on its rails"),
+    "link-eye": ("crenel.link:eye_main", "print a receiver PRBS run's errors, eye, delays, swing and currents"),
+    "link-rate": ("crenel.link:rate_main", "find a receiver's highest passing rate by bisection over PRBS runs"),
 }
 
 
@@ -38,9 +41,10 @@ def main(argv: list[str] | None = None) -> int:
     if name not in COMMANDS:
         print(f"crenel: unknown command '{name}'\n{usage()}", file=sys.stderr)
         return 2
-    module = importlib.import_module(COMMANDS[name][0])
+    module, _, function = COMMANDS[name][0].partition(":")
+    command = getattr(importlib.import_module(module), function or "main")
     try:
-        return int(module.main(rest) or 0)
+        return int(command(rest) or 0)
     except InputError as err:
         print(f"crenel {name}: {err}", file=sys.stderr)
         return 2
