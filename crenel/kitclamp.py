@@ -93,9 +93,10 @@ def parse_instance(path: Path, number: int, text: str) -> Instance:
     return Instance(positional[0], tuple(positional[1:-1]), positional[-1], params, number, text)
 
 
-def read_subckts(path: Path, passive=None) -> dict[str, Subckt]:
+def read_subckts(path: Path, passive=None, others=None) -> dict[str, Subckt]:
     """Subcircuits by name, the first of two with one name as ngspice keeps it. Only X
-    lines are taken, and R and C lines too where passive(path, number, text) parses them."""
+    lines are taken, R and C lines too where passive(path, number, text) parses them, and
+    any other element line where others(path, number, text) does."""
     physical = path.read_text(errors="replace").splitlines() if path.is_file() else []
     subckts: dict[str, Subckt] = {}
     current: Subckt | None = None
@@ -119,6 +120,8 @@ def read_subckts(path: Path, passive=None) -> dict[str, Subckt]:
                 current.instances.append(parse_instance(path, number, text))
             elif passive is not None and word[0] in "rc":
                 current.instances.append(passive(path, number, text))
+            elif others is not None:
+                current.instances.append(others(path, number, text))
             else:
                 kinds = "an instance, R or C line" if passive is not None else "an instance"
                 raise InputError(path, number, f"{current.name}: not {kinds}: {text}")

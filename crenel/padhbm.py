@@ -128,8 +128,9 @@ class Device:
     source: Instance
 
 
+TAPS = ("ptap1", "ntap1")
 KINDS = {**{name: ("mos", 4) for name in MOS}, **{name: ("res", 3) for name in RESISTORS},
-         **{name: ("diode", 2) for name in DIODES}}
+         **{name: ("diode", 2) for name in DIODES}, **{name: ("tap", 2) for name in TAPS}}
 
 
 def flatten(path: Path, subckts: dict[str, Subckt], cell: str) -> list[Device]:
@@ -221,13 +222,25 @@ class Diode:
 
 
 def forward_diode(path: Path, device: Device) -> Diode:
+    """The forward model of an antenna diode, sized by the netlist's a and p where it gives
+    both (crenel's CDL does), else by w and l (the kit's netlist)."""
     inst = device.source
-    w, l = kitclamp.um(path, inst, "w"), kitclamp.um(path, inst, "l")
     m = spice_value(inst.params.get("m", "1"))
     if m is None or m <= 0:
         raise InputError(path, inst.line, f"{inst.name}: m={inst.params['m']} is not a count")
+    if "a" in inst.params and "p" in inst.params:
+        area, perimeter = spice_value(inst.params["a"]), spice_value(inst.params["p"])
+        if area is None or perimeter is None or not area > 0 or not perimeter > 0:
+            raise InputError(path, inst.line, f"{inst.name}: a={inst.params['a']} p={inst.params['p']} "
+                                              "is not an area and a perimeter")
+        area_um2, pj_um = area * 1e12, perimeter * 1e6
+    elif "a" in inst.params or "p" in inst.params:
+        raise InputError(path, inst.line, f"{inst.name}: gives one of a and p without the other")
+    else:
+        w, l = kitclamp.um(path, inst, "w"), kitclamp.um(path, inst, "l")
+        area_um2, pj_um = w * l, 2 * (w + l)
     return Diode(device.path, device.target, FORWARD[device.target], device.nets[0], device.nets[1],
-                 w * l * m, 2 * (w + l) * m)
+                 area_um2 * m, pj_um * m)
 
 
 @dataclass
@@ -328,7 +341,7 @@ def device_line(device: Device, diodes: dict[str, Diode]) -> str:
         diode = diodes[device.path]
         return f"D{name} {nets} {diode.model} area={diode.area_um2:.6g} pj={diode.pj_um:.6g}"
     params = " ".join(f"{k}={v}" for k, v in device.source.params.items())
-    letter = "X" if device.kind in ("mos", "res", "diode") else device.kind.upper()
+    letter = "X" if device.kind in ("mos", "res", "diode", "tap") else device.kind.upper()
     return f"{letter}{name} {nets} {device.target} {params}".rstrip()
 
 

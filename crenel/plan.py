@@ -17,7 +17,8 @@ Transcribed from the plan ('Crenel: architecture'):
   `check-em`, `check-esd`, `geometry`, `datasheet`, `liberty`).
 - 'Benches': the kit pad's HBM run (`kitpad_hbm`), whose figures are the
   binding limits of the pads' HBM rows.
-- 'Order of work': the step that builds each item.
+- 'Order of work': the step that builds each item, and step 13's next release
+  (`crenel_lvds_tx`, `hbt_pads`, `term_matching_mc`).
 - The design review's second-round findings S1 to S5 (doc/design_review.rst):
   each rule they add to a part not built yet, as a case of that part.
 
@@ -35,6 +36,8 @@ An item exists when its rule finds it in the repository:
 - `geometry`: `crenel/geometry.py`; `datasheet`: `crenel/datasheet.py`;
 - `liberty`: at least one file `lib/crenel_core_*.lib`.
 - `klayout-only-path`: `crenel/draw_klayout.py`.
+- `hbt_pads`: a generator `crenel/cells/crenel_hbt_*.py`; `term_matching_mc`:
+  its bench, `benches/term100_mc.sp`.
 - `kitpad_hbm`: the binding HBM rows of crenel_rx and crenel_tx in
   `signoff/crenel_central.limits.toml`, which `crenel spec` writes only once
   the specs give their limits as numbers;
@@ -52,7 +55,9 @@ spaces, the reason), and `#` comment lines.  Its key kinds:
   plan's configurations (or `CONFIG-VARIANT`, or a pattern with `*`), CHECK
   one of the checks of that configuration's kind;
 - `crenel-own:CHECK:ITEM`: the project's own key, CHECK one of the own checks
-  of the plan (as in `crenel-own:lvs-klayout:diode_perimeter`).
+  of the plan (as in `crenel-own:lvs-klayout:diode_perimeter`), or
+  `bench-conditions` for a condition that a bench needs and its locked rows
+  do not hold.
 """
 from __future__ import annotations
 
@@ -240,6 +245,12 @@ PLAN: tuple[Item, ...] = (
     _case("klayout-only-path", 1,
           "the whole-cell klayout.db drawing path, taken and reported when PDKMaster cannot be installed",
           Files("crenel/draw_klayout.py")),
+    # 'Order of work', step 13: the next release
+    _cell("crenel_lvds_tx", 13, "ring cell: LVDS-style driver pad"),
+    _case("hbt_pads", 13, "HBT current-mode receiver and driver pads",
+          Files("crenel/cells/crenel_hbt_*.py")),
+    _case("term_matching_mc", 13, "Monte Carlo of the termination's leg matching",
+          Files("benches/term100_mc.sp")),
     # Design review, findings S1 to S5: rules for parts not built yet
     _case("review2_tx_every_corner", 8,
           "crenel_tx at 1.25 Gb/s judged at every corner and temperature: errors 0 and a "
@@ -296,7 +307,7 @@ CHECKS = {
 # The project's own checks of the plan, for keys `crenel-own:CHECK:ITEM`.
 OWN_KEY = "crenel-own"
 OWN_CHECKS = ("lvs-klayout", "check-oxide", "check-guards", "check-em", "check-esd", "frame",
-              "lef-rails", "lef-site", "ring", "datasheet", "abut", "route-test")
+              "lef-rails", "lef-site", "ring", "datasheet", "abut", "route-test", "bench-conditions")
 
 
 # --- signoff/pending -------------------------------------------------------

@@ -79,7 +79,7 @@ def test_plan_keys_are_unique_and_of_known_kinds():
     keys = [it.key for it in plan.PLAN]
     assert len(keys) == len(set(keys))
     assert {it.kind for it in plan.PLAN} <= set(plan.KINDS)
-    assert all(1 <= it.step <= 12 for it in plan.PLAN)
+    assert all(1 <= it.step <= 13 for it in plan.PLAN)
 
 
 def test_plan_holds_the_named_items():
