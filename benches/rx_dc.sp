@@ -12,8 +12,8 @@ Viovss iovss 0 dc 0
 Vvdd vdd 0 dc {vsup}
 Vvss vss 0 dc 0
 Ven en 0 dc {vsup}
-Vtx ib_tx 0 dc 1.2
-Vcore ib_core 0 dc 1.2
+Vtx ib_tx 0 dc {vsup}
+Vcore ib_core 0 dc {vsup}
 Vcm vcm 0 dc {in_vcm}
 Ip 0 feed dc {idiff}
 Vmeas feed padp dc 0

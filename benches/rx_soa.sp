@@ -21,8 +21,8 @@ Viovss iovss 0 dc 0
 Vvdd vdd 0 dc {vcore}
 Vvss vss 0 dc 0
 Ven en 0 dc {ven}
-Vtx ib_tx 0 dc 1.2
-Vcore ib_core 0 dc 1.2
+Vtx ib_tx 0 dc {vsup}
+Vcore ib_core 0 dc {vsup}
 Vp padp 0 dc {padp_v}
 Vn padn 0 dc {padn_v}
 

@@ -59,7 +59,8 @@ def setting_lines(text: str) -> list[tuple[int, str]]:
 def deck_problems(path: Path, conditions: dict) -> list[str]:
     """Every parameter of the rows that the deck never uses as {NAME}, and every value of
     theirs that the deck writes as a literal.  A condition of 0 is not looked for, since
-    every source rests at 0."""
+    every source rests at 0, nor one that is a bare parameter name (in_vcm = vddio), since
+    the deck must use that parameter for what it names."""
     if not path.is_file():
         raise InputError(path, None, "no such bench deck")
     text = path.read_text(errors="replace")
@@ -77,7 +78,7 @@ def deck_problems(path: Path, conditions: dict) -> list[str]:
             if number is not None:
                 if number != 0:
                     numbers.append((name, item, float(number)))
-            else:
+            elif not re.fullmatch(r"[a-z_]\w*", str(item).strip(), re.IGNORECASE):
                 expressions.append((name, item, re.sub(r"[\s{}]", "", str(item)).lower()))
     for line_number, line in setting_lines(text):
         bare = re.sub(r"[\s{}]", "", line).lower()

@@ -92,7 +92,9 @@ class Kit:
 
 # values.csv
 
-def read_values(path: Path) -> list[Value]:
+def read_values(path: Path, undrawn: tuple[str, ...] = ()) -> list[Value]:
+    """The values of a run on the extracted layout. A row whose name starts with one of the
+    prefixes in `undrawn` belongs to a cell with no layout yet: its schematic values are left out."""
     path = Path(path)
     if not path.is_file():
         raise InputError(path, None, "no values: run signoff first (make signoff)")
@@ -129,6 +131,8 @@ def read_values(path: Path) -> list[Value]:
             raise InputError(path, n, f"unparsed row {row}: value '{number}' is no number") from None
         if not math.isfinite(value):
             raise InputError(path, n, f"unparsed row {row}: value '{number}' is not finite")
+        if netlist == "schematic" and row.startswith(tuple(f"{p}_" for p in undrawn)):
+            continue
         if netlist != "layout":
             raise InputError(path, n, f"row {row} was simulated on the {netlist or 'unnamed'} "
                                       "netlist, not the extracted layout")
@@ -498,6 +502,12 @@ def config_of(path: Path) -> tuple[str, list[str]]:
     return data.get("name", path.stem), cells
 
 
+def undrawn_cells(path: Path) -> set[str]:
+    """The cells of a configuration that it gives no layout yet ([[cell]] with layout = "")."""
+    data = tomllib.loads(path.read_text(encoding="utf-8"))
+    return {c.get("name") for c in data.get("cell", []) if c.get("layout") == ""}
+
+
 def _git(*args: str) -> str:
     try:
         done = subprocess.run(["git", *args], capture_output=True, text=True, check=True)
@@ -660,16 +670,27 @@ def main(argv: list[str]) -> int:
         if cell not in listed:
             raise InputError(args.config, None, f"cell {cell} is not in its [library] cells")
     # A layout with no spec of its own (crenel_abut) is a test of others and has no page.
-    cells = args.cells or [c for c in listed if (args.specs / f"{c}.yaml").is_file()]
+    undrawn = undrawn_cells(args.config)
+    for cell in args.cells:
+        if cell in undrawn:
+            raise InputError(args.config, None, f"{cell} has no layout yet, so it has no page")
+    cells = args.cells or [c for c in listed if (args.specs / f"{c}.yaml").is_file() and c not in undrawn]
     run = read_run(args.config)
     for cell in sorted(set(listed) - set(cells)):
-        if not args.cells:
+        if args.cells:
+            continue
+        if cell in undrawn:
+            print(f"crenel datasheet: {cell} has no layout yet, so it has no page; its rows are held to "
+                  "the schematic", file=sys.stderr)
+        else:
             print(f"crenel datasheet: {cell} has no spec ({args.specs / f'{cell}.yaml'}), so it has no page",
                   file=sys.stderr)
     if not cells:
         print(f"crenel datasheet: {args.config} lists no cell with a spec, so it has no page", file=sys.stderr)
         return 0
-    values = read_values(run.values)
+    shorts = tuple(read_spec(args.specs / f"{c}.yaml")["short"] for c in sorted(undrawn)
+                   if (args.specs / f"{c}.yaml").is_file())
+    values = read_values(run.values, shorts)
     pending = pending_reasons(args.pending)
     out = CHECK_OUT if args.check else args.out
     problems = []

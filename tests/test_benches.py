@@ -77,3 +77,13 @@ def test_project_benches_take_their_conditions_as_parameters():
             checked += bool(conditions[bench])
     assert problems == []
     assert checked >= 8
+
+
+def test_a_condition_naming_a_parameter_is_not_a_literal():
+    # in_vcm = vddio names the corner's parameter, which the deck must use for the supply
+    conditions = {"in_vcm": [1.5, "vddio"]}
+    assert deck_problems(CASES / "bench_conditions_named.sp", conditions) == []
+    # a value past the bare name is still looked for
+    problems = deck_problems(CASES / "bench_conditions_named.sp", {"in_vcm": ["vddio-0.3"], "x": "vddio"})
+    assert any("never uses {x}" in p for p in problems)
+    assert not any("literal" in p for p in problems)

@@ -319,6 +319,27 @@ def test_garbled_values_fail(tmp_path, lines, message):
         term100_page(tmp_path, lines())
 
 
+SCHEMATIC_RX = "rx_rterm_ohm,typ idiff=3.5m in_vcm=1.2 temp=27,98.91,ohm,schematic"
+
+
+@pytest.mark.parametrize("undrawn", [("rx",), ("rx", "tx")])
+def test_schematic_rows_of_an_undrawn_cell_are_left_out(tmp_path, undrawn):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(fixture_lines() + [SCHEMATIC_RX]) + "\n")
+    values = datasheet.read_values(path, undrawn)
+    assert len(values) == len(fixture_lines()) - 1
+    assert not [v for v in values if v.row.startswith("rx_")]
+
+
+@pytest.mark.parametrize("undrawn", [(), ("term100",), ("r",)])
+def test_schematic_rows_of_a_drawn_cell_fail(tmp_path, undrawn):
+    # a prefix matches whole names only: "r" is no short of rx_rterm_ohm
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(fixture_lines() + [SCHEMATIC_RX]) + "\n")
+    with pytest.raises(InputError, match="row rx_rterm_ohm was simulated on the schematic netlist"):
+        datasheet.read_values(path, undrawn)
+
+
 def test_absent_temperature_fails(tmp_path):
     lines = [ln for ln in fixture_lines()
              if not ln.startswith("term100_rdiff_ohm,") or "temp=125" not in ln.split(",")[1].split()]
