@@ -140,6 +140,22 @@ def test_secondary_diode_behind_a_resistor_is_replaced_in_the_deck(tmp_path):
     assert "Rfloat_p2c p2c 0 1g" in lines
 
 
+def test_diodes_sized_by_a_and_p_where_given():
+    pad = padhbm.read_pad(CASES / "padhbm_ap.sp", "padhbm_ap", None)
+    sizes = {d.path: (d.area_um2, d.pj_um) for d in pad.diodes}
+    # three 1.26 x 27.78 um stripes; the second diode's a and p, not its w and l
+    assert sizes["xdpad"] == (pytest.approx(3 * 35.0028), pytest.approx(3 * 58.08))
+    assert sizes["xdvdd"] == (pytest.approx(2.0), pytest.approx(6.0))
+    # the tie stays the kit's, and the diode's anode is on its net
+    assert [d.nets for d in pad.devices if d.kind == "tap"] == [("iovss", "sub")]
+    assert pad.diodes[0].anode == "sub"
+
+
+def test_a_diode_with_a_and_no_p_fails():
+    with pytest.raises(InputError, match=r"padhbm_a_only.sp:3: XDPAD: gives one of a and p without the other"):
+        padhbm.read_pad(CASES / "padhbm_a_only.sp", "padhbm_a_only", None)
+
+
 def test_missing_netlist_fails_naming_it(bench_env, capsys):
     absent = bench_env / "absent.sp"
     assert cli.main(["pad-hbm", "--bench", "--netlist", str(absent), "--cell", "x", "--clamp", str(CLAMP)]) == 2
