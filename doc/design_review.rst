@@ -12,10 +12,14 @@ The figures in the failing-case column are the review's, from the finding of
 the same number. A ``todo:`` key leaves ``signoff/pending`` when its item is
 built, and the row here is updated in the same commit.
 
-The review graded R1 to R10, R14 to R18 and R22 as serious, and R19 and R23
-as minor. It gave no grade to S1 to S5, R11 to R13, R20 and R21, so the grades
-given to those rows are the project's, not the review's. The review's R24 to
-R30 are about parts not built yet and have no rows here yet.
+The review graded R1 to R10, R14 to R18, R22 and R31 to R35 as serious, and
+R19, R23 and R30 as minor. It gave no grade to S1 to S5, R11 to R13, R20 and
+R21, so the grades given to those rows are the project's, not the review's.
+The review's R24 to R29 have no rows here yet.
+
+crenel_rx's figures below are from its schematic (cdl/crenel_rx.cdl), held to
+the locked rows by signoff's ``ROW/schematic`` items in the crenel_central run
+of 3081fa5, before the cell is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +379,72 @@ R30 are about parts not built yet and have no rows here yet.
        crenel pin routed from a small core with no violation.
        ``tests/test_route.py``: a copy of the LEFs with its pins under the
        OBS fails with DRT-0073.
+   * - R30. The receiver's delay margin is thin before layout
+     - A study receiver met every row but reached 373 ps of delay at
+       ``slow``, 125 C, at the ``vddio`` - 0.3 V common mode, against 400 ps.
+     - minor
+     - crenel_rx's circuit is proven on its schematic at every corner before
+       it is drawn. It already has a gain stage on ``vdd`` (a thin-oxide CML
+       pair behind the summing nodes), the lever the review named.
+     - ``crenel_central:spec:rx_delay_rise_ps/schematic`` and
+       ``rx_delay_fall_ps/schematic``: at most 307.5 ps (``slow``, 125 C,
+       2.7 V common mode). On the extracted layout pending under
+       ``todo:cell:crenel_rx`` (step 7, third part).
+   * - R31. A pad cell that taps the substrate from both grounds fails LVS
+     - sg13g2_IOPadIn ties a ``ptap1`` to ``vss`` and another to ``iovss``,
+       and signoff's lvs stops with "the ports iovss and vss are shorted".
+     - serious
+     - In a crenel cell only ``iovss`` taps the substrate. crenel_rx's ties
+       (``RTPP``, ``RTPN``) join ``iovss`` to the substrate net ``sub``, and
+       every NMOS on the ``vss`` side has ``sub`` as its body; no ``ptap1``
+       is on ``vss``.
+     - ``cdl/crenel_rx.cdl``. signoff's lvs of crenel_rx comes with its
+       layout, step 7, third part (``todo:cell:crenel_rx``). crenel_abut's
+       lvs stays on its ``tool:`` row.
+   * - R32. Thin oxide behind the first stage is unbounded with the bias off
+     - At ``fast``, 125 C, with ``en`` low, every first-stage output sits at
+       3.6 V and a thin-oxide gate behind it sees 12 to 16 MV/cm.
+     - serious
+     - No thin-oxide device of crenel_rx has a terminal on a first-stage
+       node. The thin-oxide devices sit on the summing diodes, the CML stage
+       and its tail mirror, whose nodes stay below ``vdd`` or a diode drop.
+       Rows ``rx_lv_oxide_v`` and ``tx_lv_oxide_v`` on the DC benches
+       ``rx_soa`` and ``tx_soa``.
+     - ``rx_lv_oxide_v/schematic``: at most 1.3173 V over 16 states at 18
+       points (``crenel lv-oxide``, ``crenel/soa.py``).
+       ``tests/test_rx.py``: a stand-in with a thin gate on a first-stage
+       output reads 3.3 V with the bias off and 2.8 V with it on, and fails
+       the row. ``tx_soa`` comes with crenel_tx (step 8).
+   * - R33. The pad-net rule as written fails the kit's own pad
+     - A primary ``dantenna`` joins ``padp`` to ``iovss``, so a search
+       through diodes makes ``iovss`` a pad net and fails a thin-oxide NMOS
+       with its body on ``iovss``, and sg13g2_IOPadIn as well.
+     - serious
+     - The search for pad nets stops at the four supply nets, and a body on a
+       supply net is no terminal on a pad net.
+     - ``crenel pad-hbm`` stops at the rails (``crenel/padhbm.py``,
+       ``pad_nets``). check-oxide's cases, the kit's pad among them, come
+       with step 7, second part (``todo:case:check-oxide``).
+   * - R34. The kit's isolbox PCell makes one CDL fail one LVS engine
+     - The PCell's ``Recog.diode`` and "isolbox" text make the kit's KLayout
+       LVS extract an isolbox device that signoff's lvs has no counterpart
+       for.
+     - serious
+     - The isolation box is drawn as layers. crenel_rx's CDL gives the tail
+       mirror's isolated p-well its own net ``tw``, tied to ``ts`` by a
+       ``ptap1``, and the box's well its ``ntap1`` to ``iovdd``.
+     - The trial under both engines and the fault ``tail_out_of_box`` come
+       with the layout, step 7, third part (``todo:fault:tail_out_of_box``).
+   * - R35. Second simulations out of the budget; no rate check at the top
+     - A UI/100 rerun, a fifth-step run and a run above the found rate came
+       with each target-rate bench and were on no budget line, and at
+       4.0 Gb/s there is no list step above the found rate.
+     - serious
+     - One run at UI/125 at the found rate serves the step check, the
+       delay's second simulation and the rate check, with the next list step
+       failing where there is one. The heavy runs' CPU is measured from
+       ngspice's own count.
+     - ``tests/test_rx.py::test_ui125_run_at_the_found_rate``: at 4.0 Gb/s,
+       ``typ``, 27 C, eye 0.9265 against 0.9264 UI and delays 155.4 against
+       155.1 ps, both passing; 4.0 is the list's top. The bench CPU lines
+       of ``.ci/run`` (``crenel/runstats.py``).

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FINDINGS = [f"R{n}" for n in range(1, 24)] + [f"S{n}" for n in range(1, 6)]
+FINDINGS = [f"R{n}" for n in (*range(1, 24), *range(30, 36))] + [f"S{n}" for n in range(1, 6)]
 COLUMNS = 5
 
 
