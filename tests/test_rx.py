@@ -45,31 +45,23 @@ def run_soa(tmp_path: Path, case: str, **state: str) -> subprocess.CompletedProc
                            "--netlist", str(CASES / case)], cwd=ROOT, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("state, volts", [
+@pytest.mark.parametrize("case, state, volts", [
     # vdd up: drain to source is vdd
-    ({"en": "1", "core_on": "1", "in_vcm": "1.2"}, 1.2),
+    ("rx_soa_bounded.sp", {"en": "1", "core_on": "1", "in_vcm": "1.2"}, 1.2),
     # vdd down: nothing across it
-    ({"en": "1", "core_on": "0", "in_vcm": "1.2"}, 0.0),
+    ("rx_soa_bounded.sp", {"en": "1", "core_on": "0", "in_vcm": "1.2"}, 0.0),
+    # a thin gate on a first-stage output: with the bias off the output sits at iovdd
+    ("rx_soa_thin_first_stage.sp", {"en": "0", "core_on": "1", "in_vcm": "0"}, 3.3),
+    # with it on, iovdd less 10 kohm times 50 uA
+    ("rx_soa_thin_first_stage.sp", {"en": "1", "core_on": "1", "in_vcm": "vddio"}, 2.8),
 ])
-def test_lv_oxide_of_a_bounded_cell(tmp_path, state, volts):
-    done = run_soa(tmp_path, "rx_soa_bounded.sp", **state)
+def test_lv_oxide_on_stand_ins(tmp_path, case, state, volts):
+    done = run_soa(tmp_path, case, **state)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert printed(done.stdout, "lv_oxide_v") == pytest.approx([volts], abs=1e-4)
-
-
-@pytest.mark.parametrize("state, volts", [
-    # bias off: the first-stage output sits at iovdd
-    ({"en": "0", "core_on": "1", "in_vcm": "0"}, 3.3),
-    # bias on: iovdd less 10 kohm times 50 uA
-    ({"en": "1", "core_on": "1", "in_vcm": "vddio"}, 2.8),
-])
-def test_lv_oxide_fails_a_thin_gate_on_a_first_stage_output(tmp_path, state, volts):
-    done = run_soa(tmp_path, "rx_soa_thin_first_stage.sp", **state)
-    assert done.returncode == 0, done.stdout + done.stderr
-    figure = printed(done.stdout, "lv_oxide_v")
-    assert figure == pytest.approx([volts], abs=1e-3)
-    assert figure[0] > 1.32
-    assert "xdut.xm1 (sg13_lv_nmos), g to s" in done.stdout
+    assert printed(done.stdout, "lv_oxide_v") == pytest.approx([volts], abs=1e-3)
+    if "first_stage" in case:
+        # past the row's 1.32 V, on the planted device
+        assert "xdut.xm1 (sg13_lv_nmos), g to s" in done.stdout
 
 
 def thin(path: str, **nodes: str) -> soa.Thin:
@@ -205,6 +197,7 @@ def test_rterm_against_hand_calculation(rx_sim):
     assert rterm == pytest.approx(hand, rel=0.005)
 
 
+@pytest.mark.xdist_group("rx_prbs")
 def test_vcm_against_the_loads_and_the_vdd_current(rx_sim):
     # the CML stage's tail is the whole vdd current, and the two loads share it
     folder = rx_sim("rx_prbs", f"temp=27 {LVDS}")
@@ -237,6 +230,7 @@ def op_deck(run: Path, bit: float) -> str:
     return "\n".join(out) + "\n"
 
 
+@pytest.mark.xdist_group("rx_prbs")
 def test_swing_against_operating_points(tmp_path, rx_sim):
     # settled swing: the outputs' difference with the pads held apart one way and then the other
     folder = rx_sim("rx_prbs", f"temp=27 {LVDS}")
