@@ -7,6 +7,8 @@ RTPP iovss sub ptap1 A=320p P=320u R=1.53
 RTPN iovss sub ptap1 A=320p P=320u R=1.53
 RTNP iovdd nwd ntap1 A=320p P=320u R=1.53
 RTNN iovdd nwd ntap1 A=320p P=320u R=1.53
+RTGN iovss sub ptap1 A=60p P=120u R=5.44
+RTGS iovss sub ptap1 A=20p P=40u R=16.3
 RTNS iovdd nws ntap1 A=40p P=80u R=8.17
 RTSP sp nwp ntap1 A=40p P=80u R=8.17
 RTW ts tw ptap1 A=4p P=20u R=40.8
