@@ -11,9 +11,10 @@ Built so far: `crenel_term100`, the 100 ohm differential termination with a
 centre tap (a 14 um ring slice), and `crenel_ibias`, the current reference
 that feeds the pads and converters (three 100 uA outputs that follow rppd, an
 enable at `vdd` levels, 21 um wide), and `crenel_clamp33`, the RC-triggered
-`iovdd`-`iovss` rail clamp (a 2016 um HV NMOS, 28 um wide). Every cell's
-specification is written in `specs/`;
-what is not built or not yet measured is on the pending list,
+`iovdd`-`iovss` rail clamp (a 2016 um HV NMOS, 28 um wide). The receiver
+pad `crenel_rx` stands as a circuit (`cdl/crenel_rx.cdl`) that meets its rows
+on the schematic; it is not drawn yet. Every cell's specification is written
+in `specs/`; what is not built or not yet measured is on the pending list,
 `signoff/pending`, with its reason.
 
 ## Set-up and use
@@ -33,10 +34,13 @@ Debian packages it uses.
 ## Sign-off
 
 `signoff run signoff/crenel_central.toml` judges the central cells
-(crenel_term100, crenel_ibias and crenel_clamp33 so far; crenel_rx and
-crenel_tx join it as they are drawn): the kit's DRC, LVS, extraction, the
+(crenel_term100, crenel_ibias, crenel_clamp33 and crenel_rx so far;
+crenel_tx joins it when it is drawn): the kit's DRC, LVS, extraction, the
 LEF abstracts, the specification rows on the extracted netlists at every corner
-and temperature, and the committed views against rebuilt ones.
+and temperature, and the committed views against rebuilt ones. crenel_rx is
+listed with no layout, so signoff holds each of its rows to the schematic
+(the item `ROW/schematic`) and the row itself stays pending until the cell is
+drawn.
 `signoff/crenel.toml` holds `crenel_abut`, the other ring cells and the
 demonstrator; of these only `crenel_abut` is drawn yet, so its run judges that
 cell's DRC and the others' specification rows, each on the pending list. `make` and `make test` run the central cells first and the
@@ -166,8 +170,50 @@ reaches through wires and resistors.
 also checks each zap at a step four times finer). Its worst figures are the
 binding limits of the `hbm_pad_v` and `hbm_gate_v` rows of crenel_rx and
 crenel_tx, so that our pads are held to be no worse than the kit's, and the
-rows' `about` names that run. crenel_rx and crenel_tx will run the same
-command as their signoff bench.
+rows' `about` names that run. crenel_rx runs the same command as its bench
+`rx_hbm` (crenel_tx will too), with each diode's forward model sized by the
+CDL's `a` and `p`.
+
+## The receiver pad
+
+crenel_rx terminates the pair in 100 ohm with a centre tap on `vcm`, clamps
+each pad with three 1.26 x 27.78 um diodes to each rail and a 590 ohm
+secondary rppd with small diodes, and receives with a complementary first
+stage on `iovdd`. Below `vref` (0.6 of `iovdd`) a switch hands the 400 uA
+tail from the NMOS pair to a PMOS pair, so one pair carries the current at
+either input common mode. Both pairs sum into two thin-oxide diodes, which
+drive a CML stage on `vdd` (400 uA into 900 ohm loads). Every current comes
+from `ib` (crenel_ibias's `ib_rx`) through a mirror in an isolated p-well.
+`specs/crenel_rx.yaml` gives the working and the headroom at the corners.
+
+| pin | side | what |
+|---|---|---|
+| `padp`, `padn` | bottom | the pads |
+| `p2c_p`, `p2c_n` | top | CML to the core, `p2c_p` high when `padp` is above `padn` |
+| `ib` | top | bias input, 100 uA from crenel_ibias's `ib_rx` |
+| `vcm` | top | the termination's centre tap |
+
+Its benches drive it with extracted crenel_ibias as the bias source:
+
+| bench | what it runs | figures |
+|---|---|---|
+| `rx_dc` | 3.5 mA through the termination | `rterm_ohm` |
+| `rx_prbs` | one PRBS7 period at 1.25 Gb/s, 200 mV, each input common mode; `crenel link-eye` reads the waveforms | `errors`, `eye_ui`, `delay_rise_ps`, `delay_fall_ps`, `skew_ps`, `swing_mv`, `vcm_mv`, `iovdd_ma`, `vdd_ma` |
+| `rx_rate` | `crenel link-rate`: bisection over 1.25 to 4.0 Gb/s from 2.0, at typ | `rate_gbps` |
+| `rx_soa` | DC states: bias on and off, `vdd` on and off, pads from 0 to `vddio`; `crenel lv-oxide` reads every node | `lv_oxide_v` |
+| `rx_hbm` | `crenel pad-hbm` | `hbm_pad_v`, `hbm_gate_v` |
+
+The PRBS7 generator is a seven-stage shift register of XSPICE flip-flops in
+the deck. Errors are counted at each bit's centre after the latency that best
+aligns the output's crossings with the input's, whatever their direction, so
+an inverted receiver reads 127. The delays are means over the pattern's
+rising and falling edges; the eye is the unit interval less the spread of
+every crossing's delay. The pads' 50 ps edges are written in the deck, since
+the locked rows give no input edge (on the pending list).
+
+One bench at one point, while working: `signoff sim
+signoff/crenel_central.toml rx_prbs --corner slow --at temp=125 --at
+in_vcm=1.2` (add `--schematic` for every cell's CDL).
 
 ## Layout of the repository
 
@@ -175,8 +221,10 @@ command as their signoff bench.
                      edge zone), builder.py (drawing steps the generators share),
                      spec.py, lef.py, layout.py, report.py, datasheet.py,
                      kitclamp.py (`crenel kit-clamp`), padhbm.py (`crenel
-                     pad-hbm`), benches.py (decks against their rows'
-                     conditions), checks/ (em.py:
+                     pad-hbm`), link.py (`crenel link-eye`, `crenel
+                     link-rate`), soa.py (`crenel lv-oxide`), geometry.py
+                     (diode area and perimeter), benches.py (decks against
+                     their rows' conditions), checks/ (em.py:
                      `crenel check-em`), cells/ (one generator a cell), cli.py
                      (the `crenel` command)
     specs/           one YAML specification a cell; `crenel spec` writes
