@@ -67,8 +67,12 @@ datasheets: signoff
 datasheets-check: signoff
 	@for c in $(CONFIGS); do $(CRENEL) datasheet $$c --check || exit 1; done
 
+# One pytest worker a core (PYTEST_WORKERS=0: one process). Every worker runs signoff
+# sim in its own temporary folder; tests that share a costly fixture or one bench's runs
+# share an xdist group, so that it is made once.
+PYTEST_WORKERS ?= auto
 pytest: lef
-	$(STATS) run pytest -- $(VPY) -m pytest -q
+	$(STATS) run pytest -- $(VPY) -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup
 
 stats:
 	@$(STATS) summary $(CONFIGS)

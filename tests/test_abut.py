@@ -18,6 +18,8 @@ from crenel.frame import KIT_GDS, kit_path, um
 from crenel.ring import default_lef, read_ring
 
 ROOT = Path(__file__).resolve().parent.parent
+# one worker for the module, so that the kit's GDS is read and crenel_abut drawn once
+pytestmark = pytest.mark.xdist_group("abut")
 
 
 @pytest.fixture(scope="module")

@@ -1,14 +1,13 @@
 """crenel_clamp33: benches on ideal stand-ins; the extracted cell against a hand calculation and second simulations."""
 from __future__ import annotations
 
-import functools
 import math
 
 import pytest
 
 from benchtools import printed, run_bench, run_deck
 from handcalc import hand_ton
-from test_ibias import rerun, run_folder, signoff_sim, typ_27, value_at
+from test_ibias import rerun, run_folder, typ_27, value_at
 
 FIGURES = {
     "clamp33_trigger": ["ton_us", "gate_crossings"],
@@ -114,13 +113,15 @@ def test_no_operating_point_fails(tmp_path):
 
 # --- against the extracted cell --------------------------------------------
 
-# one signoff sim a bench for the whole pytest run
-signoff_runs = functools.cache(signoff_sim)
+# Tests that read one bench's runs share a group, so that its signoff sim runs once.
+TRIGGER = pytest.mark.xdist_group("clamp33_trigger")
+ESD = pytest.mark.xdist_group("clamp33_esd")
 
 
-def test_ton_against_hand_calculation(tmp_path):
+@TRIGGER
+def test_ton_against_hand_calculation(tmp_path, signoff_sim):
     hand = hand_ton()
-    folder = signoff_runs("clamp33_trigger")
+    folder = signoff_sim("clamp33_trigger")
     where = typ_27(folder, "clamp33_ton_us")
     sim = value_at(folder, "clamp33_ton_us", where)
 
@@ -143,8 +144,9 @@ def test_ton_against_hand_calculation(tmp_path):
     assert abs(hand["ton_us"] - sim) / sim < 0.30
 
 
-def test_vclamp_against_clamp_alone(tmp_path):
-    folder = signoff_runs("clamp33_esd")
+@ESD
+def test_vclamp_against_clamp_alone(tmp_path, signoff_sim):
+    folder = signoff_sim("clamp33_esd")
     where = typ_27(folder, "clamp33_vclamp_v")
     sim = value_at(folder, "clamp33_vclamp_v", where)
     run_dir = run_folder(folder, "clamp33_esd", where)
@@ -185,13 +187,15 @@ echo "alone_v = $&vdrain_at"
 
 @pytest.mark.parametrize("bench, row, name, edits", [
     # a fifth of the ceiling on the step
-    ("clamp33_trigger", "clamp33_ton_us", "ton_us", {"tran 2n 4u 0 10n": "tran 2n 4u 0 2n"}),
+    pytest.param("clamp33_trigger", "clamp33_ton_us", "ton_us", {"tran 2n 4u 0 10n": "tran 2n 4u 0 2n"},
+                 marks=TRIGGER),
     # a fifth of the ceiling, over the zap's first 200 ns, which hold its peak
-    ("clamp33_esd", "clamp33_vclamp_v", "vclamp_v", {"tran 1n 2u 0 2n": "tran 1n 200n 0 0.4n",
-                                                      "if tend < 2u": "if tend < 200n"}),
+    pytest.param("clamp33_esd", "clamp33_vclamp_v", "vclamp_v", {"tran 1n 2u 0 2n": "tran 1n 200n 0 0.4n",
+                                                                  "if tend < 2u": "if tend < 200n"},
+                 marks=ESD),
 ])
-def test_against_finer_step(tmp_path, bench, row, name, edits):
-    folder = signoff_runs(bench)
+def test_against_finer_step(tmp_path, signoff_sim, bench, row, name, edits):
+    folder = signoff_sim(bench)
     where = typ_27(folder, row)
     sim = value_at(folder, row, where)
     fine = printed(rerun(tmp_path, run_folder(folder, bench, where), edits), name)

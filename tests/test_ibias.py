@@ -5,16 +5,13 @@ import csv
 import os
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
 
-from benchtools import ROOT, printed, run_bench
+from benchtools import printed, run_bench
 from handcalc import hand_iout
 from kitmodels import models
-
-SIM = ROOT / "build" / "signoff"
 
 
 # --- benches on ideal stand-ins --------------------------------------------
@@ -48,20 +45,6 @@ def test_startup_benches_print_run_length_when_dead(tmp_path, bench, name, run_l
 
 # --- against the extracted cell --------------------------------------------
 
-def signoff_sim(bench: str) -> Path:
-    """Run `signoff sim` on the extracted cell at typ; the folder of its runs."""
-    exe = shutil.which("signoff")
-    assert exe, "the signoff command is missing"
-    start = time.time()
-    run = subprocess.run([exe, "sim", "signoff/crenel_central.toml", bench, "--corner", "typ"],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    folder = SIM / f"crenel_central.sim.{bench}" / "spec"
-    values = folder / "values.csv"
-    assert values.is_file() and values.stat().st_mtime >= start - 1, f"{values} was not written by this run"
-    return folder
-
-
 def values_at(folder: Path, row: str, where: str) -> list[float]:
     """Every value of a row at one point (a bench may print a figure more than once)."""
     with (folder / "values.csv").open() as f:
@@ -91,7 +74,7 @@ def value_at(folder: Path, row: str, where: str) -> float:
     return found[0]
 
 
-def test_iout_against_hand_calculation():
+def test_iout_against_hand_calculation(signoff_sim):
     calc = hand_iout()
     hand, iptat, ictat, vbe = calc["iout_ua"], calc["iptat_ua"], calc["ictat_ua"], calc["vbe_v"]
 
@@ -120,7 +103,7 @@ def rerun(tmp_path: Path, run_dir: Path, edits: dict[str, str]) -> str:
     return run.stdout
 
 
-def test_startup_en_against_finer_step(tmp_path):
+def test_startup_en_against_finer_step(tmp_path, signoff_sim):
     folder = signoff_sim("ibias_en")
     where = typ_27(folder, "ibias_startup_en_us")
     sim = value_at(folder, "ibias_startup_en_us", where)
@@ -133,7 +116,7 @@ def test_startup_en_against_finer_step(tmp_path):
     assert abs(max(fine) - sim) / sim < 0.25
 
 
-def test_startup_against_finer_step_and_longer_ramp(tmp_path):
+def test_startup_against_finer_step_and_longer_ramp(tmp_path, signoff_sim):
     """startup_us is 0 where the outputs settle before the supply reaches 90%, so the
     instant each output crosses 90% is compared, printed by a copy of the deck."""
     folder = signoff_sim("ibias_startup")

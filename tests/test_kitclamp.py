@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / kitclamp.OUT
 CPU = "ngspice_cpu_s"
 
+# one worker for the module, so that the kit run of `fresh` is made once
+pytestmark = pytest.mark.xdist_group("kitclamp")
+
 # The tool facts' measurement of the same clamp (typ, 27 C, ngspice 45)
 FACT_VCLAMP_V = 7.57
 FACT_IPEAK_A = 1.18

@@ -247,6 +247,20 @@ def test_run_records_exit_and_cpu_against_the_childs_own_count(tmp_path, monkeyp
     assert record["peak_mb"] > 1
 
 
+def test_run_counts_the_cpu_of_pytest_workers(tmp_path, monkeypatch):
+    """`make pytest` runs on xdist workers: pytest -n 2 on two busy tests, one a worker.
+    The record must hold at least the CPU time that each worker reports of itself."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("RUNSTATS_WORKER_CPU", str(tmp_path))
+    record = runstats.measure("workers", [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                                          "-n", "2", str(ROOT / "tests/cases/runstats_workers.py")])
+    assert record["exit"] == 0
+    own = {path.stem: float(path.read_text()) for path in tmp_path.glob("*.txt")}
+    assert sorted(own) == ["gw0", "gw1"]
+    # cpu_min is rounded to 0.001 minutes
+    assert record["cpu_min"] * 60 >= sum(own.values()) - 0.03, (record, own)
+
+
 @pytest.mark.parametrize("peaks", [(100.0, 900.0), (900.0, 100.0)])
 def test_summary_takes_the_greatest_peak_and_sums_cpu(tmp_path, monkeypatch, capsys, peaks):
     monkeypatch.chdir(tmp_path)

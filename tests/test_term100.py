@@ -2,9 +2,6 @@
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
-import time
 from pathlib import Path
 
 import pytest
@@ -14,21 +11,11 @@ from handcalc import hand_rdiff
 from kitmodels import NUM
 from test_ibias import typ_27, value_at
 
-ROOT = Path(__file__).resolve().parent.parent
-VALUES = ROOT / "build" / "signoff" / "crenel_central.sim.term100_dc" / "spec" / "values.csv"
 
-
-def test_rdiff_simulated_against_hand_calculation():
+def test_rdiff_simulated_against_hand_calculation(signoff_sim):
     hand = hand_rdiff()
-
-    exe = shutil.which("signoff")
-    assert exe, "the signoff command is missing"
-    start = time.time()
-    run = subprocess.run([exe, "sim", "signoff/crenel_central.toml", "term100_dc", "--corner", "typ"],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert VALUES.is_file() and VALUES.stat().st_mtime >= start - 1, f"{VALUES} was not written by this run"
-    sim = value_at(VALUES.parent, "term100_rdiff_ohm", typ_27(VALUES.parent, "term100_rdiff_ohm"))
+    folder = signoff_sim("term100_dc")
+    sim = value_at(folder, "term100_rdiff_ohm", typ_27(folder, "term100_rdiff_ohm"))
     # Known differences, of opposite sign: the extracted netlist sets
     # postsim=1, so the model takes rqrc = 4.5 ohm*um of each end's contact
     # resistance out (1.7 ohm in all for four ends of 10.5 um legs), as the

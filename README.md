@@ -20,8 +20,8 @@ in `specs/`; what is not built or not yet measured is on the pending list,
 ## Set-up and use
 
     make         # venv, layouts (build/gds), LEF (build/lef), reports, limits, signoff, datasheets
-    make test    # the tests (pytest), signoff on every configuration, the datasheets
-                 # against that run, then the pending list
+    make test    # the tests (pytest, a worker on each core), signoff on every
+                 # configuration, the datasheets against that run, then the pending list
 
 Both need the tools of this machine on PATH: KLayout's Python module and
 ngspice, Magic and netgen (through signoff), OpenROAD (`openroad`, for the
