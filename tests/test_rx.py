@@ -141,29 +141,7 @@ def test_lv_oxide_command_fails_on_a_missing_run(tmp_path):
 # --- the schematic against hand calculations and second simulations ----------
 
 CDL = ROOT / "cdl" / "crenel_rx.cdl"
-LVDS = "in_vcm=1.2"
-
-
-@pytest.fixture(scope="session")
-def rx_sim(tmp_path_factory):
-    """`signoff sim` of one crenel_rx bench at typ and one point, on the schematic (crenel_rx is not
-    drawn); the folder of its runs. Each worker runs each point once, in its own folder."""
-    done: dict[tuple[str, str], Path] = {}
-
-    def run(bench: str, at: str) -> Path:
-        if (bench, at) in done:
-            return done[(bench, at)]
-        exe = shutil.which("signoff")
-        assert exe, "the signoff command is missing"
-        out = tmp_path_factory.mktemp("signoff") / f"crenel_central.sim.{bench}"
-        points = [arg for setting in at.split() for arg in ("--at", setting)]
-        sim = subprocess.run([exe, "sim", "signoff/crenel_central.toml", bench, "--corner", "typ", "--schematic",
-                              *points, "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-        assert sim.returncode == 0, sim.stdout + sim.stderr
-        done[(bench, at)] = out / "spec"
-        return out / "spec"
-
-    return run
+POINT = ("temp=27", "in_vcm=1.2")
 
 
 def one_point(folder: Path, row: str) -> tuple[str, float]:
@@ -189,8 +167,8 @@ def run_dir(folder: Path, bench: str, where: str) -> Path:
     return folder / bench / where.replace(" ", "_").replace("=", "_")
 
 
-def test_rterm_against_hand_calculation(rx_sim):
-    folder = rx_sim("rx_dc", f"temp=27 {LVDS}")
+def test_rterm_against_hand_calculation(signoff_sim):
+    folder = signoff_sim("rx_dc", POINT)
     _, rterm = one_point(folder, "rx_rterm_ohm")
     hand = cdl_rppd("RTMP") + cdl_rppd("RTMN")
     print(f"rx rterm_ohm at typ, 27 C: bench {rterm:.3f}, by hand {hand:.3f} ohm")
@@ -198,9 +176,9 @@ def test_rterm_against_hand_calculation(rx_sim):
 
 
 @pytest.mark.xdist_group("rx_prbs")
-def test_vcm_against_the_loads_and_the_vdd_current(rx_sim):
+def test_vcm_against_the_loads_and_the_vdd_current(signoff_sim):
     # the CML stage's tail is the whole vdd current, and the two loads share it
-    folder = rx_sim("rx_prbs", f"temp=27 {LVDS}")
+    folder = signoff_sim("rx_prbs", POINT)
     _, vcm = one_point(folder, "rx_vcm_mv")
     _, vdd_ma = one_point(folder, "rx_vdd_ma")
     load = cdl_rppd("RCP")
@@ -231,9 +209,9 @@ def op_deck(run: Path, bit: float) -> str:
 
 
 @pytest.mark.xdist_group("rx_prbs")
-def test_swing_against_operating_points(tmp_path, rx_sim):
+def test_swing_against_operating_points(tmp_path, signoff_sim):
     # settled swing: the outputs' difference with the pads held apart one way and then the other
-    folder = rx_sim("rx_prbs", f"temp=27 {LVDS}")
+    folder = signoff_sim("rx_prbs", POINT)
     where, swing = one_point(folder, "rx_swing_mv")
     run = run_dir(folder, "rx_prbs", where)
     held = []
@@ -252,10 +230,10 @@ def test_swing_against_operating_points(tmp_path, rx_sim):
     assert swing == pytest.approx(hand, rel=0.03)
 
 
-def test_ui125_run_at_the_found_rate(tmp_path, rx_sim):
+def test_ui125_run_at_the_found_rate(tmp_path, signoff_sim):
     # One run at UI/125 at the rate search's result: its eye, delays and swing against the search's
     # own UI/25 run at that rate, and it must pass as that run did. The list holds no rate above 4.0.
-    folder = rx_sim("rx_rate", "temp=27")
+    folder = signoff_sim("rx_rate", ("temp=27",))
     where, rate = one_point(folder, "rx_rate_gbps")
     assert rate in link.RATES_GBPS, f"the rate search found {rate}"
     run = run_dir(folder, "rx_rate", where)
