@@ -18,8 +18,8 @@ R21, so the grades given to those rows are the project's, not the review's.
 The review's R24 to R29 have no rows here yet.
 
 crenel_rx's figures below are from its schematic (cdl/crenel_rx.cdl), held to
-the locked rows by signoff's ``ROW/schematic`` items in the crenel_central run
-of 3081fa5, before the cell is drawn.
+the locked rows by signoff's ``ROW/schematic`` items in the CI run of 949bc4f,
+before the cell is drawn.
 
 .. list-table::
    :header-rows: 1
