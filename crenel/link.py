@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import argparse
 import bisect
-import math
 import os
 import re
 import sys
@@ -11,7 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from crenel import kitclamp, padhbm
+from crenel import kitclamp, padhbm, wrdata
+from crenel.wrdata import Waves
 from crenel.benches import spice_number
 from crenel.errors import InputError
 from crenel.frame import kit_path
@@ -37,50 +37,9 @@ RATES_GBPS = (1.25, 1.6, 2.0, 2.5, 3.2, 4.0)
 STEP = re.compile(r"^\.tran\s+\{ui/25\}", re.IGNORECASE | re.MULTILINE)
 
 
-# waveforms
-
-@dataclass
-class Waves:
-    path: Path
-    time: list[float]
-    columns: dict[str, list[float]]
-
-
-def read_waves(path: Path, names: tuple[str, ...] = COLUMNS) -> Waves:
-    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, None, "no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].split():
-        raise InputError(path, 1, "no header line")
-    header = lines[0].split()
-    for name in names:
-        if name not in header:
-            raise InputError(path, 1, f"no column {name} (the header reads: {' '.join(header)})")
-    index = {name: header.index(name) for name in names}
-
-    rows: list[list[float]] = []
-    for number, text in enumerate(lines[1:], 2):
-        if not text.strip():
-            continue
-        tokens = text.split()
-        if len(tokens) != len(header):
-            raise InputError(path, number, f"{len(tokens)} values, not {len(header)}: {text.strip()[:120]}")
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            raise InputError(path, number, f"not {len(header)} numbers: {text.strip()[:120]}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise InputError(path, number, f"a value that is not finite: {text.strip()[:120]}")
-        if rows and values[index["time"]] <= rows[-1][index["time"]]:
-            raise InputError(path, number, f"time {values[index['time']]:g} s does not follow "
-                                           f"{rows[-1][index['time']]:g} s")
-        rows.append(values)
-    if len(rows) < 2:
-        raise InputError(path, None, f"{len(rows)} time points, too few for a run")
-    columns = {name: [row[index[name]] for row in rows] for name in names}
-    return Waves(path, columns["time"], columns)
+def read_waves(path: Path) -> Waves:
+    """The bench's columns of a run's waveforms."""
+    return wrdata.read_waves(path, COLUMNS)
 
 
 def crossings(time: list[float], values: list[float]) -> list[tuple[float, int]]:

@@ -13,7 +13,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crenel import kitclamp
+from crenel import kitclamp, wrdata
 from crenel.errors import InputError, read_toml
 from crenel.frame import kit_path
 from crenel.kitclamp import DIODES, MOS, NUMBER, RESISTORS, Instance, Subckt
@@ -423,22 +423,12 @@ def worst_zaps(results: list[Result]) -> tuple[Result, Result]:
 
 
 def read_waves(path: Path, names: list[str], stop: float) -> list[list[float]]:
-    if not path.is_file():
-        raise InputError(path, None, "no such file (ngspice wrote no waveforms)")
-    lines = path.read_text(errors="replace").splitlines()
-    head = lines[0].split() if lines else []
-    want = ["time"] + [f"v({n})" for n in names] + ["i(vzap)"]
-    if head != want:
-        raise InputError(path, 1, f"columns {' '.join(head)}, not {' '.join(want)}")
-    rows = []
-    for number, text in enumerate(lines[1:], 2):
-        values = [spice_value(t) for t in text.split()]
-        if len(values) != len(want) or None in values or any(v != v for v in values):
-            raise InputError(path, number, f"not {len(want)} numbers: {text.strip()[:120]}")
-        rows.append(values)
-    if len(rows) < 2 or rows[-1][0] < stop * (1 - 1e-9):
-        raise InputError(path, None, f"the waveforms end at {rows[-1][0] if rows else 0:g} s, short of {stop:g} s")
-    return rows
+    """The run's rows: time, each probed net's voltage, and the source's current."""
+    want = ("time", *(f"v({n})" for n in names), "i(vzap)")
+    waves = wrdata.read_waves(path, want, exact=True)
+    if waves.time[-1] < stop * (1 - 1e-9):
+        raise InputError(path, None, f"the waveforms end at {waves.time[-1]:g} s, short of {stop:g} s")
+    return [list(row) for row in zip(*(waves.columns[name] for name in want))]
 
 
 def measure(pad: Pad, zap: Zap, rows: list[list[float]]) -> dict:

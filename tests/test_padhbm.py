@@ -280,6 +280,10 @@ def test_waveforms_that_end_short_fail(tmp_path):
     with pytest.raises(InputError) as err:
         padhbm.read_waves(path, ["pad", "iovss"], 1e-6)
     assert err.value.line == 3
+    # a column more than the deck writes
+    path.write_text(" time v(pad) v(iovss) v(x) i(vzap)\n 0 0 0 0 0\n 1e-6 1 0 0 -0.1\n")
+    with pytest.raises(InputError, match=r"zap\.txt:1: columns time v\(pad\) v\(iovss\) v\(x\) i\(vzap\), not"):
+        padhbm.read_waves(path, ["pad", "iovss"], 1e-6)
 
 
 # worst picks

@@ -223,7 +223,8 @@ in_vcm=1.2` (add `--schematic` for every cell's CDL).
                      kitclamp.py (`crenel kit-clamp`), padhbm.py (`crenel
                      pad-hbm`), link.py (`crenel link-eye`, `crenel
                      link-rate`), soa.py (`crenel lv-oxide`), geometry.py
-                     (diode area and perimeter), benches.py (decks against
+                     (diode area and perimeter), wrdata.py (ngspice's
+                     waveform files), benches.py (decks against
                      their rows' conditions), checks/ (em.py:
                      `crenel check-em`), cells/ (one generator a cell), cli.py
                      (the `crenel` command)
