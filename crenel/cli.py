@@ -17,6 +17,8 @@ COMMANDS = {
     "report": ("crenel.report", "write reports/drawing-paths.md from build/reports/drawing.json"),
     "datasheet": ("crenel.datasheet", "write datasheets/CELL.md from a signoff run's measured values"),
     "check-em": ("crenel.checks.em", "judge the drawn current paths against the process's current densities"),
+    "check-oxide": ("crenel.checks.oxide", "every MOS with a source, drain or gate on a pad net is thick-oxide"),
+    "check-esd": ("crenel.checks.esd", "the primary diodes' drawn perimeter on each pad, towards iovss and iovdd"),
     "route-test": ("crenel.route", "route the ring cells' core-side pins to a small core in OpenROAD"),
     "kit-clamp": ("crenel.kitclamp", "run the clamp of the kit's sg13g2_IOPadIOVdd on the clamp33 ESD bench"),
     "lv-oxide": ("crenel.soa", "the largest voltage across a thin-oxide device at a bench's operating point"),
