@@ -292,18 +292,24 @@ def is_supply(net: str) -> bool:
     return net == "0" or net in SUPPLIES or net.split("__")[0] in SUPPLIES
 
 
-def supply_nets(flat: Flat) -> set[str]:
-    """The supplies and every net that a ptap1 or ntap1 joins to one: a tie is a wire."""
+def supply_of(flat: Flat) -> dict[str, str]:
+    """Each supply net, and each net that a ptap1 or ntap1 joins to one (a tie is a wire),
+    with the supply it belongs to."""
     links = _links(flat, ("tap",))
-    found = {net for device in flat.devices for net in device.nets if is_supply(net)}
-    found |= {net for net in flat.ports if is_supply(net)}
+    named = {net for device in flat.devices for net in device.nets} | set(flat.ports)
+    found = {net: ("0" if net == "0" else net.split("__")[0]) for net in sorted(named) if is_supply(net)}
     todo = list(found)
     while todo:
-        for other in links.get(todo.pop(), ()):
+        net = todo.pop()
+        for other in links.get(net, ()):
             if other not in found:
-                found.add(other)
+                found[other] = found[net]
                 todo.append(other)
     return found
+
+
+def supply_nets(flat: Flat) -> set[str]:
+    return set(supply_of(flat))
 
 
 def _links(flat: Flat, kinds: tuple[str, ...]) -> dict[str, set[str]]:
