@@ -322,10 +322,14 @@ def _links(flat: Flat, kinds: tuple[str, ...]) -> dict[str, set[str]]:
     return links
 
 
+def is_pad_pin(port: str) -> bool:
+    return port.lower().startswith("pad")
+
+
 def pad_pins(flat: Flat) -> list[str]:
     """Nets on a bond-pad pin: a port named pad*, of the cell or of any subcircuit in it."""
-    found = [port for port in flat.ports if port.startswith("pad")]
-    found += [net for _, port, net in flat.pins if port.startswith("pad")]
+    found = [port for port in flat.ports if is_pad_pin(port)]
+    found += [net for _, port, net in flat.pins if is_pad_pin(port)]
     return list(dict.fromkeys(found))
 
 
