@@ -12,10 +12,12 @@ STATS := $(VPY) -m crenel.runstats
 CELLS := crenel_term100 crenel_ibias crenel_clamp33
 # Drawn after the ring cells, from their GDS; no LEF
 ABUT := crenel_abut
+# Every cell with a schematic
+SCHEMATICS := $(sort $(basename $(notdir $(wildcard cdl/*.cdl))))
 # Signoff configurations in the order they run: the central cells first
 CONFIGS := signoff/crenel_central.toml signoff/crenel.toml
 
-.PHONY: all venv layout lef lef-update reports spec check-em signoff datasheets datasheets-check test pytest route-test kit-clamp kit-pad-hbm stats clean
+.PHONY: all venv layout lef lef-update reports spec check-em check-oxide signoff datasheets datasheets-check test pytest route-test kit-clamp kit-pad-hbm stats clean
 
 all: signoff reports datasheets
 
@@ -49,6 +51,10 @@ spec: venv
 # Current paths of every ring cell against the process's current densities.
 check-em: layout
 	$(CRENEL) check-em $(CELLS)
+
+# Thick oxide on every MOS whose source, drain or gate a bond pad reaches.
+check-oxide: venv
+	$(CRENEL) check-oxide $(SCHEMATICS)
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; OPEN (all failures pending) exits 0.
 # A configuration runs only when the one before it exited 0.
@@ -91,7 +97,7 @@ kit-pad-hbm: layout
 	signoff extract signoff/crenel_central.toml crenel_clamp33 --to build/extracted
 	$(STATS) run kit-pad-hbm -- $(CRENEL) pad-hbm --kit sg13g2_IOPadIn
 
-test: pytest check-em route-test signoff datasheets-check
+test: pytest check-em check-oxide route-test signoff datasheets-check
 	@$(MAKE) --no-print-directory stats
 	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 

@@ -242,8 +242,9 @@ def flatten(netlist: Netlist, cell: str, *, nets: tuple[str, ...] | None = None,
             local = local.lower()
             if local in outer:
                 return outer[local]
+            named_global = local == "0" or local.endswith("!")
             local = renames.get(local, local)
-            if local == "0" or local.endswith("!"):
+            if named_global or local == "0" or local.endswith("!"):
                 return local
             return f"{prefix}{inner}{local}"
 
