@@ -218,11 +218,9 @@ def test_command_exit_codes(capsys):
     assert f"{CASES / 'oxide_garbled.cdl'}:5:" in err
 
 
-# listed miss
+# a body that a tie puts on a pad net
 
-@pytest.mark.xfail(strict=True, reason="the rule names source, drain and gate only: a thin-oxide MOS whose "
-                                       "body a tie puts on a pad net passes, though its gate oxide sees the pad")
 def test_lv_body_on_pad_net():
     result = check("oxide_lv_body_on_pad")
     assert result.pad_nets == ("pad", "pw")
-    assert result.misses != ()
+    assert [miss.terminals for miss in result.misses] == [(("body", "pw"),)]

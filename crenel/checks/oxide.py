@@ -1,4 +1,4 @@
-"""`crenel check-oxide CELL ...`: every MOS with a source, drain or gate on a pad net is thick-oxide."""
+"""`crenel check-oxide CELL ...`: every MOS with a terminal on a pad net is thick-oxide."""
 from __future__ import annotations
 
 import argparse
@@ -11,8 +11,9 @@ from crenel.frame import kit_path
 
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 KIT_CELLS = "sg13g2_"
-# A MOS's first three nets; the fourth, its body, is no terminal of the rule.
-TERMINALS = ("drain", "gate", "source")
+# A body on a pad net counts too: a thin gate oxide over a well that a tie puts on the pad
+# sees the pad's voltage. A body on a supply never counts, since no supply is a pad net.
+TERMINALS = ("drain", "gate", "source", "body")
 
 
 @dataclass(frozen=True)
@@ -31,7 +32,7 @@ class Result:
     pins: tuple[str, ...]           # nets on a bond-pad pin
     pad_nets: tuple[str, ...]
     mos: int
-    touching: int                   # MOS with a source, drain or gate on a pad net
+    touching: int                   # MOS with a terminal on a pad net
     misses: tuple[Miss, ...]
 
     def line(self) -> str:
