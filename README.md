@@ -162,8 +162,8 @@ peak pad voltage, and `hbm_gate_v`, the peak voltage across any gate oxide of
 a MOS on a pad net. The kit's dantenna and dpantenna models are fitted for
 reverse bias only, so every antenna diode on a pad net, primary and secondary,
 is replaced by the kit's forward ESD model (`diodevss_mod`, `diodevdd_mod` of
-`sg13g2_esd.lib`) of the same area. A pad net is a pad pin or any net it
-reaches through wires and resistors.
+`sg13g2_esd.lib`) of the same area. Pad nets are found as `crenel
+check-oxide` finds them (below).
 
 `make kit-pad-hbm` runs it once on the kit's own sg13g2_IOPadIn and writes
 `reports/kit-pad-hbm.md` (about 7 CPU-minutes, outside `make test`, because it
@@ -173,6 +173,36 @@ crenel_tx, so that our pads are held to be no worse than the kit's, and the
 rows' `about` names that run. crenel_rx runs the same command as its bench
 `rx_hbm` (crenel_tx will too), with each diode's forward model sized by the
 CDL's `a` and `p`.
+
+## Netlist checks
+
+Every command that reads a netlist (check-em, check-oxide, check-esd,
+kit-clamp, pad-hbm, lv-oxide) reads it through `crenel/netlist.py`, and the
+kit's corner deck head and the ngspice runner are in `crenel/ngspice.py`.
+
+A pad net is a net that a bond-pad pin reaches through resistors (their two
+ends), diodes and `ptap1` or `ntap1` ties, which are wires. The search stops
+at `iovdd`, `iovss`, `vdd` and `vss` and at any net tied to one of them, so a
+supply is never a pad net. A bond-pad pin is a port whose name begins with
+`pad`, on the cell or on any subcircuit inside it (the kit's pads in
+`crenel_abut`). In crenel_rx the pad nets are `padp`, `padn`, `vcm` and the
+secondary nodes `gp` and `gn`.
+
+`crenel check-oxide` (run by `make test` on every CDL in `cdl/`) fails on
+any MOS with a drain, gate, source or body on a pad net that is not
+`sg13_hv_*`. A body counts because a well that a tie puts on the pad puts the
+pad's voltage across the gate oxide. The kit's sg13g2_IOPadIn passes it
+(`tests/test_oxide.py`).
+
+`crenel check-esd` prints, for each pad of a cell, the drawn perimeter of the
+primary `dantenna` from the pad to `iovss` and of the `dpantenna` from the pad
+to `iovdd`, read from each diode's `p` times `m` (from `w` and `l` where a
+netlist gives neither `a` nor `p`, as the kit's does), and the least of them
+as `diode_perimeter_um`. Diodes behind the secondary rppd are not primary.
+signoff runs it as the bench `rx_check_esd` and holds the figure to 116 um,
+the perimeter of the kit's sg13g2_DCNDiode and sg13g2_DCPDiode (the kit's
+sg13g2_IOPadIn reads 116.16 um). crenel_rx has three 1.26 x 27.78 um stripes
+a pad and direction, 174.24 um.
 
 ## The receiver pad
 
@@ -202,6 +232,7 @@ Its benches drive it with extracted crenel_ibias as the bias source:
 | `rx_rate` | `crenel link-rate`: bisection over 1.25 to 4.0 Gb/s from 2.0, at typ | `rate_gbps` |
 | `rx_soa` | DC states: bias on and off, `vdd` on and off, pads from 0 to `vddio`; `crenel lv-oxide` reads every node | `lv_oxide_v` |
 | `rx_hbm` | `crenel pad-hbm` | `hbm_pad_v`, `hbm_gate_v` |
+| `rx_check_esd` | `crenel check-esd` on the cell's netlist | `diode_perimeter_um` |
 
 The PRBS7 generator is a seven-stage shift register of XSPICE flip-flops in
 the deck. Errors are counted at each bit's centre after the latency that best
@@ -223,11 +254,14 @@ in_vcm=1.2` (add `--schematic` for every cell's CDL).
                      kitclamp.py (`crenel kit-clamp`), padhbm.py (`crenel
                      pad-hbm`), link.py (`crenel link-eye`, `crenel
                      link-rate`), soa.py (`crenel lv-oxide`), geometry.py
-                     (diode area and perimeter), wrdata.py (ngspice's
+                     (diode area and perimeter), netlist.py (SPICE and CDL
+                     netlists, flattening, pad nets), ngspice.py (the kit's
+                     corner deck head, the runner), wrdata.py (ngspice's
                      waveform files), benches.py (decks against
-                     their rows' conditions), checks/ (em.py:
-                     `crenel check-em`), cells/ (one generator a cell), cli.py
-                     (the `crenel` command)
+                     their rows' conditions), checks/ (em.py, oxide.py,
+                     esd.py: `crenel check-em`, `check-oxide`, `check-esd`),
+                     cells/ (one generator a cell), cli.py (the `crenel`
+                     command)
     specs/           one YAML specification a cell; `crenel spec` writes
                      signoff/crenel_central.limits.toml (central cells),
                      signoff/crenel.limits.toml (other ring cells, demonstrator)
