@@ -52,7 +52,7 @@ spec: venv
 check-em: layout
 	$(CRENEL) check-em $(CELLS)
 
-# Thick oxide on every MOS whose source, drain or gate a bond pad reaches.
+# Thick oxide on every MOS with a terminal on a pad net
 check-oxide: venv
 	$(CRENEL) check-oxide $(SCHEMATICS)
 
