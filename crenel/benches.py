@@ -6,43 +6,17 @@ import re
 from pathlib import Path
 
 from crenel.errors import InputError, read_toml
+from crenel.netlist import joined_lines, spice_number
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "mil": 25.4e-6}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*\Z")
 # Where a deck sets a condition: device lines, .param lines, and alter in .control
 ELEMENT = re.compile(r"[rclvibegfhkdxmqjsw]", re.IGNORECASE)
 SEPARATORS = re.compile(r"[\s=(),{}]+")
 
 
-def spice_number(text: str) -> float | None:
-    """A SPICE number with its scale suffix ('3.5m', '1.25g', '10'), or None."""
-    m = NUMBER.match(text.strip().lower())
-    if not m:
-        return None
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
-
-
-def logical_lines(text: str) -> list[tuple[int, str]]:
-    """(line number, text) without comments, '+' continuations joined; the title line dropped."""
-    out: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if number == 1:
-            continue
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
-        else:
-            out.append((number, line.strip()))
-    return out
-
-
-def setting_lines(text: str) -> list[tuple[int, str]]:
+def setting_lines(text: str, where: str | Path) -> list[tuple[int, str]]:
     """The lines that can set a condition."""
     found, control = [], False
-    for number, line in logical_lines(text):
+    for number, line in joined_lines(text, where, title=True):
         word = line.split()[0].lower()
         if word == ".control":
             control = True
@@ -80,7 +54,7 @@ def deck_problems(path: Path, conditions: dict) -> list[str]:
                     numbers.append((name, item, float(number)))
             elif not re.fullmatch(r"[a-z_]\w*", str(item).strip(), re.IGNORECASE):
                 expressions.append((name, item, re.sub(r"[\s{}]", "", str(item)).lower()))
-    for line_number, line in setting_lines(text):
+    for line_number, line in setting_lines(text, path):
         bare = re.sub(r"[\s{}]", "", line).lower()
         for name, item, expression in expressions:
             if expression in bare:

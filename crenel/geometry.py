@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from crenel import netlist
 from crenel.errors import InputError
 
 GRID_NM = 5
@@ -100,67 +101,30 @@ class Diode:
 
 def read_diode(text: str, path: str | Path = "cdl", line: int = 1) -> Diode | None:
     """The dantenna or dpantenna element on one joined CDL line, or None for any other line."""
-    words = re.sub(r"\s*=\s*", "=", text.strip()).split()
-    if not words or words[0].startswith((".", "*")):
+    if text.lstrip().startswith((".", "*")):
         return None
-    name, rest = words[0], words[1:]
-    positional = []
-    while rest and "=" not in rest[0]:
-        word = rest.pop(0)
-        if word != "/":
-            positional.append(word)
-    model = positional[-1].lower() if positional else ""
+    element = netlist.parse_element(path, line, text)
+    model = element.model.lower()
     if model not in MODELS:
-        if name[0] in "dD":
-            raise InputError(path, line, f"{name}: model '{model}' is not one of {', '.join(MODELS)}")
+        if element.letter == "d":
+            raise InputError(path, line, f"{element.name}: model '{model}' is not one of {', '.join(MODELS)}")
         return None
-    nodes = tuple(positional[:-1])
-    if len(nodes) != 2:
-        raise InputError(path, line, f"{name}: {model} takes two nodes, not {len(nodes)}")
+    if len(element.nets) != 2:
+        raise InputError(path, line, f"{element.name}: {model} takes two nodes, not {len(element.nets)}")
 
-    diode = Diode(str(path), line, name, model, nodes)
-    for word in rest:
-        key, _, value = word.partition("=")
-        key = key.lower()
-        if not key or not value:
-            raise InputError(path, line, f"{name}: '{word}' is not a parameter")
+    diode = Diode(str(path), line, element.name, model, element.nets)
+    for key, value in element.params.items():
         if key not in PARAMETERS:
-            raise InputError(path, line, f"{name}: {model} has no parameter {key}")
-        if key in diode.texts:
-            raise InputError(path, line, f"{name}: {key} is given twice")
+            raise InputError(path, line, f"{element.name}: {model} has no parameter {key}")
         diode.texts[key] = value
         diode.values[key] = cdl_value(value, path, line)
     return diode
 
 
-def cdl_lines(path: str | Path) -> list[tuple[int, str]]:
-    """(line number, text) of a CDL with '+' continuations joined and comments dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, None, "no such file")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeError) as err:
-        raise InputError(path, None, f"cannot read: {err}") from None
-
-    out: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise InputError(path, number, "continuation with no line before it")
-            out[-1] = (out[-1][0], f"{out[-1][1]} {line[1:].strip()}")
-        else:
-            out.append((number, line))
-    return out
-
-
 def cdl_diodes(path: str | Path) -> list[Diode]:
     """Every dantenna and dpantenna element of a CDL file."""
     found = []
-    for number, line in cdl_lines(path):
+    for number, line in netlist.logical_lines(path):
         diode = read_diode(line, path, number)
         if diode is not None:
             found.append(diode)

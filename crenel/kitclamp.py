@@ -2,23 +2,18 @@
 from __future__ import annotations
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from crenel.errors import InputError, read_toml
+from crenel import netlist, ngspice
+from crenel.errors import InputError
 from crenel.frame import KIT_GDS, PR_BOUNDARY, kit_path, read_gds
+from crenel.netlist import Element, Netlist
 
-KIT = "ihp-sg13g2"
-KIT_NETLIST = f"{KIT}/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
-KIT_MODELS = f"{KIT}/libs.tech/ngspice/models"
-KIT_SPICEINIT = f"{KIT}/libs.tech/ngspice/.spiceinit"
 PAD = "sg13g2_IOPadIOVdd"
 CELL = "crenel_clamp33"
 PORTS = ("iovdd", "iovss", "vdd", "vss")
@@ -26,16 +21,9 @@ CLAMP_NETS = ("iovdd", "iovss")
 
 BENCH = Path("benches/clamp33_esd.sp")
 LIMITS = Path("signoff/crenel_central.limits.toml")
-CORNER = "typ"
 RUN = Path("build/kit-clamp33")
 OUT = Path("reports/kit-clamp33.md")
 COMMAND = ".venv/bin/python -m crenel kit-clamp"
-
-# The kit's device subcircuits that sg13g2_io.spi calls
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-RESISTORS = ("rppd", "rsil", "rhigh")
-DIODES = ("dantenna", "dpantenna")
-DEVICES = MOS + RESISTORS + DIODES
 
 ANTENNA = "dantenna"
 ANTENNA_COPY = "dantenna_tt0"
@@ -43,211 +31,133 @@ ANTENNA_COPY = "dantenna_tt0"
 # The bench's current into iovdd flows through Lhbm only, so its peak is the clamp's.
 PEAK = ".meas tran ipeak_a max i(lhbm)"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FAILED = re.compile(r"\berror\b|timestep too small|aborted|fatal", re.IGNORECASE)
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    nets: tuple[str, ...]
-    target: str
-    params: dict
-    line: int
-    text: str
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: tuple[str, ...]
-    start: int
-    lines: list[str]            # as the file has them, .subckt to .ends
-    instances: list[Instance]
-
 
 def progress(message: str) -> None:
     print(f"kit-clamp: {message}", file=sys.stderr)
 
 
-def logical_lines(path: Path) -> list[tuple[int, str]]:
-    """(first line number, text) with '+' continuations joined."""
-    if not path.is_file():
-        raise InputError(path, None, "no such file")
-    out: list[tuple[int, str]] = []
-    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if raw.startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + raw[1:].strip())
-        else:
-            out.append((number, raw.rstrip()))
-    return out
-
-
-def parse_instance(path: Path, number: int, text: str) -> Instance:
-    tokens = text.split()
-    split = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
-    positional, rest = tokens[:split], tokens[split:]
-    if len(positional) < 3 or any("=" not in t or t.startswith("=") for t in rest):
-        raise InputError(path, number, f"not an instance line: {text}")
-    params = dict(t.split("=", 1) for t in rest)
-    return Instance(positional[0], tuple(positional[1:-1]), positional[-1], params, number, text)
-
-
-def read_subckts(path: Path, passive=None, others=None) -> dict[str, Subckt]:
-    """Subcircuits by name, the first of two with one name as ngspice keeps it. Only X
-    lines are taken, R and C lines too where passive(path, number, text) parses them, and
-    any other element line where others(path, number, text) does."""
-    physical = path.read_text(errors="replace").splitlines() if path.is_file() else []
-    subckts: dict[str, Subckt] = {}
-    current: Subckt | None = None
-    for number, text in logical_lines(path):
-        head = text.split()
-        word = head[0].lower() if head else ""
-        if word == ".subckt":
-            if current is not None:
-                raise InputError(path, number, f".subckt inside {current.name}")
-            if len(head) < 2:
-                raise InputError(path, number, ".subckt with no name")
-            current = Subckt(head[1], tuple(head[2:]), number, [], [])
-        elif word == ".ends":
-            if current is None:
-                raise InputError(path, number, ".ends with no .subckt")
-            current.lines = physical[current.start - 1:number]
-            subckts.setdefault(current.name, current)
-            current = None
-        elif current is not None and word and not word.startswith("*"):
-            if word.startswith("x"):
-                current.instances.append(parse_instance(path, number, text))
-            elif passive is not None and word[0] in "rc":
-                current.instances.append(passive(path, number, text))
-            elif others is not None:
-                current.instances.append(others(path, number, text))
-            else:
-                kinds = "an instance, R or C line" if passive is not None else "an instance"
-                raise InputError(path, number, f"{current.name}: not {kinds}: {text}")
-    if current is not None:
-        raise InputError(path, current.start, f"{current.name} has no .ends")
-    return subckts
-
-
-def resolve(path: Path, subckts: dict[str, Subckt], owner: Subckt, inst: Instance) -> str | None:
+def called(read: Netlist, owner: netlist.Subckt, element: Element) -> netlist.Subckt | None:
     """The subcircuit that an instance calls, or None for a kit device."""
-    if inst.target in subckts:
-        return inst.target
-    if inst.target in DEVICES:
+    model = element.model.lower()
+    if element.letter == "x" and model in read.subckts:
+        return read.subckts[model]
+    if model in netlist.DEVICES or element.value:
         return None
-    raise InputError(path, inst.line, f"no subcircuit {inst.target} (instance {inst.name} of {owner.name})")
+    raise InputError(owner.path, element.line, f"no subcircuit {element.model} (instance {element.name} "
+                                               f"of {owner.name})")
 
 
-def holds_devices(path: Path, subckts: dict[str, Subckt], name: str) -> bool:
-    sub = subckts[name]
+def holds_devices(read: Netlist, sub: netlist.Subckt) -> bool:
     found = False
-    for inst in sub.instances:
-        target = resolve(path, subckts, sub, inst)
-        found |= target is None or holds_devices(path, subckts, target)
+    for element in sub.elements:
+        child = called(read, sub, element)
+        found |= child is None or holds_devices(read, child)
     return found
 
 
-def clamp_parts(path: Path, subckts: dict[str, Subckt]) -> list[Instance]:
+def clamp_parts(read: Netlist) -> list[Element]:
     """The pad's instances that hold devices, each between iovdd and iovss."""
-    if PAD not in subckts:
-        raise InputError(path, None, f"no subcircuit {PAD}")
-    pad = subckts[PAD]
+    pad = read.subckt(PAD)
+    path = pad.path
     missing = [net for net in CLAMP_NETS if net not in pad.ports]
     if missing:
         raise InputError(path, pad.start, f"{PAD} has no port {missing[0]}")
     parts = []
-    for inst in pad.instances:
-        target = resolve(path, subckts, pad, inst)
-        if target is None:
-            raise InputError(path, inst.line, f"{PAD}: device {inst.name} outside the clamp's subcircuits")
-        if not holds_devices(path, subckts, target):
+    for element in pad.elements:
+        child = called(read, pad, element)
+        if child is None:
+            raise InputError(path, element.line, f"{PAD}: device {element.name} outside the clamp's subcircuits")
+        if not holds_devices(read, child):
             continue
-        stray = [net for net in inst.nets if net in pad.ports and net not in CLAMP_NETS]
+        stray = [net for net in element.nets if net in pad.ports and net not in CLAMP_NETS]
         if stray:
-            raise InputError(path, inst.line, f"{PAD}: {inst.name} ({target}) reaches {stray[0]}, "
-                                              "so it is not part of an iovdd-iovss clamp")
-        parts.append(inst)
+            raise InputError(path, element.line, f"{PAD}: {element.name} ({element.model}) reaches {stray[0]}, "
+                                                 "so it is not part of an iovdd-iovss clamp")
+        parts.append(element)
     if not parts:
         raise InputError(path, pad.start, f"{PAD} holds no devices")
     for net in CLAMP_NETS:
-        if not any(net in inst.nets for inst in parts):
+        if not any(net in element.nets for element in parts):
             raise InputError(path, pad.start, f"no device subcircuit of {PAD} reaches {net}")
     return parts
 
 
-def needed(subckts: dict[str, Subckt], parts: list[Instance]) -> list[str]:
+def needed(read: Netlist, parts: list[Element]) -> list[netlist.Subckt]:
     """Every subcircuit the clamp calls, in the file's order."""
-    seen: set[str] = set()
-    todo = [inst.target for inst in parts]
+    seen: dict[str, netlist.Subckt] = {}
+    todo = [read.subckts[element.model.lower()] for element in parts]
     while todo:
-        name = todo.pop()
-        if name in seen:
+        sub = todo.pop()
+        if sub.name.lower() in seen:
             continue
-        seen.add(name)
-        todo += [inst.target for inst in subckts[name].instances if inst.target in subckts]
-    return sorted(seen, key=lambda name: subckts[name].start)
+        seen[sub.name.lower()] = sub
+        todo += [child for element in sub.elements if (child := called(read, sub, element)) is not None]
+    return sorted(seen.values(), key=lambda sub: sub.start)
 
 
-def gate_antenna(path: Path, subckts: dict[str, Subckt], names: list[str]) -> tuple[str, Instance]:
+def gate_antenna(subs: list[netlist.Subckt]) -> tuple[netlist.Subckt, Element]:
     """The clamp's one dantenna, whose cathode is a MOS gate of its subcircuit."""
-    found = [(name, inst) for name in names for inst in subckts[name].instances if inst.target == ANTENNA]
+    found = [(sub, element) for sub in subs for element in sub.elements if element.model == ANTENNA]
     if len(found) != 1:
-        raise InputError(path, None, f"the clamp's subcircuits hold {len(found)} {ANTENNA} instances, not one")
-    name, diode = found[0]
-    gates = {inst.nets[1] for inst in subckts[name].instances if inst.target in MOS and len(inst.nets) == 4}
+        raise InputError(subs[0].path, None, f"the clamp's subcircuits hold {len(found)} {ANTENNA} instances, "
+                                             "not one")
+    sub, diode = found[0]
+    gates = {element.nets[1] for element in sub.elements if element.model in netlist.MOS and len(element.nets) == 4}
     if len(diode.nets) != 2 or diode.nets[1] not in gates:
-        raise InputError(path, diode.line, f"{name}: {diode.name} is not on a MOS gate")
-    return name, diode
+        raise InputError(sub.path, diode.line, f"{sub.name}: {diode.name} is not on a MOS gate")
+    return sub, diode
 
 
 def antenna_copy(models: Path) -> tuple[str, float]:
     """The kit's dantenna, renamed, with every junction model's tt set to 0; and the largest tt."""
     path = models / "diodes.lib"
-    lines = logical_lines(path)
-    body: list[str] = []
-    inside = False
-    for _, text in lines:
-        head = text.split()
-        word = head[0].lower() if head else ""
-        if word == ".subckt" and len(head) > 1 and head[1] == ANTENNA:
-            inside = True
-            body.append(" ".join([head[0], ANTENNA_COPY, *head[2:]]))
-        elif inside and word == ".ends":
-            body.append(f"{text.split()[0]} {ANTENNA_COPY}")
-            inside = False
+    text = netlist.read_text(path)
+    lines = netlist.joined_lines(text, path)
+    start = end = None
+    diodes: list[Element] = []
+    for number, line in lines:
+        words = line.split()
+        word = words[0].lower()
+        if start is None:
+            if word == ".subckt" and len(words) > 1 and words[1] == ANTENNA:
+                start = number
+        elif word == ".ends":
+            end = number
             break
-        elif inside:
-            body.append(text)
-    if not body or inside:
+        elif word.startswith("d"):
+            diodes.append(netlist.parse_element(path, number, line))
+    if start is None or end is None:
         raise InputError(path, None, f"no complete .subckt {ANTENNA}")
 
+    # the subcircuit as the file has it, comments too
+    body = [line.rstrip() for line in text.splitlines()[start - 1:end]]
+    head = body[0].split()
+    body[0] = " ".join([head[0], ANTENNA_COPY, *head[2:]])
+    body[-1] = f"{body[-1].split()[0]} {ANTENNA_COPY}"
+
     cards = {}
-    for number, text in lines:
-        m = re.match(r"\s*\.model\s+(\S+)\s+d\b", text, re.IGNORECASE)
+    for number, line in lines:
+        m = re.match(r"\.model\s+(\S+)\s+d\b", line, re.IGNORECASE)
         if m:
-            cards[m.group(1).lower()] = (number, text)
+            cards[m.group(1).lower()] = line
     copies: list[str] = []
     transit = 0.0
-    for index, text in enumerate(body):
-        tokens = text.split()
-        if not tokens or not tokens[0].lower().startswith("d"):
-            continue
-        positional = [t for t in tokens if "=" not in t]
-        model = positional[-1].lower()
-        if model not in cards:
-            raise InputError(path, None, f"no .model {positional[-1]}, which {ANTENNA} uses")
-        number, card = cards[model]
-        tt = re.search(rf"\btt\s*=\s*({NUMBER})", card, re.IGNORECASE)
+    for diode in diodes:
+        card = cards.get(diode.model.lower())
+        if card is None:
+            raise InputError(path, diode.line, f"no .model {diode.model}, which {ANTENNA} uses")
+        tt = re.search(rf"\btt\s*=\s*({netlist.NUMBER})", card, re.IGNORECASE)
         if not tt:
             continue
         transit = max(transit, float(tt.group(1)))
-        renamed = f"{positional[-1]}_tt0"
+        renamed = f"{diode.model}_tt0"
         card = re.sub(r"(\.model\s+)\S+", rf"\g<1>{renamed}", card, count=1, flags=re.IGNORECASE)
-        card = re.sub(rf"\btt\s*=\s*{NUMBER}", "tt=0", card, flags=re.IGNORECASE)
+        card = re.sub(rf"\btt\s*=\s*{netlist.NUMBER}", "tt=0", card, flags=re.IGNORECASE)
         copies.append(card)
-        tokens[len(positional) - 1] = renamed
-        body[index] = " ".join(tokens)
+        index = diode.line - start
+        words = body[index].split()
+        words[len(diode.nets) + 1] = renamed
+        body[index] = " ".join(words)
     if not copies:
         raise InputError(path, None, f"no junction model of {ANTENNA} has a tt")
     return "\n".join(body + copies), transit
@@ -256,144 +166,82 @@ def antenna_copy(models: Path) -> tuple[str, float]:
 @dataclass
 class Clamp:
     netlist: str
-    parts: list[Instance]
-    subckts: dict[str, Subckt]
-    diode: Instance
+    parts: list[Element]
+    read: Netlist
+    diode: Element
     transit_s: float            # the kit's tt of the diode, set to 0 here
 
 
 def clamp_netlist(path: Path, models: Path) -> Clamp:
     """The pad's clamp as `crenel_clamp33 iovdd iovss vdd vss`, and what went into it."""
-    subckts = read_subckts(path)
-    parts = clamp_parts(path, subckts)
-    names = needed(subckts, parts)
-    owner, diode = gate_antenna(path, subckts, names)
+    read = netlist.read(path)
+    parts = clamp_parts(read)
+    subs = needed(read, parts)
+    owner, diode = gate_antenna(subs)
     antenna, transit = antenna_copy(models)
 
-    kit = f"$PDK_ROOT/{KIT_NETLIST}"
+    kit = f"$PDK_ROOT/{ngspice.KIT_NETLIST}"
     out = [f"* The rail clamp of {PAD}, from {kit}",
-           f"* The kit's subcircuits as shipped, but for {diode.name} in {owner}, which calls",
+           f"* The kit's subcircuits as shipped, but for {diode.name} in {owner.name}, which calls",
            f"* {ANTENNA_COPY}: the kit's {ANTENNA} with tt 0, because ngspice stalls on the kit's",
            f"* transit time of {transit * 1e9:.0f} ns.", ""]
-    for name in names:
-        for text in subckts[name].lines:
-            if name == owner and text.split()[:1] == [diode.name]:
-                tokens = diode.text.split()
-                tokens[len(diode.nets) + 1] = ANTENNA_COPY
-                text = " ".join(tokens)
+    for sub in subs:
+        for number, text in enumerate(sub.lines, sub.start):
+            if sub is owner and number == diode.line:
+                words = diode.text.split()
+                words[len(diode.nets) + 1] = ANTENNA_COPY
+                text = " ".join(words)
             out.append(text)
         out.append("")
     out += [antenna, ""]
     out.append(f".subckt {CELL} {' '.join(PORTS)}")
-    out += [inst.text for inst in parts]
+    out += [element.text for element in parts]
     out += [f".ends {CELL}", ""]
-    return Clamp("\n".join(out), parts, subckts, diode, transit)
+    return Clamp("\n".join(out), parts, read, diode, transit)
 
 
-def um(path: Path, inst: Instance, key: str) -> float:
-    text = inst.params.get(key)
-    m = re.fullmatch(rf"({NUMBER})(um|u|nm|n)?", text or "")
-    if not m:
-        raise InputError(path, inst.line, f"{inst.name}: {key}={text} is not a length")
-    scale = {"um": 1.0, "u": 1.0, "nm": 1e-3, "n": 1e-3, None: 1e6}[m.group(2)]
-    return float(m.group(1)) * scale
-
-
-def device_rows(path: Path, subckts: dict[str, Subckt], parts: list[Instance], diode: Instance) -> list[dict]:
+def device_rows(clamp: Clamp) -> list[dict]:
     """Devices grouped by the pad-level subcircuit, model, use and size."""
     groups: dict[tuple, dict] = {}
-
-    def walk(top: str, name: str) -> None:
-        for inst in subckts[name].instances:
-            if inst.target in subckts:
-                walk(top, inst.target)
-                continue
-            w, l = um(path, inst, "w"), um(path, inst, "l")
-            if inst.target in MOS:
-                use = "MOS capacitor (drain = source)" if inst.nets[0] == inst.nets[2] else "transistor"
-            elif inst.target in RESISTORS:
+    for part in clamp.parts:
+        flat = netlist.flatten(clamp.read, part.model)
+        for device in flat.devices:
+            element = device.element
+            w, l = (netlist.length_um(element, key, device.file) for key in ("w", "l"))
+            if device.kind == "mos":
+                use = "MOS capacitor (drain = source)" if element.nets[0] == element.nets[2] else "transistor"
+            elif device.kind == "res":
                 use = "resistor"
-            elif inst is diode:
+            elif element is clamp.diode:
                 use = "gate antenna diode, tt set to 0"
             else:
                 use = "diode"
-            key = (top, inst.target, use, w, l)
-            row = groups.setdefault(key, {"subcircuit": top, "device": inst.target, "use": use,
+            key = (part.model, element.model, use, w, l)
+            row = groups.setdefault(key, {"subcircuit": part.model, "device": element.model, "use": use,
                                           "count": 0, "w": w, "l": l})
             row["count"] += 1
-
-    for inst in parts:
-        walk(inst.target, inst.target)
     return list(groups.values())
 
 
 def total(row: dict) -> str:
-    if row["device"] in MOS and row["use"].startswith("MOS capacitor"):
+    if row["device"] in netlist.MOS and row["use"].startswith("MOS capacitor"):
         return f"{row['count'] * row['w'] * row['l']:.4g} um2 of gate"
-    if row["device"] in MOS:
+    if row["device"] in netlist.MOS:
         return f"{row['count'] * row['w']:.4g} um of width"
-    if row["device"] in RESISTORS:
+    if row["device"] in netlist.RESISTORS:
         return f"{row['count'] * row['l'] / row['w']:.4g} squares (l/w summed)"
     return f"{row['count'] * row['w'] * row['l']:.4g} um2"
 
 
-def typ_corner(limits: Path) -> dict:
-    data = read_toml(limits)
-    for corner in data.get("corner", []):
-        if corner.get("name") == CORNER:
-            if corner.get("process") not in ("tt", "ss", "ff") or not isinstance(corner.get("temp"), (int, float)):
-                raise InputError(limits, None, f"corner {CORNER}: no process tt, ss or ff, or no temp")
-            return corner
-    raise InputError(limits, None, f"no [[corner]] named {CORNER}")
-
-
-def bench_conditions(limits: Path, bench: str) -> dict:
-    """The `at` of the rows that a bench measures, less the temperature; every such row
-    must give the same conditions."""
-    data = read_toml(limits)
-    found = [{k: v for k, v in row.get("at", {}).items() if k != "temp"}
-             for row in data.get("spec", []) if row.get("figure", "").split(".")[0] == bench]
-    if not found:
-        raise InputError(limits, None, f"no [[spec]] row is measured by bench {bench}")
-    if any(at != found[0] for at in found):
-        raise InputError(limits, None, f"the rows of bench {bench} give different conditions")
-    for name, value in found[0].items():
-        if isinstance(value, list):
-            raise InputError(limits, None, f"bench {bench}: {name} lists several values; one run takes one")
-    return found[0]
-
-
-def header(corner: dict, models: Path, params: dict | None = None) -> list[str]:
-    """A deck's head as signoff writes one: the corner's model sections and parameters,
-    and the row's conditions (params)."""
-    process, res, cap = corner["process"], corner.get("res", "typ"), corner.get("cap", "typ")
-    sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
-                ("cornerRES.lib", f"res_{res}"), ("cornerCAP.lib", f"cap_{cap}"),
-                ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{process}")]
-    for name in [n for n, _ in sections] + ["sg13g2_bondpad.lib"]:
-        if not (models / name).is_file():
-            raise InputError(models / name, None, "no such file")
-    lines = [f"* run at {process}, {corner['vdd']:g} V, {corner['temp']:g} C"]
-    lines += [f".lib {models / name} {section}" for name, section in sections]
-    lines += [f".include {models / 'sg13g2_bondpad.lib'}", ".option seed=1", f".temp {corner['temp']:g}",
-              f".param vdd={corner['vdd']:g}"]
-    lines += [f".param {key}={value:g}" for key, value in corner.get("params", {}).items()]
-    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
-    return lines
+def is_clamp(element: Element) -> bool:
+    return (element.model.lower() == CELL and not element.params
+            and tuple(net.lower() for net in element.nets) == PORTS)
 
 
 def run_deck(corner: dict, models: Path, bench: str, params: dict | None = None) -> str:
     """The header, the clamp's cells and the peak current's measure, then the bench as it stands."""
-    lines = header(corner, models, params) + [".include cells.spice", PEAK]
+    lines = ngspice.header(corner, models, params) + [".include cells.spice", PEAK]
     return "\n".join(lines) + "\n" + bench.replace("$ROOT", str(Path.cwd()))
-
-
-def ngspice_version(exe: str) -> str:
-    done = subprocess.run([exe, "-v"], capture_output=True, text=True)
-    m = re.search(r"ngspice-(\S+)", done.stdout)
-    if done.returncode != 0 or not m:
-        raise InputError(exe, None, "`ngspice -v` printed no version")
-    return m.group(1)
 
 
 @dataclass
@@ -405,40 +253,20 @@ class Run:
 
 
 def simulate(run: Path, spiceinit: Path) -> Run:
-    """Run run/run.sp with ngspice and read what it printed."""
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise InputError("ngspice", None, "not found on PATH")
-    if not spiceinit.is_file():
-        raise InputError(spiceinit, None, "no such file")
-    shutil.copyfile(spiceinit, run / ".spiceinit")
-    version = ngspice_version(exe)
-    env = dict(os.environ, PDK=KIT)
+    """Run run/run.sp with ngspice and read the figures it printed."""
+    text, cpu = ngspice.run(run, spiceinit)
     log = run / "run.log"
-    with open(log, "w") as out:
-        proc = subprocess.Popen([exe, "-b", "run.sp"], cwd=run, env=env, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-
-    # a bench can still print its figures after a transient that stopped early
-    text = log.read_text(errors="replace")
-    for number, line in enumerate(text.splitlines(), 1):
-        if FAILED.search(line):
-            raise InputError(log, number, f"ngspice: {line.strip()[-200:]}")
-    if code != 0:
-        raise InputError(log, None, f"ngspice exited with {code}")
     figures = {}
     for name in ("vclamp_v", "ipeak_a"):
-        values = re.findall(rf"^{name}\s*=\s*({NUMBER})", text, re.M)
+        values = re.findall(rf"^{name}\s*=\s*({netlist.NUMBER})", text, re.M)
         if not values:
             raise InputError(log, None, f"no printed {name}")
         figures[name] = float(values[0])
     singular = sorted(set(re.findall(r"check node (\S+)", text))) if "Transient op started" in text else []
-    return Run(figures, cpu, version, singular)
+    return Run(figures, cpu, ngspice.version(), singular)
 
 
-def measure_layout(gds: Path, parts: list[Instance]) -> dict:
+def measure_layout(gds: Path, parts: list[Element]) -> dict:
     """The region that the clamp's subcells take in the pad, from their bounding boxes."""
     layout = read_gds(gds)
     pad = layout.cell(PAD)
@@ -448,7 +276,7 @@ def measure_layout(gds: Path, parts: list[Instance]) -> dict:
     outline = pad.bbox(boundary) if boundary is not None else db.Box()
     if outline.empty():
         raise InputError(gds, None, f"{PAD} has no prBoundary ({PR_BOUNDARY[0]}/{PR_BOUNDARY[1]})")
-    wanted = {inst.target for inst in parts}
+    wanted = {element.model for element in parts}
     boxes: list[tuple[str, db.Box]] = []
 
     def walk(cell: db.Cell, trans: db.ICplxTrans) -> None:
@@ -488,14 +316,14 @@ FIGURES = (
 
 def render(clamp: Clamp, rows: list[dict], layout: dict, corner: dict, run: Run) -> str:
     figures = {**run.figures, **{k: v for k, v in layout.items() if k != "boxes"}, "ngspice_cpu_s": run.cpu_s}
-    parts = ", ".join(inst.target for inst in clamp.parts)
+    parts = ", ".join(element.model for element in clamp.parts)
     start = (f"ngspice's operating point failed (singular matrix at {', '.join(run.singular)}), so the "
              "transient started from ngspice's transient op." if run.singular else "")
     out = [f"Generated by `{COMMAND}` (`make kit-clamp`) from the kit's sg13g2_io.spi and sg13g2_io.gds: "
            "do not edit.", "",
            f"# The rail clamp of {PAD} on the clamp33 ESD bench", "",
            f"The kit's {PAD} holds an RC-triggered clamp between iovdd and iovss, built from three subcircuits "
-           f"of $PDK_ROOT/{KIT_NETLIST} ({parts}). "
+           f"of $PDK_ROOT/{ngspice.KIT_NETLIST} ({parts}). "
            f"We wrap these, as the pad calls them, in a subcircuit `{CELL} {' '.join(PORTS)}` and run "
            f"{BENCH} on it unchanged, with the conditions of its rows in {LIMITS}, so the kit's clamp sees the "
            "same 2 kV HBM source into iovdd as ours. "
@@ -538,41 +366,40 @@ def read_figures(path: Path) -> dict[str, tuple[float, str]]:
 
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="crenel kit-clamp", description=__doc__)
-    ap.add_argument("--netlist", help=f"the kit's sg13g2_io.spi (default $PDK_ROOT/{KIT_NETLIST})")
+    ap.add_argument("--netlist", help=f"the kit's sg13g2_io.spi (default $PDK_ROOT/{ngspice.KIT_NETLIST})")
     ap.add_argument("--gds", help=f"the kit's sg13g2_io.gds (default $PDK_ROOT/{KIT_GDS})")
     ap.add_argument("--bench", default=str(BENCH))
-    ap.add_argument("--limits", default=str(LIMITS), help=f"limits file with the {CORNER} corner")
+    ap.add_argument("--limits", default=str(LIMITS), help=f"limits file with the {ngspice.CORNER} corner")
     ap.add_argument("--run", default=str(RUN), help="run folder")
     ap.add_argument("--report", default=str(OUT))
     args = ap.parse_args(argv)
 
-    netlist = Path(args.netlist) if args.netlist else kit_path(KIT_NETLIST)
-    models = kit_path(KIT_MODELS)
-    progress(f"reading {netlist}")
-    clamp = clamp_netlist(netlist, models)
-    rows = device_rows(netlist, clamp.subckts, clamp.parts, clamp.diode)
+    kit = Path(args.netlist) if args.netlist else kit_path(ngspice.KIT_NETLIST)
+    models = kit_path(ngspice.KIT_MODELS)
+    progress(f"reading {kit}")
+    clamp = clamp_netlist(kit, models)
+    rows = device_rows(clamp)
 
     gds = Path(args.gds) if args.gds else kit_path(KIT_GDS)
-    progress(f"measuring {', '.join(inst.target for inst in clamp.parts)} in {gds}")
+    progress(f"measuring {', '.join(element.model for element in clamp.parts)} in {gds}")
     layout = measure_layout(gds, clamp.parts)
 
     bench = Path(args.bench)
-    if not bench.is_file():
-        raise InputError(bench, None, "no such file")
-    bench_text = bench.read_text()
-    if not re.search(rf"^X\S*\s+{' '.join(PORTS)}\s+{CELL}\s*$", bench_text, re.M | re.I):
+    bench_text = netlist.read_text(bench)
+    if not any(is_clamp(netlist.parse_element(bench, number, line))
+               for number, line in netlist.joined_lines(bench_text, bench, title=True) if line[0] in "xX"):
         raise InputError(bench, None, f"no instance '{' '.join(PORTS)} {CELL}'")
-    corner = typ_corner(Path(args.limits))
+    corner = ngspice.typ_corner(Path(args.limits))
 
     run = Path(args.run).resolve()
     run.mkdir(parents=True, exist_ok=True)
     for name in ("cells.spice", "run.sp", "run.log", ".spiceinit"):
         (run / name).unlink(missing_ok=True)
     (run / "cells.spice").write_text(clamp.netlist)
-    params = bench_conditions(Path(args.limits), BENCH.stem)
+    params = ngspice.bench_conditions(Path(args.limits), BENCH.stem)
     (run / "run.sp").write_text(run_deck(corner, models, bench_text, params))
     progress(f"ngspice on {run / 'run.sp'} (one thread)")
-    result = simulate(run, kit_path(KIT_SPICEINIT))
+    result = simulate(run, kit_path(ngspice.KIT_SPICEINIT))
     progress(f"vclamp_v {result.figures['vclamp_v']:.4g} V, ipeak_a {result.figures['ipeak_a']:.4g} A, "
              f"{result.cpu_s:.1f} s of CPU")
 

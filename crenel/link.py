@@ -10,11 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from crenel import kitclamp, padhbm, wrdata
+from crenel import ngspice, wrdata
 from crenel.wrdata import Waves
-from crenel.benches import spice_number
 from crenel.errors import InputError
 from crenel.frame import kit_path
+from crenel.netlist import spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path("benches/rx_prbs.sp")
@@ -320,7 +320,7 @@ def run_rate(deck: Path, header: Path, netlist: Path, folder: Path, rate_gbps: f
     for name in ("run.sp", "run.log", DATA, ".spiceinit"):
         (folder / name).unlink(missing_ok=True)
     (folder / "run.sp").write_text(rate_deck(deck, header, netlist, rate_gbps, divisor))
-    padhbm.ngspice(folder, kit_path(kitclamp.KIT_SPICEINIT))
+    ngspice.run(folder, kit_path(ngspice.KIT_SPICEINIT))
     return measure(read_waves(folder / DATA), rate_gbps * 1e9, vdd)
 
 
@@ -351,5 +351,5 @@ def rate_main(argv: list[str]) -> int:
 
     best = search(RATES_GBPS, passes)
     print(f"rate_gbps = {gbps(best) if best is not None else 0}")
-    print(f"command cpu: {padhbm.cpu_seconds():.1f} s")
+    print(f"command cpu: {ngspice.cpu_seconds():.1f} s")
     return 0

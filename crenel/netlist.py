@@ -87,6 +87,15 @@ class Element:
         return self.name[0].lower()
 
 
+def length_um(element: Element, key: str, path: str | Path) -> float:
+    """A length parameter ('0.48um', '1.26u', '2e-6') in um."""
+    text = element.params.get(key)
+    value = spice_number(text) if text is not None else None
+    if value is None or not value > 0:
+        raise InputError(path, element.line, f"{element.name}: {key}={text} is not a length")
+    return round(value * 1e6, 6)
+
+
 # elements whose nets come first and whose last positional word is a model or value
 NETTED = "xmdqrcl"
 

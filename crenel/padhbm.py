@@ -5,30 +5,28 @@ import argparse
 import datetime
 import os
 import re
-import resource
 import shlex
-import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from crenel import kitclamp, wrdata
+from crenel import netlist, ngspice, wrdata
 from crenel.errors import InputError, read_toml
 from crenel.frame import kit_path
-from crenel.kitclamp import DIODES, MOS, NUMBER, RESISTORS, Instance, Subckt
+from crenel.netlist import Device
 
-CLAMP = kitclamp.CELL
+CLAMP = "crenel_clamp33"
+CLAMP_PORTS = ("iovdd", "iovss", "vdd", "vss")
 CLAMP_FILE = Path("build/extracted/crenel_clamp33.spice")
 EXTRACT = f"signoff extract signoff/crenel_central.toml {CLAMP} --to build/extracted"
-LIMITS = kitclamp.LIMITS
+LIMITS = Path("signoff/crenel_central.limits.toml")
 ROW = "rx_hbm_pad_v_stretch"
 RUN = Path("build/pad-hbm")
 OUT = Path("reports/kit-pad-hbm.md")
 COMMAND = ".venv/bin/python -m crenel pad-hbm"
 
 CONDITIONS = ("hbm_v", "hbm_c", "hbm_r", "hbm_l", "rail_r")
-RAILS = ("iovdd", "iovss", "vdd", "vss")
 REFERENCES = ("iovss", "iovdd")
 SUBSTRATE = "sub!"
 FLOAT = "1g"
@@ -48,19 +46,12 @@ STOP_RC = 7
 STEPS_PER_RISE = 20
 FINER = 4
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpf])?", re.IGNORECASE)
+# a condition as a number and a scale, with no unit after it
+CONDITION = re.compile(rf"{netlist.NUMBER}(?:meg|[tgkmunpf])?", re.IGNORECASE)
 
 
 def progress(message: str) -> None:
     print(f"pad-hbm: {message}", file=sys.stderr)
-
-
-def spice_value(text: str) -> float | None:
-    m = VALUE.fullmatch(text.strip())
-    if not m:
-        return None
-    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
 
 
 # conditions
@@ -71,7 +62,7 @@ def checked(where: str, key: str, text: object) -> str:
     if isinstance(text, bool) or not isinstance(text, (str, int, float)):
         raise InputError(where, None, f"{key} = {text!r} is not one SPICE value")
     text = f"{text:g}" if isinstance(text, (int, float)) else text.strip()
-    value = spice_value(text)
+    value = netlist.spice_number(text) if CONDITION.fullmatch(text) else None
     if value is None or not value > 0:
         raise InputError(where, None, f"{key} = '{text}' is not a positive SPICE value")
     return text
@@ -103,111 +94,20 @@ def conditions_from_row(limits: Path) -> tuple[dict[str, str], str]:
 
 # netlist
 
-def parse_passive(path: Path, number: int, text: str) -> Instance:
-    tokens = text.split()
-    rest = tokens[4:]
-    if len(tokens) < 4 or spice_value(tokens[3]) is None or any("=" not in t or t.startswith("=") for t in rest):
-        raise InputError(path, number, f"not an R or C line (name, two nets, value): {text}")
-    return Instance(tokens[0], tuple(tokens[1:3]), tokens[3], dict(t.split("=", 1) for t in rest), number, text)
-
-
-def read_netlist(path: Path) -> dict[str, Subckt]:
-    """Subcircuits by lower-case name; the first of two with one name, as ngspice keeps it."""
-    subckts: dict[str, Subckt] = {}
-    for name, subckt in kitclamp.read_subckts(path, passive=parse_passive).items():
-        subckts.setdefault(name.lower(), subckt)
-    return subckts
-
-
-@dataclass(frozen=True)
-class Device:
-    path: str                   # instance names from the cell down, lower case, joined by '.'
-    kind: str                   # mos, res, diode, r, c
-    target: str                 # the kit device, or an R or C's value
-    nets: tuple[str, ...]
-    source: Instance
-
-
-TAPS = ("ptap1", "ntap1")
-KINDS = {**{name: ("mos", 4) for name in MOS}, **{name: ("res", 3) for name in RESISTORS},
-         **{name: ("diode", 2) for name in DIODES}, **{name: ("tap", 2) for name in TAPS}}
-
-
-def flatten(path: Path, subckts: dict[str, Subckt], cell: str) -> list[Device]:
-    """The cell's devices, R and C with nets named from the cell's top; `sub!` is iovss."""
-    top = subckts.get(cell.lower())
-    if top is None:
-        raise InputError(path, None, f"no subcircuit {cell}")
-    devices: list[Device] = []
+def deck_names(flat: netlist.Flat) -> list[Device]:
+    """The devices with every inner net spelled as ngspice can read it, since it reads
+    brackets and the like in a node name as an expression."""
     spelled: dict[str, str] = {}
 
-    def walk(sub: Subckt, outer: dict[str, str], prefix: str, stack: tuple[str, ...]) -> None:
-        def net(local: str, inst: Instance) -> str:
-            local = local.lower()
-            if local in outer:
-                return outer[local]
-            if local == SUBSTRATE:
-                return "iovss"
-            if local == "0" or local.endswith("!"):
-                return local
-            # ngspice reads brackets and the like in a node name as an expression
-            name = re.sub(r"[^\w.]", "_", prefix + local)
-            if spelled.setdefault(name, prefix + local) != prefix + local:
-                raise InputError(path, inst.line, f"nets {spelled[name]} and {prefix + local} would both be {name}")
-            return name
+    def spell(net: str, device: Device) -> str:
+        if net in flat.ports or net == "0" or net.endswith("!"):
+            return net
+        name = re.sub(r"[^\w.]", "_", net)
+        if spelled.setdefault(name, net) != net:
+            raise InputError(device.file, device.element.line, f"nets {spelled[name]} and {net} would both be {name}")
+        return name
 
-        for inst in sub.instances:
-            name = prefix + inst.name.lower()
-            nets = tuple(net(n, inst) for n in inst.nets)
-            if inst.name[0].lower() in "rc":
-                devices.append(Device(name, inst.name[0].lower(), inst.target, nets, inst))
-                continue
-            target = inst.target.lower()
-            if target in subckts:
-                child = subckts[target]
-                if target in stack:
-                    raise InputError(path, inst.line, f"{inst.name} calls {child.name}, which holds it")
-                if len(inst.nets) != len(child.ports):
-                    raise InputError(path, inst.line, f"{inst.name}: {len(inst.nets)} nets, but {child.name} "
-                                                      f"has {len(child.ports)} ports")
-                if inst.params:
-                    raise InputError(path, inst.line, f"{inst.name}: parameters on a subcircuit instance "
-                                                      "are not handled")
-                ports = dict(zip((p.lower() for p in child.ports), nets))
-                walk(child, ports, name + ".", stack + (target,))
-            elif target in KINDS:
-                kind, count = KINDS[target]
-                if len(nets) != count:
-                    raise InputError(path, inst.line, f"{inst.name}: {target} takes {count} nets, not {len(nets)}")
-                devices.append(Device(name, kind, target, nets, inst))
-            else:
-                raise InputError(path, inst.line, f"no subcircuit {inst.target} (instance {inst.name} of {sub.name})")
-
-    walk(top, {p.lower(): p.lower() for p in top.ports}, "", (top.name.lower(),))
-    return devices
-
-
-def is_rail(net: str) -> bool:
-    return net == "0" or net in RAILS or net.split("__")[0] in RAILS
-
-
-def pad_nets(devices: list[Device], pads: list[str]) -> set[str]:
-    """Nets that the pads reach through R elements and the first two terminals of resistors, never
-    through a rail."""
-    links: dict[str, set[str]] = {}
-    for device in devices:
-        if device.kind in ("r", "res"):
-            a, b = device.nets[:2]
-            links.setdefault(a, set()).add(b)
-            links.setdefault(b, set()).add(a)
-    found = set(pads)
-    todo = list(pads)
-    while todo:
-        for other in links.get(todo.pop(), ()):
-            if other not in found and not is_rail(other):
-                found.add(other)
-                todo.append(other)
-    return found
+    return [replace(device, nets=tuple(spell(net, device) for net in device.nets)) for device in flat.devices]
 
 
 @dataclass(frozen=True)
@@ -221,25 +121,26 @@ class Diode:
     pj_um: float
 
 
-def forward_diode(path: Path, device: Device) -> Diode:
+def forward_diode(device: Device) -> Diode:
     """The forward model of an antenna diode, sized by the netlist's a and p where it gives
     both (crenel's CDL does), else by w and l (the kit's netlist)."""
-    inst = device.source
-    m = spice_value(inst.params.get("m", "1"))
+    element, path = device.element, device.file
+    params = element.params
+    m = netlist.spice_number(params.get("m", "1"))
     if m is None or m <= 0:
-        raise InputError(path, inst.line, f"{inst.name}: m={inst.params['m']} is not a count")
-    if "a" in inst.params and "p" in inst.params:
-        area, perimeter = spice_value(inst.params["a"]), spice_value(inst.params["p"])
+        raise InputError(path, element.line, f"{element.name}: m={params['m']} is not a count")
+    if "a" in params and "p" in params:
+        area, perimeter = netlist.spice_number(params["a"]), netlist.spice_number(params["p"])
         if area is None or perimeter is None or not area > 0 or not perimeter > 0:
-            raise InputError(path, inst.line, f"{inst.name}: a={inst.params['a']} p={inst.params['p']} "
-                                              "is not an area and a perimeter")
+            raise InputError(path, element.line, f"{element.name}: a={params['a']} p={params['p']} "
+                                                 "is not an area and a perimeter")
         area_um2, pj_um = area * 1e12, perimeter * 1e6
-    elif "a" in inst.params or "p" in inst.params:
-        raise InputError(path, inst.line, f"{inst.name}: gives one of a and p without the other")
+    elif "a" in params or "p" in params:
+        raise InputError(path, element.line, f"{element.name}: gives one of a and p without the other")
     else:
-        w, l = kitclamp.um(path, inst, "w"), kitclamp.um(path, inst, "l")
+        w, l = (netlist.length_um(element, key, path) for key in ("w", "l"))
         area_um2, pj_um = w * l, 2 * (w + l)
-    return Diode(device.path, device.target, FORWARD[device.target], device.nets[0], device.nets[1],
+    return Diode(device.path, device.model, FORWARD[device.model], device.nets[0], device.nets[1],
                  area_um2 * m, pj_um * m)
 
 
@@ -255,38 +156,39 @@ class Pad:
     kept: list[Device]                  # kit diodes off the pad nets, left as they are
 
 
-def read_pad(netlist: Path, cell: str, pads: list[str] | None) -> Pad:
-    subckts = read_netlist(netlist)
-    devices = flatten(netlist, subckts, cell)
-    top = subckts[cell.lower()]
-    ports = tuple(p.lower() for p in top.ports)
+def read_pad(path: Path, cell: str, pads: list[str] | None) -> Pad:
+    read = netlist.read(path)
+    top = read.subckt(cell)
+    flat = netlist.flatten(read, cell, renames={SUBSTRATE: "iovss"})
+    ports = flat.ports
     for rail in REFERENCES:
         if rail not in ports:
-            raise InputError(netlist, top.start, f"{top.name} has no port {rail}")
+            raise InputError(top.path, top.start, f"{top.name} has no port {rail}")
     if pads is None:
-        pads = [p for p in ports if p.startswith("pad")]
+        pads = [p for p in ports if netlist.is_pad_pin(p)]
     pads = [p.lower() for p in pads]
     if not pads:
-        raise InputError(netlist, top.start, f"{top.name} has no port named pad*")
+        raise InputError(top.path, top.start, f"{top.name} has no port named pad*")
     for pad in pads:
-        if pad not in ports or is_rail(pad):
-            raise InputError(netlist, top.start, f"{pad} is not a port of {top.name} outside its rails")
+        if pad not in ports or netlist.is_supply(pad):
+            raise InputError(top.path, top.start, f"{pad} is not a port of {top.name} outside its rails")
+    devices = deck_names(flat)
     used = {net for device in devices for net in device.nets} | set(ports)
     clash = sorted(used & set(BENCH_NETS))
     if clash:
-        raise InputError(netlist, top.start, f"{top.name} has a net {clash[0]}, which the bench uses")
+        raise InputError(top.path, top.start, f"{top.name} has a net {clash[0]}, which the bench uses")
 
-    nets = pad_nets(devices, pads)
+    spelled = {old: new for device, named in zip(flat.devices, devices) for old, new in zip(device.nets, named.nets)}
+    nets = {spelled.get(net, net) for net in netlist.pad_nets(flat, pads)}
     on_pad = [d for d in devices if d.kind == "diode" and set(d.nets) & nets]
     if not on_pad:
-        raise InputError(netlist, top.start, f"{top.name}: no dantenna or dpantenna on a pad net "
-                                             f"({', '.join(sorted(nets))})")
+        raise InputError(top.path, top.start, f"{top.name}: no dantenna or dpantenna on a pad net "
+                                              f"({', '.join(sorted(nets))})")
     gates = [d for d in devices if d.kind == "mos" and set(d.nets[:3]) & nets]
     if not gates:
-        raise InputError(netlist, top.start, f"{top.name}: no MOS has its drain, gate or source on a pad net")
+        raise InputError(top.path, top.start, f"{top.name}: no MOS has its drain, gate or source on a pad net")
     kept = [d for d in devices if d.kind == "diode" and d not in on_pad]
-    return Pad(top.name, ports, pads, devices, nets, [forward_diode(netlist, d) for d in on_pad],
-               gates, kept)
+    return Pad(top.name, ports, pads, devices, nets, [forward_diode(d) for d in on_pad], gates, kept)
 
 
 def check_models(models: Path) -> None:
@@ -302,9 +204,9 @@ def check_models(models: Path) -> None:
 def check_clamp(path: Path) -> None:
     if not path.is_file():
         raise InputError(path, None, f"no such file (the extracted {CLAMP}: `{EXTRACT}`)")
-    m = re.search(rf"^\.subckt\s+{CLAMP}\s+(.*)$", path.read_text(errors="replace"), re.M | re.I)
-    if not m or len(m.group(1).split()) != len(kitclamp.PORTS):
-        raise InputError(path, None, f"no .subckt {CLAMP} {' '.join(kitclamp.PORTS)}")
+    clamp = netlist.read(path).subckts.get(CLAMP)
+    if clamp is None or len(clamp.ports) != len(CLAMP_PORTS):
+        raise InputError(path, None, f"no .subckt {CLAMP} {' '.join(CLAMP_PORTS)}")
 
 
 # deck
@@ -329,7 +231,7 @@ def zaps(pads: list[str]) -> list[Zap]:
 
 def timing(conditions: dict[str, str], finer: bool = False) -> tuple[float, float]:
     """(step ceiling, stop) in seconds."""
-    value = {key: spice_value(text) for key, text in conditions.items()}
+    value = {key: netlist.spice_number(text) for key, text in conditions.items()}
     ceiling = value["hbm_l"] / value["hbm_r"] / STEPS_PER_RISE / (FINER if finer else 1)
     return ceiling, STOP_RC * value["hbm_r"] * value["hbm_c"]
 
@@ -340,9 +242,9 @@ def device_line(device: Device, diodes: dict[str, Diode]) -> str:
     if device.path in diodes:
         diode = diodes[device.path]
         return f"D{name} {nets} {diode.model} area={diode.area_um2:.6g} pj={diode.pj_um:.6g}"
-    params = " ".join(f"{k}={v}" for k, v in device.source.params.items())
-    letter = "X" if device.kind in ("mos", "res", "diode", "tap") else device.kind.upper()
-    return f"{letter}{name} {nets} {device.target} {params}".rstrip()
+    params = " ".join(f"{k}={v}" for k, v in device.element.params.items())
+    letter = "X" if device.model in netlist.DEVICES else device.kind.upper()
+    return f"{letter}{name} {nets} {device.model} {params}".rstrip()
 
 
 def probes(pad: Pad, zap: Zap) -> list[str]:
@@ -454,38 +356,13 @@ def measure(pad: Pad, zap: Zap, rows: list[list[float]]) -> dict:
             "worst_pair": pairs[mos], "ipeak_a": current[at], "ipeak_s": rows[at][0]}
 
 
-def ngspice(folder: Path, spiceinit: Path | None) -> tuple[str, float]:
-    """Run folder/run.sp; the log's text and the run's CPU seconds."""
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise InputError("ngspice", None, "not found on PATH")
-    env = dict(os.environ)
-    if spiceinit is not None:
-        if not spiceinit.is_file():
-            raise InputError(spiceinit, None, "no such file")
-        shutil.copyfile(spiceinit, folder / ".spiceinit")
-        env["PDK"] = kitclamp.KIT
-    log = folder / "run.log"
-    with open(log, "w") as out:
-        proc = subprocess.Popen([exe, "-b", "run.sp"], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    for number, line in enumerate(text.splitlines(), 1):
-        if kitclamp.FAILED.search(line):
-            raise InputError(log, number, f"ngspice: {line.strip()[-200:]}")
-    if code != 0:
-        raise InputError(log, None, f"ngspice exited with {code}")
-    return text, usage.ru_utime + usage.ru_stime
-
-
 def run_zap(pad: Pad, zap: Zap, conditions: dict[str, str], header: Path, clamp: Path, folder: Path,
             spiceinit: Path | None, finer: bool = False) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("run.sp", "run.log", "zap.txt", ".spiceinit"):
         (folder / name).unlink(missing_ok=True)
     (folder / "run.sp").write_text(deck(pad, zap, conditions, header, clamp, finer))
-    _, cpu = ngspice(folder, spiceinit)
+    _, cpu = ngspice.run(folder, spiceinit)
     rows = read_waves(folder / "zap.txt", probes(pad, zap), timing(conditions, finer)[1])
     return Result(zap, cpu_s=cpu, **measure(pad, zap, rows))
 
@@ -495,17 +372,6 @@ def show(result: Result) -> None:
     print(f"hbm_pad_v = {result.pad_v:.5g}")
     print(f"hbm_gate_v = {result.gate_v:.5g}")
     print(f"worst gate: {result.worst_mos}, {result.worst_pair}")
-
-
-def kit_header(corner: dict, models: Path) -> str:
-    """The corner's header, as kit-clamp writes it."""
-    return "\n".join(kitclamp.header(corner, models)) + "\n"
-
-
-def cpu_seconds() -> float:
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # report
@@ -525,7 +391,7 @@ def render(pad: Pad, conditions: dict[str, str], source: str, corner: dict, clam
     dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
     command = shlex.join([*COMMAND.split(), *argv])
     made = f" (written by `{EXTRACT}`)" if clamp == CLAMP_FILE else ""
-    kept = ", ".join(f"{d.path} ({d.target})" for d in pad.kept) or "none"
+    kept = ", ".join(f"{d.path} ({d.model})" for d in pad.kept) or "none"
     out = [f"Generated by `{command}` from the kit's sg13g2_io.spi: do not edit.", "",
            f"# HBM zaps of {conditions['hbm_v']}V on {pad.cell}", "",
            f"Each pad pin of the kit's {pad.cell} ({', '.join(pad.pads)}) takes an HBM zap of either sign "
@@ -535,8 +401,8 @@ def render(pad: Pad, conditions: dict[str, str], source: str, corner: dict, clam
            f"each reach the {CLAMP} of {clamp}{made} through {conditions['rail_r']} ohm of rail. "
            "The reference rail is held at 0 V, while the other I/O rail and vdd float (1 Gohm to ground). vss is tied to "
            f"iovss, and so is the netlist's substrate net `{SUBSTRATE}`. The conditions come from {source}.", "",
-           f"The pad nets are the pad pins and every net they reach through resistors "
-           f"({', '.join(sorted(pad.nets))}). The kit's dantenna and dpantenna models are fitted for reverse "
+           f"The pad nets are the pad pins and every net they reach through resistors, diodes and ties, "
+           f"short of the four supplies ({', '.join(sorted(pad.nets))}). The kit's dantenna and dpantenna models are fitted for reverse "
            "bias only, so every antenna diode on a pad net was replaced by a D element of the kit's forward "
            f"ESD model from {ESD_LIB} (area w*l in um2, pj 2(w+l) in um), as the kit's diodevss_2kv and "
            f"diodevdd_2kv use them. Kit antenna diodes left off the pad nets: {kept}. No other device was "
@@ -613,7 +479,7 @@ def main(argv: list[str]) -> int:
             raise InputError(header, None, "no such file ($SIGNOFF_HEADER)")
         clamp = Path(args.clamp).resolve()
         check_clamp(clamp)
-        check_models(kit_path(kitclamp.KIT_MODELS))
+        check_models(kit_path(ngspice.KIT_MODELS))
         pad = read_pad(Path(args.netlist), args.cell, pads)
         results = []
         for zap in zaps(pad.pads):
@@ -621,28 +487,25 @@ def main(argv: list[str]) -> int:
             results.append(run_zap(pad, zap, conditions, header, clamp, folder / zap.folder, None))
         for result in results:
             show(result)
-        print(f"command cpu: {cpu_seconds():.1f} s")
+        print(f"command cpu: {ngspice.cpu_seconds():.1f} s")
         return 0
 
     limits = Path(args.limits)
     conditions, source = conditions_from_row(limits)
-    netlist = Path(args.netlist) if args.netlist else kit_path(kitclamp.KIT_NETLIST)
-    models = kit_path(kitclamp.KIT_MODELS)
+    kit = Path(args.netlist) if args.netlist else kit_path(ngspice.KIT_NETLIST)
+    models = kit_path(ngspice.KIT_MODELS)
     check_models(models)
     clamp = Path(args.clamp or CLAMP_FILE).resolve()
     check_clamp(clamp)
-    progress(f"reading {args.kit} from {netlist}")
-    pad = read_pad(netlist, args.kit, pads)
-    corner = kitclamp.typ_corner(limits)
+    progress(f"reading {args.kit} from {kit}")
+    pad = read_pad(kit, args.kit, pads)
+    corner = ngspice.typ_corner(limits)
     run = Path(args.run).resolve()
     run.mkdir(parents=True, exist_ok=True)
     header = run / "header.spice"
-    header.write_text(kit_header(corner, models))
-    spiceinit = kit_path(kitclamp.KIT_SPICEINIT)
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise InputError("ngspice", None, "not found on PATH")
-    version = kitclamp.ngspice_version(exe)
+    header.write_text(ngspice.kit_header(corner, models))
+    spiceinit = kit_path(ngspice.KIT_SPICEINIT)
+    version = ngspice.version()
 
     results, checks = [], []
     for zap in zaps(pad.pads):
@@ -654,7 +517,7 @@ def main(argv: list[str]) -> int:
                                   finer=True))
     for result in results:
         show(result)
-    cpu = cpu_seconds()
+    cpu = ngspice.cpu_seconds()
     print(f"command cpu: {cpu:.1f} s")
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)

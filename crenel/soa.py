@@ -7,14 +7,15 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from crenel import kitclamp
+from crenel import netlist
 from crenel.errors import InputError
 
 THIN = ("sg13_lv_nmos", "sg13_lv_pmos")
+SOURCES = "bvieghf"
 TERMINALS = ("d", "g", "s", "b")
 # gate to source, drain and body, and drain to source
 PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"))
-VOLTAGE = re.compile(rf"^\s*(\S+)\s*=\s*({kitclamp.NUMBER})\s*$")
+VOLTAGE = re.compile(rf"^\s*(\S+)\s*=\s*({netlist.NUMBER})\s*$")
 
 
 @dataclass(frozen=True)
@@ -43,63 +44,38 @@ def read_voltages(path: Path) -> dict[str, float]:
 
 def instance_nets(deck: Path, instance: str, cell: str) -> tuple[str, ...]:
     """The nets of the bench's instance of the cell, from the deck as it ran."""
-    found = []
-    for number, text in kitclamp.logical_lines(deck):
-        tokens = text.split()
-        if tokens and tokens[0].lower() == instance.lower():
-            found.append((number, tokens))
+    found = [e for e in netlist.read(deck, title=True).elements if e.name.lower() == instance.lower()]
     if len(found) != 1:
         raise InputError(deck, None, f"{len(found)} lines instantiate {instance}, not one")
-    number, tokens = found[0]
-    if tokens[-1].lower() != cell.lower():
-        raise InputError(deck, number, f"{instance} is a {tokens[-1]}, not a {cell}")
-    return tuple(t.lower() for t in tokens[1:-1])
+    element = found[0]
+    if element.model.lower() != cell.lower():
+        raise InputError(deck, element.line, f"{instance} is a {element.model or element.value}, not a {cell}")
+    return tuple(net.lower() for net in element.nets)
 
 
-def other_element(path: Path, number: int, text: str) -> kitclamp.Instance:
-    """R, C, L and source lines: never a thin-oxide device, kept only as lines read."""
-    tokens = text.split()
-    if tokens[0][0].lower() not in "rclbivegfh" or len(tokens) < 3:
-        raise InputError(path, number, f"not an element this reader knows: {text}")
-    return kitclamp.Instance(tokens[0], (), "", {}, number, text)
+def cells(path: Path) -> netlist.Netlist:
+    """The cells' netlist as the walk takes it. A subcircuit named as a thin-oxide device (a
+    test's stand-in) is taken as that device, and sources and behavioural elements are left
+    out, since neither can be one."""
+    read = netlist.read(path)
+    for name in THIN:
+        read.subckts.pop(name, None)
+    for sub in read.subckts.values():
+        sub.elements = [element for element in sub.elements if element.letter not in SOURCES]
+    return read
 
 
-def thin_devices(netlist: Path, cell: str, instance: str, nets: tuple[str, ...]) -> list[Thin]:
+def thin_devices(path: Path, cell: str, instance: str, nets: tuple[str, ...]) -> list[Thin]:
     """Every sg13_lv_* device of the cell, its terminals named as ngspice names the nodes
     of the bench (a port by the bench's net, an inner net as INSTANCE.NET)."""
-    subckts = {name.lower(): sub for name, sub in kitclamp.read_subckts(netlist, passive=other_element, others=other_element).items()}
-    top = subckts.get(cell.lower())
-    if top is None:
-        raise InputError(netlist, None, f"no subcircuit {cell}")
+    read = cells(path)
+    top = read.subckt(cell)
     if len(top.ports) != len(nets):
-        raise InputError(netlist, top.start, f"{cell} has {len(top.ports)} ports, the bench gives {len(nets)}")
-    devices: list[Thin] = []
-
-    def walk(sub, outer: dict[str, str], prefix: str, stack: tuple[str, ...]) -> None:
-        def node(local: str) -> str:
-            local = local.lower()
-            if local in outer:
-                return outer[local]
-            return "0" if local in ("0", "gnd") else f"{prefix}.{local}"
-
-        for inst in sub.instances:
-            name = f"{prefix}.{inst.name.lower()}"
-            target = inst.target.lower()
-            if target in THIN:
-                if len(inst.nets) != 4:
-                    raise InputError(netlist, inst.line, f"{inst.name}: {target} takes 4 nets")
-                devices.append(Thin(name, target, dict(zip(TERMINALS, (node(n) for n in inst.nets)))))
-            elif target in subckts:
-                if target in stack:
-                    raise InputError(netlist, inst.line, f"{inst.name} calls {target}, which holds it")
-                child = subckts[target]
-                if len(child.ports) != len(inst.nets):
-                    raise InputError(netlist, inst.line, f"{inst.name}: {len(inst.nets)} nets, but {child.name} "
-                                                         f"has {len(child.ports)} ports")
-                walk(child, {p.lower(): node(n) for p, n in zip(child.ports, inst.nets)}, name, stack + (target,))
-
-    walk(top, {p.lower(): n for p, n in zip(top.ports, nets)}, instance.lower(), (top.name.lower(),))
-    return devices
+        raise InputError(path, top.start, f"{cell} has {len(top.ports)} ports, the bench gives {len(nets)}")
+    prefix = instance.lower() + "."
+    flat = netlist.flatten(read, cell, nets=nets, prefix=prefix, renames={"gnd": "0"})
+    return [Thin(prefix + device.path, device.model, dict(zip(TERMINALS, device.nets)))
+            for device in flat.devices if device.model in THIN]
 
 
 def worst(devices: list[Thin], volts: dict[str, float], where: str) -> tuple[float, Thin, tuple[str, str]]:

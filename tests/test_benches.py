@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from crenel.benches import config_decks, deck_problems, row_conditions, spice_number
+from crenel.benches import config_decks, deck_problems, row_conditions
 from crenel.errors import InputError
+from crenel.netlist import spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from crenel import cli, kitclamp
+from crenel import cli, kitclamp, ngspice
 from crenel.errors import InputError
 from crenel.frame import KIT_GDS, kit_path
 
@@ -89,7 +89,7 @@ def test_area_against_the_pads_own_instance_boxes(fresh):
 
 
 def test_written_netlist_differs_from_the_kits_only_in_the_gate_diode(fresh):
-    kit = kit_path(kitclamp.KIT_NETLIST).read_text().splitlines()
+    kit = kit_path(ngspice.KIT_NETLIST).read_text().splitlines()
     written = (fresh / "run" / "cells.spice").read_text().splitlines()
     changed = [line for line in written if line.startswith("X") and line not in kit]
     assert changed == ["XDGATE iovss gate dantenna_tt0 l=0.64um w=0.48um"]
@@ -101,7 +101,7 @@ def test_missing_kit_netlist_fails_naming_it(tmp_path, monkeypatch, capsys):
     empty.mkdir()
     monkeypatch.setenv("PDK_ROOT", str(empty))
     assert cli.main(command(tmp_path)) == 2
-    assert str(empty / kitclamp.KIT_NETLIST) in capsys.readouterr().err
+    assert str(empty / ngspice.KIT_NETLIST) in capsys.readouterr().err
 
     absent = tmp_path / "absent.spi"
     with pytest.raises(InputError) as err:
@@ -112,7 +112,7 @@ def test_missing_kit_netlist_fails_naming_it(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("name", ["sg13g2_IOPadIOVdd", "sg13g2_Clamp_N43N43D4R",
                                   "sg13g2_RCClampResistor", "sg13g2_RCClampInverter"])
 def test_netlist_without_a_clamp_subcircuit_fails(tmp_path, name):
-    text = kit_path(kitclamp.KIT_NETLIST).read_text()
+    text = kit_path(ngspice.KIT_NETLIST).read_text()
     cut = re.sub(rf"^\.subckt {name} .*?^\.ends {name}\n", "", text, flags=re.M | re.S)
     assert cut != text
     netlist = tmp_path / "sg13g2_io.spi"
@@ -131,7 +131,7 @@ def test_kit_diode_as_shipped_stops_ngspice_and_fails(fresh, tmp_path):
     cells = (fresh / "run" / "cells.spice").read_text()
     (run / "cells.spice").write_text(cells.replace("gate dantenna_tt0 ", "gate dantenna "))
     with pytest.raises(InputError) as err:
-        kitclamp.simulate(run, kit_path(kitclamp.KIT_SPICEINIT))
+        kitclamp.simulate(run, kit_path(ngspice.KIT_SPICEINIT))
     assert err.value.path == str(run / "run.log")
     assert "Timestep too small" in err.value.message
 
@@ -143,7 +143,7 @@ def test_kit_diode_as_shipped_stops_ngspice_and_fails(fresh, tmp_path):
 def test_ngspice_run_without_the_figure_or_with_an_error_fails(tmp_path, deck, message):
     (tmp_path / "run.sp").write_text(deck)
     with pytest.raises(InputError) as err:
-        kitclamp.simulate(tmp_path, kit_path(kitclamp.KIT_SPICEINIT))
+        kitclamp.simulate(tmp_path, kit_path(ngspice.KIT_SPICEINIT))
     assert err.value.path == str(tmp_path / "run.log") and message in err.value.message
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from crenel import cli, kitclamp, padhbm
+from crenel import cli, netlist, ngspice, padhbm
 from crenel.errors import InputError
 from crenel.frame import kit_path
 from kitmodels import models
@@ -24,7 +24,7 @@ def conditions() -> dict[str, str]:
 
 
 def value(key: str) -> float:
-    return padhbm.spice_value(conditions()[key])
+    return netlist.spice_number(conditions()[key])
 
 
 def rlc_peak(drive: float, resistance: float) -> tuple[float, float]:
@@ -41,15 +41,15 @@ def rlc_peak(drive: float, resistance: float) -> tuple[float, float]:
 @pytest.fixture(scope="module")
 def header(tmp_path_factory) -> Path:
     path = tmp_path_factory.mktemp("header") / "header.spice"
-    corner = kitclamp.typ_corner(ROOT / kitclamp.LIMITS)
-    path.write_text(padhbm.kit_header(corner, kit_path(kitclamp.KIT_MODELS)))
+    corner = ngspice.typ_corner(ROOT / padhbm.LIMITS)
+    path.write_text(ngspice.kit_header(corner, kit_path(ngspice.KIT_MODELS)))
     return path
 
 
 def zap(tmp_path: Path, header: Path, case: str, which: padhbm.Zap = PLUS_IOVSS) -> padhbm.Result:
     pad = padhbm.read_pad(CASES / f"{case}.sp", case, None)
     return padhbm.run_zap(pad, which, conditions(), header, CLAMP, tmp_path / which.folder,
-                          kit_path(kitclamp.KIT_SPICEINIT))
+                          kit_path(ngspice.KIT_SPICEINIT))
 
 
 @pytest.fixture
@@ -57,9 +57,9 @@ def bench_env(tmp_path, monkeypatch, header):
     """What signoff's command bench sets, with the kit's start-up file for ngspice."""
     init = tmp_path / "init"
     init.mkdir()
-    shutil.copyfile(kit_path(kitclamp.KIT_SPICEINIT), init / ".spiceinit")
+    shutil.copyfile(kit_path(ngspice.KIT_SPICEINIT), init / ".spiceinit")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    monkeypatch.setenv("PDK", kitclamp.KIT)
+    monkeypatch.setenv("PDK", ngspice.KIT)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     for key, text in conditions().items():
@@ -89,14 +89,14 @@ def test_source_into_a_near_short_against_a_series_rlc_by_hand(tmp_path, header)
     result = zap(tmp_path, header, "padhbm_short")
     assert result.ipeak_a == pytest.approx(current, rel=0.02)
     # the source's ramp delays the step by half its length
-    assert result.ipeak_s == pytest.approx(time + padhbm.spice_value(padhbm.RAMP) / 2, rel=0.02)
+    assert result.ipeak_s == pytest.approx(time + netlist.spice_number(padhbm.RAMP) / 2, rel=0.02)
     assert result.pad_v < 0.01
 
 
 def test_replaced_diodes_against_the_kits_2kv_diode():
     """The kit's diodevss_2kv and diodevdd_2kv give area and pj of the pad's primary diodes."""
     text = (models() / padhbm.ESD_LIB).read_text()
-    pad = padhbm.read_pad(kit_path(kitclamp.KIT_NETLIST), "sg13g2_IOPadIn", None)
+    pad = padhbm.read_pad(kit_path(ngspice.KIT_NETLIST), "sg13g2_IOPadIn", None)
     for name, model in (("diodevss_2kv", "diodevss_mod"), ("diodevdd_2kv", "diodevdd_mod")):
         block = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I).group(0)
         area = float(re.search(r"DEV_A\s*=\s*([\d.]+)", block).group(1))
@@ -113,7 +113,7 @@ def test_replaced_diodes_against_the_kits_2kv_diode():
 # netlists
 
 def test_kit_pad_has_every_antenna_diode_on_its_nets_replaced():
-    pad = padhbm.read_pad(kit_path(kitclamp.KIT_NETLIST), "sg13g2_IOPadIn", None)
+    pad = padhbm.read_pad(kit_path(ngspice.KIT_NETLIST), "sg13g2_IOPadIn", None)
     assert pad.pads == ["pad"]
     assert pad.nets == {"pad", "xleveldown.padres"}
     assert sorted(d.path for d in pad.gates) == ["xleveldown.xn_hvinv", "xleveldown.xp_hvinv"]
@@ -123,6 +123,14 @@ def test_kit_pad_has_every_antenna_diode_on_its_nets_replaced():
     assert polarity["xdcpdiode.xdcdiode[1]"] == ("dpantenna", "pad", "iovdd")
     assert polarity["xleveldown.xsecondprot.xdn"] == ("dantenna", "iovss", "xleveldown.padres")
     assert polarity["xleveldown.xsecondprot.xdp"] == ("dpantenna", "xleveldown.padres", "iovdd")
+
+
+def test_rx_schematic_pad_nets_and_replaced_diodes():
+    pad = padhbm.read_pad(ROOT / "cdl" / "crenel_rx.cdl", "crenel_rx", None)
+    assert pad.pads == ["padp", "padn"]
+    assert pad.nets == {"padp", "padn", "vcm", "gp", "gn"}
+    assert sorted(d.path for d in pad.diodes) == ["dnn", "dnp", "dpn", "dpp", "dsnn", "dsnp", "dspn", "dspp"]
+    assert sorted(d.path for d in pad.gates) == ["mn1", "mn2", "mp1", "mp2"] and pad.kept == []
 
 
 def test_secondary_diode_behind_a_resistor_is_replaced_in_the_deck(tmp_path):
@@ -256,7 +264,7 @@ def test_transient_cut_short_fails(tmp_path, header):
     assert short != text
     (folder / "run.sp").write_text(short)
     with pytest.raises(InputError) as err:
-        padhbm.ngspice(folder, kit_path(kitclamp.KIT_SPICEINIT))
+        ngspice.run(folder, kit_path(ngspice.KIT_SPICEINIT))
     assert "the transient stopped" in err.value.message
 
 
@@ -266,7 +274,7 @@ def test_ngspice_error_fails(tmp_path, header):
     pad = padhbm.read_pad(CASES / "padhbm_ideal.sp", "padhbm_ideal", None)
     with pytest.raises(InputError) as err:
         padhbm.run_zap(pad, PLUS_IOVSS, conditions(), header, broken, tmp_path / "zap",
-                       kit_path(kitclamp.KIT_SPICEINIT))
+                       kit_path(ngspice.KIT_SPICEINIT))
     assert err.value.path == str(tmp_path / "zap" / "run.log")
 
 
@@ -299,7 +307,7 @@ def test_worst_gate_in_both_netlist_orders(tmp_path, header, order):
     pad = padhbm.read_pad(tmp_path / "padhbm_two_mos.sp", "padhbm_two_mos", None)
     assert [gate.path for gate in pad.gates] == order
     result = padhbm.run_zap(pad, PLUS_IOVSS, conditions(), header, CLAMP, tmp_path / "zap",
-                            kit_path(kitclamp.KIT_SPICEINIT))
+                            kit_path(ngspice.KIT_SPICEINIT))
     assert result.worst_mos == "xm2"
     assert result.gate_v == pytest.approx(result.pad_v, rel=1e-6)
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from benchtools import BENCHES, CASES, ROOT, conditions, printed, run_bench
-from crenel import link, soa
+from crenel import link, ngspice, soa
 from crenel.errors import InputError
 from crenel.frame import kit_path
 from handcalc import rppd_ohm
@@ -219,7 +219,7 @@ def test_swing_against_operating_points(tmp_path, signoff_sim):
         work = tmp_path / f"bit{bit}"
         work.mkdir()
         shutil.copy(run / "cells.spice", work / "cells.spice")
-        shutil.copy(kit_path(link.kitclamp.KIT_SPICEINIT), work / ".spiceinit")
+        shutil.copy(kit_path(ngspice.KIT_SPICEINIT), work / ".spiceinit")
         (work / "run.sp").write_text(op_deck(run, bit))
         done = subprocess.run([shutil.which("ngspice"), "-b", "run.sp"], cwd=work, capture_output=True,
                               text=True, env={**os.environ, "PDK": "ihp-sg13g2"})

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from crenel import netlist
 from crenel.errors import InputError
 from crenel.frame import DRAWING, METAL_GDS, TEXT, read_gds
 from crenel.spec import read_spec, write_atomic
@@ -244,56 +245,35 @@ def worst(findings: list[Finding]) -> Finding:
     return top
 
 
-def subckt_lines(path: Path, cell: str, what: str) -> list[tuple[int, list[str], str]]:
-    """(line number, words, line) of each element line of a SPICE file's subcircuit `cell`;
-    continuation lines (+) join the line they follow."""
+def subckt(path: Path, cell: str, what: str) -> netlist.Subckt:
+    """The cell's subcircuit in a SPICE or CDL file."""
     if not path.is_file():
         raise InputError(path, None, f"no {what}")
-    joined: list[tuple[int, str]] = []
-    for number, line in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        else:
-            joined.append((number, line))
-    found, inside, out = False, False, []
-    for number, line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-        elif head == ".ends":
-            inside = False
-        elif inside:
-            out.append((number, words, line))
-    if not found:
+    found = netlist.read(path).subckts.get(cell.lower())
+    if found is None:
         raise InputError(path, None, f"no subcircuit {cell}")
-    return out
+    return found
 
 
 def terminal_net(cdl: Path, cell: str, terminal: str) -> str:
     """The net on a CDL element's node (element.node) within the cell's subcircuit."""
-    element, node = TERMINAL.match(terminal).groups()
-    for number, words, _ in subckt_lines(cdl, cell, "schematic"):
-        if words[0].upper() == element.upper():
-            nodes = [w for w in words[1:] if "=" not in w]
-            if int(node) > len(nodes) - 1:          # the last word before parameters is the model
-                raise InputError(cdl, number, f"{element} has no node {node}")
-            return nodes[int(node) - 1]
-    raise InputError(cdl, None, f"no element {element} in subcircuit {cell}")
+    name, node = TERMINAL.match(terminal).groups()
+    for element in subckt(cdl, cell, "schematic").elements:
+        if element.name.upper() == name.upper():
+            if int(node) > len(element.nets):
+                raise InputError(cdl, element.line, f"{name} has no node {node}")
+            return element.nets[int(node) - 1]
+    raise InputError(cdl, None, f"no element {name} in subcircuit {cell}")
 
 
-def extracted_rppd_widths(netlist: Path, cell: str) -> list[float]:
+def extracted_rppd_widths(path: Path, cell: str) -> list[float]:
     """w in um of each rppd in the cell's subcircuit of an extracted netlist."""
     widths = []
-    for number, words, line in subckt_lines(netlist, cell, "extracted netlist"):
-        if "rppd" in words:
-            match = re.search(r"\bw=([0-9.eE+-]+)u\b", line)
-            if not match:
-                raise InputError(netlist, number, "an rppd without w in um")
-            widths.append(float(match.group(1)))
+    for element in subckt(path, cell, "extracted netlist").elements:
+        if element.model.lower() == "rppd":
+            if "w" not in element.params:
+                raise InputError(path, element.line, "an rppd without w in um")
+            widths.append(netlist.length_um(element, "w", path))
     return widths
 
 
