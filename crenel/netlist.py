@@ -123,7 +123,7 @@ def parse_element(path: str | Path, number: int, text: str) -> Element:
         raise InputError(path, number, f"{name}: no nets and model or value: {text}")
 
     last, nets = positional[-1], tuple(positional[:-1])
-    if letter in "rcl" and spice_number(last) is not None:
+    if letter in "rcl" and (spice_number(last) is not None or re.fullmatch(r"\{[^{}]+\}", last)):
         return Element(name, nets, "", last, params, number, text)
     model = last[2:-1] if last.startswith("$[") and last.endswith("]") else last
     if not re.fullmatch(r"[A-Za-z_][\w.\-]*", model):

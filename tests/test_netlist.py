@@ -108,8 +108,9 @@ def test_flatten_with_a_prefix_and_bench_nets():
 
 def test_deck_title_control_block_and_sources():
     read = netlist.read(CASES / "netlist_deck.sp", title=True)
-    assert [e.name for e in read.elements] == ["V1", "xdut"]
+    assert [e.name for e in read.elements] == ["V1", "xdut", "Rload"]
     assert read.elements[1].nets == ("in", "out", "vdd", "0") and read.elements[1].model == "buffer"
+    assert (read.elements[2].nets, read.elements[2].value) == (("out", "0"), "{rload}")
 
 
 @pytest.mark.parametrize("case, line, message", [

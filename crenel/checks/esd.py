@@ -8,8 +8,8 @@ from pathlib import Path
 from crenel import netlist
 from crenel.errors import InputError
 from crenel.frame import kit_path
+from crenel.ngspice import KIT_NETLIST
 
-KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 FIGURE = "diode_perimeter_um"
 
 # direction: (model, index of the pad's terminal, index of the rail's terminal)
@@ -45,24 +45,17 @@ class Side:
                 + (f" of {model}: {parts}" if parts else f": no {model} from the pad to {self.rail}"))
 
 
-def um(device: netlist.Device, key: str) -> float:
-    text = device.element.params.get(key)
-    value = netlist.spice_number(text) if text is not None else None
-    if value is None or not value > 0:
-        raise InputError(device.file, device.element.line, f"{device.element.name}: {key}={text} is not a length")
-    return round(value * 1e6, 6)
-
-
 def perimeter(device: netlist.Device) -> Diode:
     """A diode's drawn perimeter from its p, or from w and l where it gives neither a nor p
     (the kit's netlist)."""
     params = device.element.params
     if "p" in params:
-        each = um(device, "p")
+        each = netlist.length_um(device.element, "p", device.file)
     elif "a" in params:
         raise InputError(device.file, device.element.line, f"{device.element.name}: gives a without p")
     else:
-        each = 2 * (um(device, "w") + um(device, "l"))
+        each = 2 * (netlist.length_um(device.element, "w", device.file)
+                    + netlist.length_um(device.element, "l", device.file))
     text = params.get("m", "1")
     count = netlist.spice_number(text)
     if count is None or count < 1 or count != int(count):

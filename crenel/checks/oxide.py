@@ -8,8 +8,8 @@ from pathlib import Path
 from crenel import netlist
 from crenel.errors import InputError
 from crenel.frame import kit_path
+from crenel.ngspice import KIT_NETLIST
 
-KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 KIT_CELLS = "sg13g2_"
 # A body on a pad net counts too: a thin gate oxide over a well that a tie puts on the pad
 # sees the pad's voltage. A body on a supply never counts, since no supply is a pad net.
