@@ -422,9 +422,16 @@ before the cell is drawn.
      - serious
      - The search for pad nets stops at the four supply nets, and a body on a
        supply net is no terminal on a pad net.
-     - ``crenel pad-hbm`` stops at the rails (``crenel/padhbm.py``,
-       ``pad_nets``). check-oxide's cases, the kit's pad among them, come
-       with step 7, second part (``todo:case:check-oxide``).
+     - One search, ``pad_nets`` in ``crenel/netlist.py``, serves
+       ``crenel check-oxide``, ``crenel check-esd`` and ``crenel pad-hbm``;
+       a ``ptap1`` or ``ntap1`` tie is a wire, so a net tied to a supply is
+       a supply (``tests/test_netlist.py``). ``tests/test_oxide.py``: the
+       kit's sg13g2_IOPadIn and an LV NMOS with its body on ``iovss`` beside
+       a primary ``dantenna`` pass; LV gates on the pad, behind the secondary
+       rppd and behind a diode to a net that is no rail fail, and so does an
+       LV body that a tie puts on the pad. ``make test`` runs check-oxide on
+       every CDL. Its run on the extracted layout comes with step 7, fourth
+       part.
    * - R34. The kit's isolbox PCell makes one CDL fail one LVS engine
      - The PCell's ``Recog.diode`` and "isolbox" text make the kit's KLayout
        LVS extract an isolbox device that signoff's lvs has no counterpart
