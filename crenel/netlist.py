@@ -96,6 +96,35 @@ def length_um(element: Element, key: str, path: str | Path) -> float:
     return round(value * 1e6, 6)
 
 
+@dataclass(frozen=True)
+class DiodeSize:
+    area_um2: float             # one device's
+    perimeter_um: float
+    count: int                  # m
+
+
+def diode_size(element: Element, path: str | Path) -> DiodeSize:
+    """A diode's drawn size from its a and p where it gives both (crenel's CDL), or from w and l
+    where it gives neither (the kit's netlist)."""
+    params = element.params
+    if "a" in params and "p" in params:
+        text = params["a"]
+        area = spice_number(text)
+        if area is None or not area > 0:
+            raise InputError(path, element.line, f"{element.name}: a={text} is not an area")
+        size = (round(area * 1e12, 6), length_um(element, "p", path))
+    elif "a" in params or "p" in params:
+        raise InputError(path, element.line, f"{element.name}: gives one of a and p without the other")
+    else:
+        width, length = length_um(element, "w", path), length_um(element, "l", path)
+        size = (round(width * length, 6), round(2 * (width + length), 6))
+    text = params.get("m", "1")
+    count = spice_number(text)
+    if count is None or count < 1 or count != int(count):
+        raise InputError(path, element.line, f"{element.name}: m={text} is not a count")
+    return DiodeSize(*size, int(count))
+
+
 # elements whose nets come first and whose last positional word is a model or value
 NETTED = "xmdqrcl"
 

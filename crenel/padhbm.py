@@ -122,26 +122,10 @@ class Diode:
 
 
 def forward_diode(device: Device) -> Diode:
-    """The forward model of an antenna diode, sized by the netlist's a and p where it gives
-    both (crenel's CDL does), else by w and l (the kit's netlist)."""
-    element, path = device.element, device.file
-    params = element.params
-    m = netlist.spice_number(params.get("m", "1"))
-    if m is None or m <= 0:
-        raise InputError(path, element.line, f"{element.name}: m={params['m']} is not a count")
-    if "a" in params and "p" in params:
-        area, perimeter = netlist.spice_number(params["a"]), netlist.spice_number(params["p"])
-        if area is None or perimeter is None or not area > 0 or not perimeter > 0:
-            raise InputError(path, element.line, f"{element.name}: a={params['a']} p={params['p']} "
-                                                 "is not an area and a perimeter")
-        area_um2, pj_um = area * 1e12, perimeter * 1e6
-    elif "a" in params or "p" in params:
-        raise InputError(path, element.line, f"{element.name}: gives one of a and p without the other")
-    else:
-        w, l = (netlist.length_um(element, key, path) for key in ("w", "l"))
-        area_um2, pj_um = w * l, 2 * (w + l)
+    """The forward model of an antenna diode, of the netlist's drawn size."""
+    size = netlist.diode_size(device.element, device.file)
     return Diode(device.path, device.model, FORWARD[device.model], device.nets[0], device.nets[1],
-                 area_um2 * m, pj_um * m)
+                 size.area_um2 * size.count, size.perimeter_um * size.count)
 
 
 @dataclass

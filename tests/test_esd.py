@@ -110,7 +110,7 @@ def test_case_diodes_agree_with_the_geometry_helper():
 
 @pytest.mark.parametrize("case, line, message", [
     ("esd_garbled", 6, "is not a parameter"),
-    ("esd_no_p", 6, "gives a without p"),
+    ("esd_no_p", 6, "gives one of a and p without the other"),
     ("esd_half_m", 7, "m=1.5 is not a count"),
     ("esd_no_ends", 2, "has no .ends"),
 ])

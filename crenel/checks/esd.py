@@ -46,21 +46,8 @@ class Side:
 
 
 def perimeter(device: netlist.Device) -> Diode:
-    """A diode's drawn perimeter from its p, or from w and l where it gives neither a nor p
-    (the kit's netlist)."""
-    params = device.element.params
-    if "p" in params:
-        each = netlist.length_um(device.element, "p", device.file)
-    elif "a" in params:
-        raise InputError(device.file, device.element.line, f"{device.element.name}: gives a without p")
-    else:
-        each = 2 * (netlist.length_um(device.element, "w", device.file)
-                    + netlist.length_um(device.element, "l", device.file))
-    text = params.get("m", "1")
-    count = netlist.spice_number(text)
-    if count is None or count < 1 or count != int(count):
-        raise InputError(device.file, device.element.line, f"{device.element.name}: m={text} is not a count")
-    return Diode(device.path, device.where, each, int(count))
+    size = netlist.diode_size(device.element, device.file)
+    return Diode(device.path, device.where, size.perimeter_um, size.count)
 
 
 def sides(flat: netlist.Flat, top: netlist.Subckt) -> list[Side]:
