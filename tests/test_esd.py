@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from crenel import geometry
+from crenel import geometry, runstats
 from crenel.checks import esd
 from crenel.errors import InputError, read_toml
 from crenel.frame import kit_path
@@ -57,6 +57,12 @@ def test_bench_mode_prints_and_leaves_the_verdict_to_the_row():
     done = command("esd_115_9", "--netlist", str(CASES / "esd_115_9.cdl"), "--bench", "--min", "116")
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.count("diode_perimeter_um = ") == 1
+    assert len(runstats.CPU_LINE.findall(done.stdout)) == 1, done.stdout
+
+
+def test_without_bench_no_cpu_line():
+    done = command("esd_116_0", "--netlist", str(CASES / "esd_116_0.cdl"))
+    assert "cpu" not in done.stdout
 
 
 # which diodes count
@@ -161,3 +167,5 @@ def test_bench_on_the_schematic(signoff_sim):
     folder = signoff_sim("rx_check_esd", ("temp=27",))
     text = (folder / "values.csv").read_text()
     assert "rx_diode_perimeter_um" in text and "174.24" in text, text
+    runs, cpu = runstats.bench_times(folder.parent)["rx_check_esd"]
+    assert runs == 1 and cpu > 0

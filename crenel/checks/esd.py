@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -87,7 +88,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--netlist", action="append", type=Path,
                     help="a netlist to read (repeat for several; default cdl/CELL.cdl)")
     ap.add_argument("--kit", action="store_true", help="read the kit's sg13g2_io netlist too")
-    ap.add_argument("--bench", action="store_true", help="signoff's command bench: print the figure only")
+    ap.add_argument("--bench", action="store_true", help="signoff's command bench: the row judges the figure; print the CPU time")
     ap.add_argument("--min", type=float, help="fail when the least perimeter is below this, in um")
     args = ap.parse_args(argv)
 
@@ -100,6 +101,9 @@ def main(argv: list[str]) -> int:
     worst = least(found)
     print(f"{args.cell}: least {worst.perimeter_um:.6g} um, {worst.pad} towards {worst.rail}")
     print(f"{FIGURE} = {worst.perimeter_um:.6g}")
+    if args.bench:
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        print(f"command cpu: {usage.ru_utime + usage.ru_stime:.3f} s")
     if args.min is not None and not args.bench and worst.perimeter_um < args.min:
         print(f"{args.cell}: MISSED, {worst.perimeter_um:.6g} um is below {args.min:g} um")
         return 1
