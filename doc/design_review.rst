@@ -268,10 +268,17 @@ before the cell is drawn.
        and secondary, by the kit's ``diodevss_mod`` or ``diodevdd_mod``
        scaled to its area (``tests/test_padhbm.py``). The ``hbm_*`` rows
        take their binding limits from its run on sg13g2_IOPadIn
-       (``reports/kit-pad-hbm.md``). Steps 7 and 8: ``crenel check-esd``
-       with rows ``rx_diode_perimeter_um`` and ``tx_diode_perimeter_um``, and
-       the ``hbm_*`` rows measured on the pads. Pending under
-       ``todo:case:check-esd`` and the rows.
+       (``reports/kit-pad-hbm.md``). ``crenel check-esd`` sums, on each pad,
+       the drawn perimeter of the primary dantenna towards ``iovss`` and of
+       the dpantenna towards ``iovdd``, and prints the least; its cases fail
+       at 115.9 um and with one direction missing, and pass at 116.0 um
+       (``tests/test_esd.py``). On cdl/crenel_rx.cdl it prints 174.24 um,
+       equal to 3 x 2 x (1.26 + 27.78) um by hand; on the kit's
+       sg13g2_IOPadIn, 116.16 um. Bench ``rx_check_esd`` holds
+       ``rx_diode_perimeter_um`` to the schematic (174.24 um, met, in the
+       CI run of 5d4c025). Open: the row on crenel_rx's layout (step 7, third
+       part), ``tx_diode_perimeter_um`` (step 8) and the ``hbm_*`` rows on
+       the pads' layout.
    * - R15. Clamp limit left no room for the pads
      - With the clamp at a 6.0 V limit the pad reads about 8.1 V, and 6.0 V on
        ``iovdd`` is past the HV NMOS's drain breakdown.
