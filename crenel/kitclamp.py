@@ -84,15 +84,10 @@ def clamp_parts(read: Netlist) -> list[Element]:
 
 def needed(read: Netlist, parts: list[Element]) -> list[netlist.Subckt]:
     """Every subcircuit the clamp calls, in the file's order."""
-    seen: dict[str, netlist.Subckt] = {}
-    todo = [read.subckts[element.model.lower()] for element in parts]
-    while todo:
-        sub = todo.pop()
-        if sub.name.lower() in seen:
-            continue
-        seen[sub.name.lower()] = sub
-        todo += [child for element in sub.elements if (child := called(read, sub, element)) is not None]
-    return sorted(seen.values(), key=lambda sub: sub.start)
+    subs, lacking = netlist.reached(read, [element.model for element in parts])
+    for owner, element in lacking:
+        called(read, owner, element)
+    return subs
 
 
 def gate_antenna(subs: list[netlist.Subckt]) -> tuple[netlist.Subckt, Element]:

@@ -237,6 +237,28 @@ def _inside(path: Path, number: int, current: Subckt, line: str) -> None:
     raise InputError(path, number, f"{current.name}: not handled inside a subcircuit: {line}")
 
 
+def reached(netlist: Netlist, names: list[str]) -> tuple[list[Subckt], list[tuple[Subckt, Element]]]:
+    """The named subcircuits and all they call, at any depth, in the files' order; and, with
+    its subcircuit, each element that calls none of the netlist's subcircuits and is neither
+    a kit device nor an element with a value."""
+    seen: dict[str, Subckt] = {}
+    lacking: list[tuple[Subckt, Element]] = []
+    todo = [netlist.subckt(name) for name in names]
+    while todo:
+        sub = todo.pop()
+        if sub.name.lower() in seen:
+            continue
+        seen[sub.name.lower()] = sub
+        for element in sub.elements:
+            model = element.model.lower()
+            if element.letter == "x" and model in netlist.subckts:
+                todo.append(netlist.subckts[model])
+            elif model not in DEVICES and not element.value:
+                lacking.append((sub, element))
+    order = {path: index for index, path in enumerate(netlist.paths)}
+    return sorted(seen.values(), key=lambda sub: (order[sub.path], sub.start)), lacking
+
+
 # flattening
 
 @dataclass(frozen=True)

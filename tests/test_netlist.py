@@ -131,6 +131,23 @@ def test_unknown_subcircuit_fails_naming_the_line():
     assert (Path(err.value.path).name, err.value.line) == ("netlist_unknown.sp", 3)
 
 
+def test_reached_in_file_order_with_what_is_lacking(tmp_path):
+    first = tmp_path / "first.sp"
+    first.write_text("* case\n.subckt leaf a b\nD1 a b dantenna\nR1 a b 1k\n.ends\n"
+                     ".subckt top a b\nX2 a b mid\nX1 a b leaf\nM1 a b a b unknown_mos\n.ends\n")
+    second = tmp_path / "second.sp"
+    second.write_text("* case\n.subckt mid a b\nX1 a b leaf\nX2 a b elsewhere\n.ends\n")
+    subs, lacking = netlist.reached(netlist.read(second, first), ["top"])
+    assert [sub.name for sub in subs] == ["mid", "leaf", "top"]
+    assert sorted((sub.name, element.name, element.model) for sub, element in lacking) == [
+        ("mid", "X2", "elsewhere"), ("top", "M1", "unknown_mos")]
+
+
+def test_reached_from_a_cell_the_netlist_lacks_fails():
+    with pytest.raises(InputError, match="no subcircuit absent"):
+        netlist.reached(netlist.read(CASES / "netlist_hier.sp"), ["absent"])
+
+
 @pytest.mark.parametrize("text, message", [
     ("+ R1 a b 1k\n", "a continuation line with no line before it"),
     (".subckt a x\nR1 x 0 1k\n.ends b\n", ".ends b closes a"),

@@ -2,14 +2,13 @@
 from __future__ import annotations
 
 import argparse
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 
 from crenel import netlist
 from crenel.errors import InputError
 from crenel.frame import kit_path
-from crenel.ngspice import KIT_NETLIST
+from crenel.ngspice import KIT_NETLIST, cpu_seconds
 
 FIGURE = "diode_perimeter_um"
 
@@ -69,11 +68,7 @@ def sides(flat: netlist.Flat, top: netlist.Subckt) -> list[Side]:
 
 def least(found: list[Side]) -> Side:
     """The side of least perimeter; the first in order among equals."""
-    best = found[0]
-    for side in found[1:]:
-        if side.perimeter_um < best.perimeter_um:
-            best = side
-    return best
+    return min(found, key=lambda side: side.perimeter_um)
 
 
 def check(files: list[Path], cell: str) -> list[Side]:
@@ -102,8 +97,7 @@ def main(argv: list[str]) -> int:
     print(f"{args.cell}: least {worst.perimeter_um:.6g} um, {worst.pad} towards {worst.rail}")
     print(f"{FIGURE} = {worst.perimeter_um:.6g}")
     if args.bench:
-        usage = resource.getrusage(resource.RUSAGE_SELF)
-        print(f"command cpu: {usage.ru_utime + usage.ru_stime:.3f} s")
+        print(f"command cpu: {cpu_seconds():.3f} s")
     if args.min is not None and not args.bench and worst.perimeter_um < args.min:
         print(f"{args.cell}: MISSED, {worst.perimeter_um:.6g} um is below {args.min:g} um")
         return 1

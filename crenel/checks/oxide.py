@@ -49,25 +49,9 @@ class Result:
 
 # netlists
 
-def called(read: netlist.Netlist, cell: str) -> list[str]:
+def lacking(read: netlist.Netlist, cell: str) -> list[str]:
     """Subcircuits that the cell calls, at any depth, and that the netlist lacks."""
-    lacking: dict[str, str] = {}
-    seen: set[str] = set()
-    todo = [read.subckt(cell)]
-    while todo:
-        sub = todo.pop()
-        if sub.name.lower() in seen:
-            continue
-        seen.add(sub.name.lower())
-        for element in sub.elements:
-            model = element.model.lower()
-            if element.letter != "x" or not model or model in netlist.DEVICES:
-                continue
-            if model in read.subckts:
-                todo.append(read.subckts[model])
-            else:
-                lacking.setdefault(model, element.model)
-    return list(lacking.values())
+    return list(dict.fromkeys(element.model for _, element in netlist.reached(read, [cell])[1] if element.model))
 
 
 def read_cell(cell: str, given: list[Path], cdl: Path) -> netlist.Netlist:
@@ -77,7 +61,7 @@ def read_cell(cell: str, given: list[Path], cdl: Path) -> netlist.Netlist:
     while True:
         read = netlist.read(*files)
         more: list[Path] = []
-        for name in called(read, cell):
+        for name in lacking(read, cell):
             own = cdl / f"{name}.cdl"
             if own.is_file():
                 more.append(own)
