@@ -35,11 +35,21 @@ def body_net(kind: str, source: str) -> str:
     return "vdd" if source == "vdd" else "iovdd"
 
 
+def device_body(device: tuple) -> str:
+    """A device's body: its seventh field where given, else the ring cell's default."""
+    return device[6] if len(device) > 6 and device[6] else body_net(device[0], device[5])
+
+
+def device_oxide(device: tuple) -> str:
+    """'hv' (sg13g2_hv_*, under ThickGateOx) unless the eighth field says 'lv'."""
+    return device[7] if len(device) > 7 else "hv"
+
+
 class Builder:
     """Drawing steps on a cell's PDKMaster circuit layouter.
 
-    devices: name -> (kind 'n' or 'p', w, l, drain, gate, source), every one HV;
-    resistors: name -> (l, net at port1, net at port2), rppd of RPPD_W_UM.
+    devices: name -> (kind 'n' or 'p', w, l, drain, gate, source[, body[, 'hv' or 'lv']]);
+    resistors: name -> (l, net at port1, net at port2[, width]), rppd of RPPD_W_UM unless given.
     """
 
     def __init__(self, name: str, ring: Ring, report: draw.DrawingReport, width: float,
@@ -61,22 +71,24 @@ class Builder:
         self.rppd = prims["Rppd"]
 
         self.cell = pm_cell.Cell(name=name, tech=pdk.tech, cktfab=pdk.cktfab, layoutfab=pdk.layoutfab)
-        ckt = self.cell.new_circuit()
+        self.ckt = ckt = self.cell.new_circuit()
         self.nets = {n: ckt.new_net(name=n, external=True) for n in nets}
         self.insts = {}
-        for name, (kind, w, l, _, gate, source) in devices.items():
-            prim = prims["sg13g2_hv_pmos" if kind == "p" else "sg13g2_hv_nmos"]
+        for name, device in devices.items():
+            kind, w, l, _, gate = device[:5]
+            oxide = device_oxide(device)
+            prim = prims[f"sg13g2_{oxide}_{'pmos' if kind == 'p' else 'nmos'}"]
             inst = ckt.instantiate(prim, name=name.replace(".", "_"), w=w, l=l)
             self.nets[gate].childports += inst.ports["gate"]
-            self.nets[body_net(kind, source)].childports += inst.ports["bulk"]
+            self.nets[device_body(device)].childports += inst.ports["bulk"]
             self.insts[name] = inst
-        for name, (length, bottom, top) in resistors.items():
-            inst = ckt.instantiate(self.rppd, name=name, width=RPPD_W_UM, length=length)
+        for name, (length, bottom, top, *width) in resistors.items():
+            inst = ckt.instantiate(self.rppd, name=name, width=width[0] if width else RPPD_W_UM, length=length)
             self.nets[bottom].childports += inst.ports["port1"]
             self.nets[top].childports += inst.ports["port2"]
             self.insts[name] = inst
         self.lay = self.cell.new_circuitlayouter()
-        self.rppd_bodies: list[tuple[float, float, float]] = []
+        self.rppd_bodies: list[tuple] = []
 
     # shapes
     def rect(self, l, b, r, t):
@@ -133,16 +145,18 @@ class Builder:
         self.hline(net, self.m1, y, gate.center.x, x_via, w=w)
         self.v1(net, x_via, y, along="x")
 
-    def tap(self, net, box, kind):
-        """A contacted Activ tie inside ThickGateOx: 'p' in pSD on the substrate, 'n' in the NWell."""
+    def tap(self, net, box, kind, oxide="hv"):
+        """A contacted Activ tie, inside ThickGateOx unless oxide is 'lv': 'p' in pSD on the substrate, 'n' in the NWell."""
         l, b, r, t = box
         kwargs = {"bottom_implant": self.psd} if kind == "p" else {
             "bottom_well": self.nwell, "well_net": self.nets[net]}
         top = self.prp.Enclosure((0.0, 0.05) if t - b >= r - l else (0.05, 0.0))
         # Cnt.b1 asks 0.2 um between contacts in arrays over four by four
+        if oxide == "hv":
+            kwargs["bottom_oxide"] = self.tgo
         self.lay.add_wire(net=self.nets[net], wire=self.cont, x=(l + r) / 2, y=(b + t) / 2,
                           bottom=self.activ, bottom_width=r - l, bottom_height=t - b, space=0.2,
-                          bottom_oxide=self.tgo, top_enclosure=top, **kwargs)
+                          top_enclosure=top, **kwargs)
 
     def stack(self, net, x, y):
         """Via1 and Via2 from Metal1 up to the net's Metal3 rail."""
@@ -167,10 +181,10 @@ class Builder:
         return length / 2 + self.rppd.min_contact_space + self.cont.width / 2
 
     def place_rppd(self, name, x, y_port1):
-        length = self.resistors[name][0]
+        length, _, _, *width = self.resistors[name]
         y = y_port1 + self.rppd_offset(length)
         self.lay.place(self.insts[name], x=x, y=y)
-        self.rppd_bodies.append((x, y, length))
+        self.rppd_bodies.append((x, y, length, width[0] if width else RPPD_W_UM))
         return y_port1 + 2 * self.rppd_offset(length)
 
     # MOSFET rows
@@ -182,7 +196,7 @@ class Builder:
         devs = [self.devices[n] for n in names]
         kind = devs[0][0]
         nets = [start]
-        for name, (_, _, _, drain, _, source) in zip(names, devs):
+        for name, (_, _, _, drain, _, source, *_) in zip(names, devs):
             if nets[-1] not in (drain, source):
                 raise ValueError(f"{name} shares no net with the diffusion on {nets[-1]}")
             left, right = (drain, source) if nets[-1] == drain else (source, drain)
@@ -197,9 +211,9 @@ class Builder:
         u = STRIP / 2
         for i, net in enumerate(nets):
             h = min(widths[max(i - 1, 0)], widths[min(i, len(widths) - 1)])
-            kwargs = {"bottom_oxide": self.tgo}
+            kwargs = {"bottom_oxide": self.tgo} if device_oxide(devs[0]) == "hv" else {}
             if kind == "p":
-                body = body_net("p", devs[0][5])
+                body = device_body(devs[0])
                 kwargs.update(bottom_implant=self.psd, bottom_well=self.nwell, well_net=self.nets[body])
             if vertical:
                 kwargs.update(bottom_width=h, bottom_height=STRIP, top_enclosure=self.prp.Enclosure((0.05, 0.0)))
@@ -232,12 +246,13 @@ def nearest_on_rail(ring: Ring, net: str, y: float) -> float:
     return min((min(max(y, lo), hi) for lo, hi in rail_bands(ring, net)), key=lambda v: abs(v - y))
 
 
-def add_polyres(layout: db.Layout, top: db.Cell, bodies: list[tuple[float, float, float]],
+def add_polyres(layout: db.Layout, top: db.Cell, bodies: list[tuple],
                 report: draw.DrawingReport, names: str) -> None:
-    """PolyRes over each vertical rppd body (x, y centre, length) of width RPPD_W_UM."""
+    """PolyRes over each vertical rppd body (x, y centre, length[, width], RPPD_W_UM wide unless given)."""
     region = db.Region()
-    for x, y, length in bodies:
-        region.insert(db.Box(um(x - RPPD_W_UM / 2), um(y - length / 2), um(x + RPPD_W_UM / 2), um(y + length / 2)))
+    for x, y, length, *width in bodies:
+        half = (width[0] if width else RPPD_W_UM) / 2
+        region.insert(db.Box(um(x - half), um(y - length / 2), um(x + half), um(y + length / 2)))
     top.shapes(layout.layer(*POLYRES)).insert(region)
     report.fallback(
         f"PolyRes (128/0) over each Rppd body ({names})",
