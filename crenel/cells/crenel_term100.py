@@ -40,7 +40,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     xc = WIDTH_UM / 2
 
     prims = pdk.tech.primitives
-    rppd, metal1, metal2 = prims["Rppd"], prims["Metal1"], prims["Metal2"]
+    metal2 = prims["Metal2"]
     via1, via2, cont = prims["Via1"], prims["Via2"], prims["Cont"]
     activ, psd = prims["Activ"], prims["pSD"]
 
@@ -48,46 +48,16 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     ckt = cell.new_circuit()
     nets = {n: ckt.new_net(name=n, external=True)
             for n in ("inp", "inn", "vcm", "iovdd", "iovss", "vdd", "vss")}
-    rp = ckt.instantiate(rppd, name="rp", width=LEG_W_UM, length=LEG_L_UM)
-    rn = ckt.instantiate(rppd, name="rn", width=LEG_W_UM, length=LEG_L_UM)
-    nets["inp"].childports += rp.ports["port1"]
-    nets["vcm"].childports += rp.ports["port2"]
-    nets["vcm"].childports += rn.ports["port1"]
-    nets["inn"].childports += rn.ports["port2"]
     layouter = cell.new_circuitlayouter()
+    paths = CurrentPaths(NAME)
+    legs = draw_legs(ckt, layouter, nets, ("inp", "vcm", "inn"), ("rp", "rn"), xc, LEG_Y_UM, paths, report)
 
-    # Legs across the slice, mirrored about its centre: inp head | p body | vcm
-    # head | n body | inn head.  The two Rppds overlap at the vcm head so that
-    # their contact columns coincide, and the mirror keeps both legs' wiring equal.
-    # Rppd draws its length along y with port1 at the bottom; turned by 270
-    # degrees, port1 lies to the left.
-    cont_off = 0.5 * LEG_L_UM + rppd.min_contact_space + 0.5 * cont.width
-    x_p, x_n = xc - cont_off, xc + cont_off
-    lay_p = layouter.place(rp, x=x_p, y=LEG_Y_UM, rotation=geo.Rotation.R270)
-    lay_n = layouter.place(rn, x=x_n, y=LEG_Y_UM, rotation=geo.Rotation.R270)
-    report.pdkmaster("Rppd legs rp and rn (GatPoly, SalBlock, pSD, EXTBlock, Cont, Metal1 heads)")
-
-    heads = {
-        "inp": lay_p.bounds(mask=metal1.mask, net=nets["inp"]),
-        "vcm": lay_p.bounds(mask=metal1.mask, net=nets["vcm"]),
-        "inn": lay_n.bounds(mask=metal1.mask, net=nets["inn"]),
-    }
-    if not (heads["inp"].center.x < heads["vcm"].center.x < heads["inn"].center.x):
-        raise RuntimeError(f"Rppd heads are not in the order inp, vcm, inn: {heads}")
-
-    # Straps: Via1 rows on each head, Metal2 from the head to the top edge (the pin).
-    # The straps share the core equally; each head lies under its own strap.
+    # Straps: Metal2 from each head to the top edge (the pin), sharing the core
+    # equally; each head lies under its own strap.
     pitch = STRAP_W_UM + STRAP_GAP_UM
     strap_x = {"inp": xc - pitch, "vcm": xc, "inn": xc + pitch}
-    legs = {"inp": x_p, "vcm": x_p, "inn": x_n}
-    paths = CurrentPaths(NAME)
-    for name, head in heads.items():
+    for name, head in legs.heads.items():
         net = nets[name]
-        layouter.add_wire(
-            net=net, wire=via1, x=head.center.x, y=head.center.y,
-            bottom_width=head.width, bottom_height=head.height,
-            bottom_enclosure="tall", top_enclosure="tall",
-        )
         strap = geo.Rect(
             left=strap_x[name] - STRAP_W_UM / 2, bottom=head.bottom,
             right=strap_x[name] + STRAP_W_UM / 2, top=ring.height,
@@ -96,17 +66,10 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
             raise RuntimeError(f"the {name} head {head} is not under its strap {strap}")
         layouter.add_wire(net=net, wire=metal2, pin=metal2.pin, shape=strap)
         frame.add_stub(layouter, net, strap_x[name])
-
-        # Each pin's whole current: strap, Via1 and Cont on its head, then the leg
-        head_box = (head.left, head.bottom, head.right, head.top)
         paths.metal(name, "Metal2", (strap.left, strap.bottom, strap.right, strap.top), "y",
                     "strap, head to top edge")
-        paths.cuts(name, "Via1", head_box, f"Via1 on the {name} head")
-        paths.cuts(name, "Cont", head_box, f"Cont on the {name} head")
-        leg = legs[name]
-        paths.rppd(name, (leg - LEG_L_UM / 2, LEG_Y_UM - LEG_W_UM / 2, leg + LEG_L_UM / 2,
-                          LEG_Y_UM + LEG_W_UM / 2), "x", f"rppd body {'rp' if leg == x_p else 'rn'}")
-    report.pdkmaster("Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin, "
+        legs.record(paths, name)
+    report.pdkmaster("Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin, "
                      "each with a Via2 and Metal3 stub with Metal3.pin")
 
     # Substrate tie: ptap (Activ in pSD) with Cont, Metal1, Via1, Metal2, Via2 up to the iovss rail.
@@ -142,20 +105,83 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     ly = draw.export_pdkmaster(cell)
     top = ly.cell(NAME)
 
-    # What PDKMaster cannot draw.
-    body = db.Region()
-    for x in (x_p, x_n):
-        body.insert(db.Box(um(x - LEG_L_UM / 2), um(LEG_Y_UM - LEG_W_UM / 2),
-                           um(x + LEG_L_UM / 2), um(LEG_Y_UM + LEG_W_UM / 2)))
-    top.shapes(ly.layer(*POLYRES)).insert(body)
-    report.fallback(
-        "PolyRes (128/0) over each Rppd body",
-        "the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS "
-        "(res_derivations.lvs) and Magic's GDS reader need it to see an rppd",
-    )
+    legs.add_polyres(ly, top, report)
     frame.draw_outline(ly, top, report)
 
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
     paths.write(record_path(out_dir, NAME))
     return path, report
 
+
+
+class Legs:
+    """Two Rppd legs in a row, their three heads and bodies, as draw_legs placed them."""
+
+    def __init__(self, names, resistors, heads, bodies):
+        self.names = names        # pins at the left, middle and right heads
+        self.resistors = resistors
+        self.heads = heads        # pin -> geo.Rect of the head's Metal1
+        self.bodies = bodies      # (left, bottom, right, top) of each Rppd body
+
+    def record(self, paths: CurrentPaths, name: str) -> None:
+        """Via1, Cont and the leg body that carry the pin's whole current, after its own metal."""
+        head = self.heads[name]
+        box = (head.left, head.bottom, head.right, head.top)
+        paths.cuts(name, "Via1", box, f"Via1 on the {name} head")
+        paths.cuts(name, "Cont", box, f"Cont on the {name} head")
+        index = 1 if name == self.names[2] else 0
+        paths.rppd(name, self.bodies[index], "x", f"rppd body {self.resistors[index]}")
+
+    def add_polyres(self, layout: db.Layout, top: db.Cell, report: draw.DrawingReport) -> None:
+        body = db.Region()
+        for box in self.bodies:
+            body.insert(db.Box(*(um(v) for v in box)))
+        top.shapes(layout.layer(*POLYRES)).insert(body)
+        report.fallback(
+            "PolyRes (128/0) over each Rppd body",
+            "the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS "
+            "(res_derivations.lvs) and Magic's GDS reader need it to see an rppd",
+        )
+
+
+def draw_legs(ckt, layouter, nets: dict, names: tuple[str, str, str], resistors: tuple[str, str],
+              xc: float, yc: float, paths: CurrentPaths | None, report: draw.DrawingReport) -> Legs:
+    """The termination: two Rppd legs across x centred on (xc, yc), left head | body |
+    middle head | body | right head, with a Via1 array on each head."""
+    from c4m.pdk import ihpsg13g2 as pdk
+    from pdkmaster.technology import geometry as geo
+
+    prims = pdk.tech.primitives
+    rppd, metal1, via1, cont = prims["Rppd"], prims["Metal1"], prims["Via1"], prims["Cont"]
+    left, middle, right = names
+    rp = ckt.instantiate(rppd, name=resistors[0], width=LEG_W_UM, length=LEG_L_UM)
+    rn = ckt.instantiate(rppd, name=resistors[1], width=LEG_W_UM, length=LEG_L_UM)
+    nets[left].childports += rp.ports["port1"]
+    nets[middle].childports += rp.ports["port2"]
+    nets[middle].childports += rn.ports["port1"]
+    nets[right].childports += rn.ports["port2"]
+
+    # The two Rppds overlap at the middle head so that their contact columns
+    # coincide.  Rppd draws its length along y with port1 at the bottom; turned
+    # by 270 degrees, port1 lies to the left.
+    cont_off = 0.5 * LEG_L_UM + rppd.min_contact_space + 0.5 * cont.width
+    x_p, x_n = xc - cont_off, xc + cont_off
+    lay_p = layouter.place(rp, x=x_p, y=yc, rotation=geo.Rotation.R270)
+    lay_n = layouter.place(rn, x=x_n, y=yc, rotation=geo.Rotation.R270)
+    heads = {
+        left: lay_p.bounds(mask=metal1.mask, net=nets[left]),
+        middle: lay_p.bounds(mask=metal1.mask, net=nets[middle]),
+        right: lay_n.bounds(mask=metal1.mask, net=nets[right]),
+    }
+    if not (heads[left].center.x < heads[middle].center.x < heads[right].center.x):
+        raise RuntimeError(f"Rppd heads are not in the order {', '.join(names)}: {heads}")
+    for name, head in heads.items():
+        layouter.add_wire(
+            net=nets[name], wire=via1, x=head.center.x, y=head.center.y,
+            bottom_width=head.width, bottom_height=head.height,
+            bottom_enclosure="tall", top_enclosure="tall",
+        )
+    report.pdkmaster(f"termination: Rppd legs {resistors[0]} and {resistors[1]} (GatPoly, SalBlock, pSD, "
+                     "EXTBlock, Cont, Metal1 heads), Via1 on the three heads")
+    bodies = [(x - LEG_L_UM / 2, yc - LEG_W_UM / 2, x + LEG_L_UM / 2, yc + LEG_W_UM / 2) for x in (x_p, x_n)]
+    return Legs(names, resistors, heads, bodies)
