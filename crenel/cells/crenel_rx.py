@@ -3,7 +3,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from crenel import draw
+import klayout.db as db
+
+from crenel import draw, esd, isolation
 from crenel.builder import STRIP, Builder, add_polyres
 from crenel.cells import crenel_term100 as term
 from crenel.checks.em import CurrentPaths, record_path
@@ -59,7 +61,7 @@ RESISTORS = {
     "RCN": (3.2, "p2c_n", "vdd", 1.0),
 }
 
-NETS = ("padp", "padn", "p2c_p", "p2c_n", "ib", "vcm", "iovdd", "iovss", "vdd", "vss",
+NETS = ("padp", "padn", "p2c_p", "p2c_n", "ib", "vcm", "iovdd", "iovss", "vdd", "vss", "nwdp", "nwdn", "nwsp", "nwsn",
         "gp", "gn", "ts", "tw", "sn", "db2", "dtl", "dn1", "dn2", "dsw", "vref", "sp", "nwp",
         "sa", "sb", "ra", "rb", "x")
 
@@ -93,7 +95,7 @@ P2C_Y = 145.5                  # p2c_p and p2c_n from the pair to the loads and 
 PIN_X = {"ib": 20.0, "p2c_n": 60.0, "p2c_p": 62.0}
 RV_X = (56.0, 57.35)
 ROW_B = (13.5, 89.0)           # MB0, MNT, MB2 in the isolated p-well
-HOLE = (12.0, 85.6, 27.0, 93.0)
+HOLE = (12.0, 85.4, 23.6, 93.4)      # the inside edge of the hole's ptap1 ring
 RDEG_X, RDEG_Y = 31.0, 86.0
 SUM_R_Y = 122.0
 SUM_R_X = {"ra": 42.0, "rb": 53.0}
@@ -109,10 +111,9 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     b.paths = CurrentPaths(NAME)
     ch0, ch1, ch3 = Tracks(CH0), Tracks(CH1), Tracks(CH3)
     _draw_termination(b)
-    ends = {"padp": (64.75, 61.0, 67.25, 62.0), "padn": (92.75, 61.0, 95.25, 62.0)}  # DEV
-    for pad, end in ends.items():  # DEV
-        b.wire(pad, b.m2, *end, pin=True)  # DEV
-    _draw_pad_straps(b, ends)
+    b.pads = {pad: esd.draw_pad(b, pad, gate, x0, mirror)
+              for pad, gate, x0, mirror in (("padp", "gp", 0.0, False), ("padn", "gn", WIDTH_UM / 2, True))}
+    _draw_pad_straps(b, ch0)
     _draw_input_pairs(b, ch0, ch1)
     _draw_bias(b, ch1)
     _draw_loads(b, ch1)
@@ -133,6 +134,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
     top = ly.cell(NAME)
     add_polyres(ly, top, b.rppd_bodies, report, ", ".join(RESISTORS))
     b.legs.add_polyres(ly, top, report)
+    isolation.draw_box(ly, top, HOLE, report, "the tail's isolation box")
     b.frame.draw_outline(ly, top, report)
     path = draw.write_gds(ly, out_dir / f"{NAME}.gds")
     b.paths.write(record_path(out_dir, NAME))
@@ -252,12 +254,19 @@ def _draw_termination(b: Builder) -> None:
     b.report.pdkmaster("vcm: Metal2 strap from the termination's middle head to the top edge, with its stub")
 
 
-def _draw_pad_straps(b: Builder, ends: dict) -> None:
-    """Each pad's strap, from the protection's Metal2 end across to its termination head."""
+def _draw_pad_straps(b: Builder, ch0: Tracks) -> None:
+    """Each pad's strap, from the protection's Metal2 end across to its termination head,
+    and the gate net from the secondary protection onto its track."""
     legs = b.legs
     for pad in ("padp", "padn"):
-        end = ends[pad]                       # (left, bottom, right, top) of the strap's end
+        ends = b.pads[pad]
+        end = ends.pad_strap
         head = legs.heads[pad]
+        gate = ends.gate_end
+        x = (gate[0] + gate[2]) / 2
+        b.vline(ends.gate, b.m2, x, gate[3] - 0.1, ch0.join(ends.gate, x), w=0.3)
+        b.v1(ends.gate, x, ch0.ys[ends.gate], along="x")
+        b.paths.metal(pad, "Metal2", end, "y", f"{pad} strap from the pad pin")
         if pad == "padp":
             box = (end[0], end[3] - 0.5, XC - TERM_STRAP / 2 - WIDE_SPACE, head.top)
         else:
@@ -416,7 +425,16 @@ def _draw_cml(b: Builder, ch3: Tracks) -> None:
                        "(sg13g2_lv_nmos), sources onto the iovss rail")
 
 
+def _box_shape() -> isolation.IsolationBox:
+    """Where the box's rings fall, from a drawing of it into a scratch layout."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return isolation.draw_box(layout, layout.create_cell("box"), HOLE, draw.DrawingReport("box"), "box")
+
+
 def _draw_bias(b: Builder, ch1: Tracks) -> None:
+    box = _box_shape()
+    hole_y = HOLE[1] - isolation.TIE_UM / 2
     names = ["MB0.0"] + [f"MNT.{i}" for i in range(4)] + ["MB2.0"]
     row = b.row("ib", names, *ROW_B)
     y_bar = gate_bar(b, "ib", [row.gates[n] for n in names], above=True)
@@ -426,16 +444,26 @@ def _draw_bias(b: Builder, ch1: Tracks) -> None:
         if strip.net == "ib":
             tie_strip_to_bar(b, strip, y_bar, [row.gates[n] for n in names])
         elif strip.net == "ts":
-            y = HOLE[1] + RING_W / 2
+            y = hole_y
             b.v1("ts", strip.x, strip.m1.bottom + 0.25)
             b.vline("ts", b.m2, strip.x, y, strip.m1.bottom + 0.25, w=0.2)
             b.v1("ts", strip.x, y, along="x")
         else:
             drop(b, strip, ch1.join(strip.net, strip.x), up=False)
     b.bias_row = row
-    track(b, "ts", HOLE[1] + RING_W / 2, row.strips[0].x, RDEG_X)  # DEV
+    # the hole's ring across the NWell ring to RDEG, on Metal2
+    x = HOLE[2] + isolation.TIE_UM / 2
+    b.v1("ts", x, RDEG_Y, along="x")
+    b.hline("ts", b.m2, RDEG_Y, x, RDEG_X, w=0.3)
+    b.v1("ts", RDEG_X, RDEG_Y, along="x")
+    # the NWell ring onto the iovdd rail
+    ring_y = box.outer[1] + isolation.NTAP_ENCLOSURE + isolation.TIE_UM / 2
+    for x in (box.outer[0] + 1.5, box.outer[2] - 1.5):
+        to_rail(b, "iovdd", x, ring_y)
+    b.box = box
     b.report.pdkmaster("tail mirror MB0, MNT, MB2 (sg13g2_hv_nmos, 1 um long) in the isolated p-well, "
-                       "gates on a bar above, sources onto the hole's ptap1 ring")
+                       "gates on a bar above, sources onto the hole's ptap1 ring; Metal2 from that ring "
+                       "to RDEG, Via1 and Via2 from the NWell ring to the iovdd rail")
 
 
 def _draw_resistors(b: Builder, ch0: Tracks) -> None:
