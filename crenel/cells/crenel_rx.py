@@ -266,6 +266,7 @@ def _draw_pad_straps(b: Builder, ch0: Tracks) -> None:
         x = (gate[0] + gate[2]) / 2
         b.vline(ends.gate, b.m2, x, gate[3] - 0.1, ch0.join(ends.gate, x), w=0.3)
         b.v1(ends.gate, x, ch0.ys[ends.gate], along="x")
+        b.paths.metal(pad, "Metal2", ends.pad_pin, "x", f"{pad} pin along to its strap")
         b.paths.metal(pad, "Metal2", end, "y", f"{pad} strap from the pad pin")
         if pad == "padp":
             box = (end[0], end[3] - 0.5, XC - TERM_STRAP / 2 - WIDE_SPACE, head.top)
