@@ -9,7 +9,7 @@ VPY := $(VENV)/bin/python
 CRENEL := $(VPY) -m crenel
 STATS := $(VPY) -m crenel.runstats
 # Ring cells drawn so far
-CELLS := crenel_term100 crenel_ibias crenel_clamp33
+CELLS := crenel_term100 crenel_ibias crenel_clamp33 crenel_rx
 # Drawn after the ring cells, from their GDS; no LEF
 ABUT := crenel_abut
 # Every cell with a schematic

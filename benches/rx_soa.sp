@@ -28,6 +28,11 @@ Vn padn 0 dc {padn_v}
 
 .control
 set num_threads=1
+* At ngspice's default gmin (1e-12) the extracted receiver's operating point
+* failed at slow, 27 C, both supplies and the bias on, pads at vddio (the
+* kit's dantenna); 1e-15 converges there, and the typ figure at the same
+* state is unchanged in its fifth digit.
+option gmin=1e-15
 op
 print all > rx_soa.dat
 shell sh $ROOT/benches/cpu_time.sh

@@ -26,6 +26,7 @@ CORNER = re.compile(r"[a-z][a-z0-9_]*\Z")
 CONDITION = re.compile(r"([a-z][a-z0-9_]*)=(\S+)\Z")
 TEMP = re.compile(r"-?\d+\Z")
 OUT = Path("datasheets")
+AREA_STEP = 1                   # um2
 CHECK_OUT = Path("build/datasheets")
 
 
@@ -78,6 +79,7 @@ class KitRow:
     kit: float
     unit: str
     resolution: float | None = None
+    kit_resolution: float | None = None
 
 
 @dataclass
@@ -88,6 +90,7 @@ class Kit:
     command: str
     rows: list[KitRow]
     width: bool = False         # the last row is the width in the ring
+    lef: dict | None = None     # the last two rows are the width and area of kit macros from the LEF
 
 
 # values.csv
@@ -367,7 +370,8 @@ def _kit_figure(figures: dict, report: Path, name: str, unit: str, ours: str, sp
 
 def compare_kit(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> Kit:
     """The rows of the spec's kit_comparison: the cell's typ value at 27 C, or its
-    width in the ring, beside the kit cell's figure from its report."""
+    width in the ring, beside the kit cell's figure from its report; and the cell's
+    width and area beside kit macros' from the kit's LEF."""
     wanted = spec["kit_comparison"]
     report = Path(wanted["report"])
     command, figures = read_report(report, spec_path)
@@ -383,7 +387,13 @@ def compare_kit(spec: dict, spec_path: Path, lines: list[Line], run: Run) -> Kit
     if wanted["width"] is not None:
         kit = _kit_figure(figures, report, wanted["width"], "um", "the width in the ring", spec_path)
         rows.append(KitRow("`width_um`", run.figures[f"{spec['cell']}_width_um"], kit, "um"))
-    return Kit(wanted["cell"], report, command, rows, wanted["width"] is not None)
+    lef = wanted.get("lef")
+    if lef is not None:
+        count = lef["count"]
+        rows.append(KitRow("`width_um`", run.figures[f"{spec['cell']}_width_um"], count * lef["width"], "um"))
+        rows.append(KitRow("`area_um2`", run.figures[f"{spec['cell']}.area_um2"],
+                           count * lef["width"] * lef["height"], "um2", AREA_STEP, AREA_STEP))
+    return Kit(wanted["cell"], report, command, rows, wanted["width"] is not None, lef)
 
 
 # the page
@@ -405,7 +415,7 @@ def render(spec: dict, spec_path: Path, lines: list[Line], run: Run, kit: Kit | 
            f"# {cell}", "", _cell(spec["about"][0].upper() + spec["about"][1:]) + ".", ""]
     if spec["ring"]:
         width, area = run.figures[f"{cell}_width_um"], run.figures[f"{cell}.area_um2"]
-        out += [f"The cell is {number(width)} um wide in the ring ({number(area)} um2).", ""]
+        out += [f"The cell is {number(width)} um wide in the ring ({number(area, None, AREA_STEP)} um2).", ""]
     out += ["## Run", "",
             "Every figure below was measured by signoff on the extracted layout in this run.", "",
             "| | |", "|---|---|",
@@ -466,14 +476,23 @@ def render(spec: dict, spec_path: Path, lines: list[Line], run: Run, kit: Kit | 
     if kit is not None:
         widths = (" In the `width_um` row the cell's width is its area over the ring's height, and "
                   "the kit cell's is as its report measures it.") if kit.width else ""
+        except_lef = ""
+        if kit.lef is not None:
+            lef = kit.lef
+            except_lef = ", except for the `width_um` and `area_um2` rows"
+            widths = (f" In those two rows the kit column is {lef['count']} times the SIZE of "
+                      f"{lef['macro']} in {lef['lef']} ({number(lef['width'])} x {number(lef['height'])} "
+                      f"um). The cell's width is its area over the ring's height, and its area is "
+                      f"the run's {cell}.area_um2.")
+        read = (f"The {kit.cell} column is read from {kit.report.as_posix()}, which `{kit.command}` "
+                f"wrote{except_lef}.")
         out += ["", "## Beside the kit", "",
-                f"The {kit.cell} column is read from {kit.report.as_posix()}, which `{kit.command}` "
-                "wrote. That report says what of the kit cell was run, on which bench and at which "
+                f"{read} That report says what of the kit cell was run, on which bench and at which "
                 f"conditions. The {cell} column is this run's typ corner at {KIT_TEMP} C.{widths}", "",
                 f"| figure | {cell} | {kit.cell} | unit |", "|---|---|---|---|"]
         for r in kit.rows:
             ours = "not measured yet" if r.ours is None else number(r.ours, None, r.resolution)
-            out.append(f"| {r.figure} | {ours} | {number(r.kit)} | {r.unit} |")
+            out.append(f"| {r.figure} | {ours} | {number(r.kit, None, r.kit_resolution)} | {r.unit} |")
     waiting = [ln for ln in lines if ln.pending is not None]
     if waiting:
         out += ["", "## Not measured yet", "",

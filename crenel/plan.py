@@ -304,10 +304,12 @@ CHECKS = {
               "logic", "liberty", "arcs", "spec", "rebuilt", "goals", "faults"),
 }
 
-# The project's own checks of the plan, for keys `crenel-own:CHECK:ITEM`.
+# The project's own checks of the plan, for keys `crenel-own:CHECK:ITEM`; pex-rc is the
+# wire-resistance hand check that stands in where signoff's extraction has capacitance only.
 OWN_KEY = "crenel-own"
 OWN_CHECKS = ("lvs-klayout", "check-oxide", "check-guards", "check-em", "check-esd", "frame",
-              "lef-rails", "lef-site", "ring", "datasheet", "abut", "route-test", "bench-conditions")
+              "lef-rails", "lef-site", "ring", "datasheet", "abut", "route-test", "bench-conditions",
+              "pex-rc")
 
 
 # --- signoff/pending -------------------------------------------------------

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -50,8 +51,11 @@ PATH_OPTIONAL = ("terminal",)       # the CDL's, once the cell is drawn
 # The figure of crenel check-em, whose rows carry each path's rating as PIN_rated_ma
 EM_FIGURE = "em_ratio"
 KIT_REQUIRED = ("cell", "report")
-KIT_OPTIONAL = ("figures", "width")
-KIT_CELL = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+KIT_OPTIONAL = ("figures", "width", "lef")
+KIT_LEF_KEYS = ("macro", "count")
+KIT_MACRO = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+# A kit cell, or several side by side ("2 x sg13g2_IOPadIn")
+KIT_CELL = re.compile(r"(?:[1-9][0-9]* x )?[A-Za-z][A-Za-z0-9_]*\Z")
 KIT_TEMP = 27                                   # a cell's figures beside the kit's: typ at 27 C
 NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
 # A condition's value: a number, or a SPICE value or expression with no spaces ("3.5m", "vddio-0.3")
@@ -275,7 +279,8 @@ def condition_value(s: _Spec, node, what: str):
 
 def read_kit_comparison(s: _Spec, node, figures: list[dict], ring: bool) -> dict:
     """A kit cell, the report of its run, and which of the report's figures stand beside
-    the spec's figures (by row) and beside the width in the ring."""
+    the spec's figures (by row) and beside the width in the ring; or, for the width and
+    area, a count of a kit macro from the kit's LEF."""
     f = s.mapping(node, "kit_comparison", KIT_REQUIRED, KIT_OPTIONAL)
     cell = s.text(f["cell"], "kit_comparison cell")
     if not KIT_CELL.match(cell):
@@ -283,6 +288,11 @@ def read_kit_comparison(s: _Spec, node, figures: list[dict], ring: bool) -> dict
     report = s.text(f["report"], "kit_comparison report")
     if Path(report).is_absolute() or ".." in Path(report).parts:
         s.fail(f["report"], f"kit_comparison report '{report}' must be a path inside the project")
+    if "lef" in f and "width" in f:
+        s.fail(f["lef"], "kit_comparison: the kit's width comes either from the report (width) "
+                         "or from the LEF (lef), not both")
+    if "lef" in f and "figures" not in f:
+        s.fail(f["lef"], "kit_comparison lef: the report's figures must be named beside it (figures)")
     if "figures" not in f and "width" not in f:
         s.fail(node, "kit_comparison needs figures, width or both")
 
@@ -307,7 +317,53 @@ def read_kit_comparison(s: _Spec, node, figures: list[dict], ring: bool) -> dict
         if not ring:
             s.fail(f["width"], "kit_comparison width: the cell is no ring cell")
         width = s.name(f["width"], "kit_comparison width")
-    return {"cell": cell, "report": report, "figures": compared, "width": width}
+    lef = None
+    if "lef" in f:
+        if not ring:
+            s.fail(f["lef"], "kit_comparison lef: the cell is no ring cell")
+        lef = read_kit_lef(s, f["lef"])
+        named = lef["macro"] if lef["count"] == 1 else f"{lef['count']} x {lef['macro']}"
+        if cell != named:
+            s.fail(f["cell"], f"kit_comparison cell '{cell}' must be '{named}', as its lef says")
+    return {"cell": cell, "report": report, "figures": compared, "width": width, "lef": lef}
+
+
+def read_kit_lef(s: _Spec, node) -> dict:
+    """COUNT of the kit's MACRO side by side, with the macro's size from the kit's sg13g2_io LEF."""
+    from crenel.ring import KIT_LEF, default_lef
+
+    f = s.mapping(node, "kit_comparison lef", KIT_LEF_KEYS, ())
+    macro = s.text(f["macro"], "kit_comparison lef macro")
+    if not KIT_MACRO.match(macro):
+        s.fail(f["macro"], f"kit_comparison lef macro '{macro}' must be a cell name")
+    count = s.value(f["count"])
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        s.fail(f["count"], f"kit_comparison lef count must be a whole number above 0, not {count!r}")
+    path = default_lef()
+    sizes = macro_sizes(str(path))
+    if macro not in sizes:
+        s.fail(f["macro"], f"kit_comparison lef macro: {path} has no MACRO {macro}")
+    width, height = sizes[macro]
+    return {"macro": macro, "count": count, "lef": f"$PDK_ROOT/{KIT_LEF}",
+            "width": width, "height": height}
+
+
+@functools.lru_cache(maxsize=None)
+def macro_sizes(lef: str) -> dict[str, tuple[float, float]]:
+    """MACRO -> (width, height) in um, each macro's outline as the ring reader reads the LEF."""
+    from crenel.ring import read_lef_layout
+
+    path = Path(lef)
+    if not path.is_file():
+        raise InputError(path, None, "no such file")
+    layout = read_lef_layout(path)
+    outline = [i for i in layout.layer_indexes() if layout.get_info(i).name == "OUTLINE"]
+    sizes = {}
+    for cell in layout.each_cell():
+        box = cell.bbox_per_layer(outline[0]) if outline else None
+        if box is not None and not box.empty():
+            sizes[cell.name] = (round(box.width() * layout.dbu, 6), round(box.height() * layout.dbu, 6))
+    return sizes
 
 
 def read_path(s: _Spec, item) -> dict:

@@ -138,7 +138,7 @@ def test_junction_count():
     print(f"crenel_abut: {count} junctions")
     n = len(abut.DRAWN)
     # each edge of ours against each kit group, and each pair of our edges, the same edge twice included
-    assert count == 2 * n * len(abut.KIT_EDGES) + n * (2 * n + 1) == 69
+    assert count == 2 * n * len(abut.KIT_EDGES) + n * (2 * n + 1) == 100
 
 
 def test_rows_hold_each_junction_once():
@@ -245,6 +245,7 @@ def test_configuration_reads_every_drawn_cells_schematic():
     assert abut.NAME in config["library"]["cells"]
     entry = next(c for c in config["cell"] if c["name"] == abut.NAME)
     assert entry["lef"] == ""
+    assert entry["joined"] == list(abut.RING_NETS)
     for name in abut.DRAWN:
         assert f"cdl/{name}.cdl" in entry["schematic"]
     assert f"$PDK_ROOT/{abut.KIT_NETLIST}" in entry["schematic"]
@@ -284,9 +285,18 @@ def test_every_row_carries_every_rail_label(built):
     from crenel.frame import METAL_GDS, TEXT
     for rail in ring.rails:
         texts = [s.text for s in top.shapes(ly.layer(METAL_GDS[rail.layer], TEXT)).each() if s.is_text()]
-        ys = sorted(t.trans.disp.y for t in texts if t.string == rail.net)
+        ys = sorted(t.trans.disp.y for t in texts if t.string == abut.ring_net(rail.net))
         want = sorted(i * pitch + um((rail.lo + rail.hi) / 2) for i in range(len(abut.rows())))
         assert set(want) <= set(ys), (rail, len(ys))
+
+
+def test_labels_are_the_schematics_ports(built):
+    # vss rails carry iovss, so no port of the layout or schematic is vss
+    ly, top, _ = built
+    labels = {s.text.string for layer in ly.layer_indexes() for s in top.shapes(layer).each() if s.is_text()}
+    ports = next(line.split()[2:] for line in (ROOT / "cdl" / "crenel_abut.cdl").read_text().splitlines()
+                 if line.startswith(".SUBCKT"))
+    assert labels == set(ports) == {"iovdd", "iovss", "vdd"}
 
 
 def test_rows_keep_apart(built):

@@ -12,6 +12,7 @@ import pytest
 
 from crenel import datasheet
 from crenel.errors import InputError
+from crenel.ring import default_lef
 from crenel.spec import (CORNER_NAMES, CORNERS, HOT, TEMPS, condition_points, figure_conditions, read_spec,
                          row_names)
 from handcalc import hand_iout, hand_rdiff
@@ -585,6 +586,97 @@ def test_bad_kit_report_fails(tmp_path, monkeypatch, report, at, words):
     assert err.value.path == "reports/kit-clamp33.md"
     assert err.value.line == (lines.index(next(ln for ln in lines if ln.startswith(at))) + 1 if at else None)
     assert words in err.value.message
+
+
+
+# --- beside kit macros from the LEF ------------------------------------------
+
+RX_KIT_ROWS = ("hbm_pad_v", "hbm_gate_v")
+RX_WIDTH = 150.0        # not the kit's 160 um, so that swapped columns show
+
+
+def lef_size_by_hand(macro: str) -> tuple[float, float]:
+    """SIZE W BY H of a MACRO, read from the kit's LEF text."""
+    text = default_lef().read_text()
+    block = text.split(f"\nMACRO {macro}\n", 1)[1].split(f"\nEND {macro}", 1)[0]
+    m = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block, re.M)
+    return float(m.group(1)), float(m.group(2))
+
+
+def rx_page(monkeypatch) -> str:
+    """crenel_rx's page from a values.csv of its HBM figures, every other figure pending."""
+    monkeypatch.chdir(ROOT)
+    spec, _ = spec_of("crenel_rx")
+    values_path = CASES / "datasheet_rx_hbm.csv"
+    pending = {f"crenel_central:spec:rx_{f['row']}": "not measured in this case"
+               for f in spec["figures"] if f["row"] not in RX_KIT_ROWS}
+    return datasheet.page("crenel_rx", SPECS, run_for(values_path, "crenel_rx", RX_WIDTH),
+                          datasheet.read_values(values_path), pending)
+
+
+def test_rx_width_and_area_beside_two_kit_pads(monkeypatch):
+    width, height = lef_size_by_hand("sg13g2_IOPadIn")
+    assert (width, height) == (80, 180)
+    body, rows = kit_section(rx_page(monkeypatch))
+    assert rows == ["| `hbm_pad_v` | 6.125 | 11.9 | V |",
+                    "| `hbm_gate_v` | 3.438 | 7.605 | V |",
+                    f"| `width_um` | 150 | {2 * width:g} | um |",
+                    f"| `area_um2` | {RX_WIDTH * 180:g} | {2 * width * height:g} | um2 |"]
+    assert rows[2].endswith("| 160 | um |") and rows[3].endswith("| 28800 | um2 |")
+    assert "| figure | crenel_rx | 2 x sg13g2_IOPadIn | unit |" in body
+    assert "read from reports/kit-pad-hbm.md" in body
+    assert "2 times the SIZE of sg13g2_IOPadIn in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef" in body
+
+
+def rx_spec_with(tmp_path: Path, old: str, new: str) -> tuple[Path, int]:
+    """specs/crenel_rx.yaml with its line `old` made `new`, and that line's number."""
+    lines = (SPECS / "crenel_rx.yaml").read_text().splitlines()
+    n = lines.index(old)
+    lines[n] = new
+    path = tmp_path / "crenel_rx.yaml"
+    path.write_text("\n".join(lines) + "\n")
+    return path, n + 1
+
+
+LEF_LINE = "  lef: {macro: sg13g2_IOPadIn, count: 2}"
+
+
+@pytest.mark.parametrize("new, words", [
+    ("  lef: {macro: sg13g2_IOPadNone, count: 2}", "has no MACRO sg13g2_IOPadNone"),
+    ("  lef: {macro: sg13g2_IOPadIn, count: two}", "count must be a whole number above 0, not 'two'"),
+    ("  lef: {macro: sg13g2_IOPadIn, count: 2.5}", "count must be a whole number above 0, not 2.5"),
+    ("  lef: {macro: sg13g2_IOPadIn, count: 0}", "count must be a whole number above 0, not 0"),
+    (LEF_LINE + "\n  width: width_um", "either from the report (width) or from the LEF (lef), not both"),
+], ids=["unknown macro", "count as text", "count not whole", "count zero", "report width too"])
+def test_bad_kit_lef_names_spec_and_line(tmp_path, new, words):
+    path, line = rx_spec_with(tmp_path, LEF_LINE, new)
+    with pytest.raises(InputError) as err:
+        read_spec(path)
+    assert (err.value.path, err.value.line) == (str(path), line)
+    assert words in err.value.message
+    if "MACRO" in words:
+        assert str(default_lef()) in err.value.message
+
+
+def test_kit_cell_must_match_its_lef(tmp_path):
+    path, line = rx_spec_with(tmp_path, "  cell: 2 x sg13g2_IOPadIn", "  cell: 3 x sg13g2_IOPadIn")
+    with pytest.raises(InputError) as err:
+        read_spec(path)
+    assert err.value.line == line and "must be '2 x sg13g2_IOPadIn'" in err.value.message
+
+
+def test_clamp33_page_unchanged(monkeypatch):
+    """The whole committed page, built again from its run's values."""
+    monkeypatch.chdir(ROOT)
+    committed = (DATASHEETS / "crenel_clamp33.md").read_text()
+    field = lambda name: re.search(rf"^\| {name} \| (.+) \|$", committed, re.M).group(1)
+    from crenel.cells.crenel_clamp33 import WIDTH_UM
+    run = datasheet.Run("signoff/crenel_central.toml", "crenel_central", field("commit").strip("`"), [],
+                        field("date"), field("verdict"), Path("build/signoff/crenel_central/spec/values.csv"),
+                        {"crenel_clamp33_width_um": WIDTH_UM, "crenel_clamp33.area_um2": WIDTH_UM * 180})
+    built = datasheet.page("crenel_clamp33", Path("specs"), run, datasheet.read_values(FIXTURE),
+                           datasheet.pending_reasons(PENDING))
+    assert built == committed
 
 
 # --- the committed datasheets ----------------------------------------------

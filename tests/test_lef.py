@@ -107,7 +107,8 @@ def test_core_pins_have_the_kits_stub(lef):
     signals = {n: p for n, p in macro["pins"].items() if n not in NETS}
     cell = importlib.import_module(f"crenel.cells.{lef.stem}")
     assert set(signals) == set(cell.PIN_DIRECTIONS), "the LEF's signal pins are not the generator's"
-    for name, pin in signals.items():
+    core = {n: p for n, p in signals.items() if max(r[4] for r in p["rects"]) > height / 2}
+    for name, pin in core.items():
         metal2 = [r for r in pin["rects"] if r[0] == "Metal2" and r[4] == height]
         stubs = [r for r in pin["rects"] if r[0] == stub.layer]
         assert len(metal2) == 1 and len(stubs) == 1, name
@@ -115,6 +116,25 @@ def test_core_pins_have_the_kits_stub(lef):
         assert (y0, y1) == (stub.lo, stub.hi) and x1 - x0 == pytest.approx(stub.width), name
         assert metal2[0][1] < (x0 + x1) / 2 < metal2[0][3], f"{name}: stub off its Metal2"
         assert y0 >= obs_top and all(y0 > r.hi for r in rails), f"{name}: stub in the OBS or on a rail"
+
+
+@pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("*.lef")), ids=lambda p: p.name)
+def test_pad_pins_lie_at_the_kits_span_in_their_pitch(lef):
+    macro = parse(lef.read_text())
+    height = macro["SIZE"][1]
+    pads = {n: p for n, p in macro["pins"].items()
+            if n not in NETS and max(r[4] for r in p["rects"]) <= height / 2}
+    pitches = set()
+    for name, pin in pads.items():
+        assert sorted(r[0] for r in pin["rects"]) == sorted(RING.pad_layers), name
+        spans = {r[1:] for r in pin["rects"]}
+        assert len(spans) == 1, f"{name}: its layers disagree"
+        x0, y0, x1, y1 = spans.pop()
+        pitch = round(x0 / RING.pitch)
+        assert (x0 - pitch * RING.pitch, x1 - pitch * RING.pitch) == RING.pad_span, name
+        assert (y0, y1) == RING.pad_y, name
+        pitches.add(pitch)
+    assert len(pitches) == len(pads), "two pads in one pitch"
 
 
 def test_missing_gds_fails_naming_it(tmp_path):

@@ -75,7 +75,8 @@ def test_crenel_rx_pad_nets():
     flat = netlist.flatten(netlist.read(ROOT / "cdl" / "crenel_rx.cdl"), "crenel_rx")
     assert netlist.pad_nets(flat) == {"padp", "padn", "vcm", "gp", "gn"}
     supply = netlist.supply_of(flat)
-    assert (supply["sub"], supply["nwd"], supply["nws"]) == ("iovss", "iovdd", "iovdd")
+    assert supply["sub"] == "iovss"
+    assert {supply[n] for n in ("nwdp", "nwdn", "nwsp", "nwsn", "nwl", "nbl")} == {"iovdd"}
     assert "tw" not in supply and "nwp" not in supply
 
 

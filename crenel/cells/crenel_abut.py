@@ -18,7 +18,7 @@ from crenel.ring import Ring, default_lef, read_ring
 NAME = "crenel_abut"
 
 # Drawn ring cells; each new ring cell joins here when it is drawn.
-DRAWN = ("crenel_term100", "crenel_ibias", "crenel_clamp33")
+DRAWN = ("crenel_term100", "crenel_ibias", "crenel_clamp33", "crenel_rx")
 
 # Kit edges (macro, its own side) in groups whose strips are equal within the depth that
 # can still meet a shape of ours (crenel.frame.strip_depths); a left edge is compared

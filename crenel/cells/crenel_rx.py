@@ -70,35 +70,37 @@ TERM_Y = 70.5
 TERM_STRAP = 2.5
 WIDE_SPACE = 0.6               # M2.f, beside a Metal2 line wider than 5 um
 # Channels: Metal1 tracks of the nets that join the rows
-CH0 = {"gp": 62.6, "gn": 63.2, "vref": 63.8}
+CH0 = {"gp": 62.4, "gn": 63.3, "vref": 64.2}
 # The PMOS pair's nets lowest: its strips come up to them from below, while the
-# rows above come down to the others in the same x range.
-CH1 = {net: 78.0 + 0.6 * i for i, net in enumerate(("sp", "sb", "sa", "sn", "dn1", "dn2", "dsw", "db2", "dtl"))}
-CH3 = {"sa": 119.6, "sb": 120.2, "dtl": 120.8}
-RISER_X = {"sa": 83.5, "sb": 84.5, "dtl": 85.5}
+# rows above come down to the others in the same x range.  sp runs between sa and
+# sb, sn between dn1 and dn2, and dtl between sa's and sb's risers, so that the
+# two halves of the pair never run side by side.
+CH1 = {net: 78.0 + 0.6 * i for i, net in enumerate(("sa", "sp", "sb", "dn1", "sn", "dn2", "dsw", "db2", "dtl"))}
+CH3 = {"sa": 119.6, "dtl": 120.2, "sb": 120.8}
+RISER_X = {"sa": 83.5, "dtl": 84.5, "sb": 85.5}
 TRACK_W = 0.26
 
 # Rows (x0 the outer edge of the first diffusion, y0 the centre line)
 ROW_A = (36.0, 70.0)           # NMOS pair and switch, in a ptap1 ring
 ROW_C = (97.5, 70.0)           # PMOS pair in its own NWell (nwp), in an ntap1 ring
 ROW_E1 = (104.0, 87.0)         # loads of the NMOS pair's side p
-ROW_D1 = (118.5, 87.0)         # MPR, MPR2
-ROW_D2 = (123.5, 87.0)         # PMOS tail MPD, MPT
-ROW_E2 = (137.0, 87.0)         # loads of side n
+ROW_D1 = (133.0, 87.0)         # MPR, MPR2
+ROW_D2 = (138.0, 87.0)         # PMOS tail MPD, MPT
+ROW_E2 = (118.5, 87.0)         # loads of side n
 IOVDD_NWELL = (102.0, 82.9, 152.0, 91.8)
-ROW_MSA = (44.0, 128.0)
-ROW_MSB = (48.5, 128.0)
-ROW_G3 = (62.0, 128.0)         # MTD, MT2
-ROW_G2 = (46.0, 140.0)         # CML pair MOA, MOB
+ROW_MSA = (89.5, 128.0)
+ROW_MSB = (94.0, 128.0)
+ROW_G3 = (107.5, 128.0)        # MTD, MT2
+ROW_G2 = (91.5, 140.0)         # CML pair MOA, MOB
 CH4_X = 134.6                  # the CML tail node x
 P2C_Y = 145.5                  # p2c_p and p2c_n from the pair to the loads and pins
-PIN_X = {"ib": 20.0, "p2c_n": 60.0, "p2c_p": 62.0}
+PIN_X = {"ib": 20.0, "p2c_n": 105.5, "p2c_p": 107.5}
 RV_X = (56.0, 57.35)
 ROW_B = (13.5, 89.0)           # MB0, MNT, MB2 in the isolated p-well
 HOLE = (12.0, 85.4, 23.6, 93.4)      # the inside edge of the hole's ptap1 ring
 RDEG_X, RDEG_Y = 31.0, 86.0
 SUM_R_Y = 122.0
-SUM_R_X = {"ra": 42.0, "rb": 53.0}
+SUM_R_X = {"ra": 87.5, "rb": 98.5}
 CML_R_Y = 157.0
 RV_Y = 66.0
 RING_W = 0.36
@@ -417,10 +419,10 @@ def _draw_cml(b: Builder, ch3: Tracks) -> None:
     ch4.draw(b)
     b.p2c = p2c
     # substrate tie between the diodes and the pair, onto the iovss rail
-    tie = (44.0, 132.2, 66.0, 132.56)
+    tie = (89.5, 132.2, 111.5, 132.56)
     b.tap("iovss", tie, "p", oxide="lv")
     b.lay.add_portless(prim=b.prims["Substrate"], shape=b.rect(*tie))
-    for x in (47.5, 58.5):
+    for x in (93.0, 104.0):
         to_rail(b, "iovss", x, (tie[1] + tie[3]) / 2)
     b.report.pdkmaster("summing-node diodes MSA, MSB, CML tail MTD, MT2 and CML pair MOA, MOB "
                        "(sg13g2_lv_nmos), sources onto the iovss rail")
@@ -488,7 +490,7 @@ def _draw_resistors(b: Builder, ch0: Tracks) -> None:
 
 def _draw_outputs(b: Builder) -> None:
     p2c = b.p2c
-    for name, x, net in (("RCN", 44.5, "p2c_n"), ("RCP", 54.0, "p2c_p")):
+    for name, x, net in (("RCN", 90.0, "p2c_n"), ("RCP", 99.5, "p2c_p")):
         top = b.place_rppd(name, x, CML_R_Y)
         to_rail(b, "vdd", x, top)
         y = p2c.join(net, x)

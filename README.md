@@ -11,9 +11,9 @@ Built so far: `crenel_term100`, the 100 ohm differential termination with a
 centre tap (a 14 um ring slice), and `crenel_ibias`, the current reference
 that feeds the pads and converters (three 100 uA outputs that follow rppd, an
 enable at `vdd` levels, 21 um wide), and `crenel_clamp33`, the RC-triggered
-`iovdd`-`iovss` rail clamp (a 2016 um HV NMOS, 28 um wide). The receiver
-pad `crenel_rx` stands as a circuit (`cdl/crenel_rx.cdl`) that meets its rows
-on the schematic; it is not drawn yet. Every cell's specification is written
+`iovdd`-`iovss` rail clamp (a 2016 um HV NMOS, 28 um wide), and the receiver
+pad `crenel_rx` (two pad pitches, 160 um, as wide as two sg13g2_IOPadIn).
+Every cell's specification is written
 in `specs/`; what is not built or not yet measured is on the pending list,
 `signoff/pending`, with its reason.
 
@@ -37,10 +37,10 @@ Debian packages it uses.
 (crenel_term100, crenel_ibias, crenel_clamp33 and crenel_rx so far;
 crenel_tx joins it when it is drawn): the kit's DRC, LVS, extraction, the
 LEF abstracts, the specification rows on the extracted netlists at every corner
-and temperature, and the committed views against rebuilt ones. crenel_rx is
-listed with no layout, so signoff holds each of its rows to the schematic
-(the item `ROW/schematic`) and the row itself stays pending until the cell is
-drawn.
+and temperature, and the committed views against rebuilt ones. Magic's
+resistance extraction stops on any antenna diode, so crenel_rx (and
+crenel_abut) are extracted with capacitance only; the wire resistance of the
+pads' paths is held by a test instead (on the pending list).
 `signoff/crenel.toml` holds `crenel_abut`, the other ring cells and the
 demonstrator; of these only `crenel_abut` is drawn yet, so its run judges that
 cell's DRC and the others' specification rows, each on the pending list. `make` and `make test` run the central cells first and the

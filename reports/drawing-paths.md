@@ -8,10 +8,10 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 
 | shape | path | why |
 |---|---|---|
-| 10 rows of abutted cells, 10 um apart, one junction a shared edge | klayout.db | placement of existing cells only, with klayout.db |
-| drawn ring cells (crenel_term100, crenel_ibias, crenel_clamp33): instances of build/gds/CELL.gds, plain and flipped in x | klayout.db | each cell is read from its own GDS; its generator draws it first where that is missing |
+| 19 rows of abutted cells, 10 um apart, one junction a shared edge | klayout.db | placement of existing cells only, with klayout.db |
+| drawn ring cells (crenel_term100, crenel_ibias, crenel_clamp33, crenel_rx): instances of build/gds/CELL.gds, plain and flipped in x | klayout.db | each cell is read from its own GDS; its generator draws it first where that is missing |
 | kit ring cells: instances of the kit's own cells, read from sg13g2_io.gds at build time | klayout.db | PDKMaster places only cells that it drew; the kit's cells keep their names, and nothing of the kit is committed |
-| rail labels (iovdd, iovss, vdd, vss) on each rail's metal text datatype (25) in the top cell | klayout.db | signoff takes a label in the top cell as a port; each row's rails are pieces that the level above joins |
+| rail labels (iovdd, iovss, vdd, the vss rails as iovss) on each rail's metal text datatype (25) in the top cell | klayout.db | signoff takes a label in the top cell as a port; each row's rails are pieces that the level above joins |
 
 ## crenel_clamp33
 
@@ -45,24 +45,54 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | output strings MO1-3 and MC1-3 (sg13g2_hv_pmos, 2/2 um fingers) with GatPoly spines and buses; Metal2 straps ib_rx, ib_tx, ib_core to the top edge, with Metal2.pin and a Via2 and Metal3 stub with Metal3.pin | pdkmaster | drawn by PDKMaster's layouter |
 | pgc row MPC, ME3; latch PMOS MLP1, MLP2; start-up PMOS MSP (sg13g2_hv_pmos) | pdkmaster | drawn by PDKMaster's layouter |
 
+## crenel_rx
+
+| shape | path | why |
+|---|---|---|
+| PolyRes (128/0) over each Rppd body | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
+| PolyRes (128/0) over each Rppd body (RDEG, RV1, RV2, RDA, RDB, RCP, RCN) | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
+| frame: cell outline on prBoundary (189/4) | klayout.db | PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4 |
+| the tail's isolation box: Substrate (40/0) over the hole's ptap1, "sub!" and "well" texts on TEXT (63/0) | klayout.db | the kit's KLayout LVS extracts a ptap1 only under Substrate with a "sub!" text on TEXT (63/0) and an ntap1 only in an NWell with a "well" text; without them both rings are plain ties and the CDL's ptap1 and ntap1 have no counterpart |
+| the tail's isolation box: isolation box, nBuLay (32/0), NWell ring with ntap1, ptap1 ring in the hole | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no nBuLay, and the kit's isolbox PCell is not used because its Recog.diode and "isolbox" text make the kit's KLayout LVS extract an isolbox device that signoff's lvs has no counterpart for |
+| CML loads RCP, RCN (Rppd, 1 um) onto the vdd rail; core pins ib, p2c_p, p2c_n on Metal2 to the top edge, each with a Via2 and a Metal3 stub | pdkmaster | drawn by PDKMaster's layouter |
+| NMOS pair MN1, MN2 and switch MSW (sg13g2_hv_nmos, 5 um fingers) in a closed ptap1 ring on iovss, Metal2 up to the iovss rail at 126 to 134 um | pdkmaster | drawn by PDKMaster's layouter |
+| PMOS pair MP1, MP2 (sg13g2_hv_pmos, 4 um fingers) in an NWell of its own (nwp), in a closed ntap1 ring tied to their sources sp | pdkmaster | drawn by PDKMaster's layouter |
+| Rppd RV1, RV2 (0.5 um), RDEG (4 um), RDA, RDB (1 um) with their contacts | pdkmaster | drawn by PDKMaster's layouter |
+| frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
+| iovdd NWell: the NMOS pair's loads MLD1, MLM1, MLD2, MLM2, the bias mirror MPR, MPR2 and the PMOS tail MPD, MPT (sg13g2_hv_pmos), gates on bars above, sources onto the iovdd rail; ntap1 tie along the top | pdkmaster | drawn by PDKMaster's layouter |
+| iovdd column: Metal2 with a Via2 array on the iovdd rail, down over the NWell rings | pdkmaster | drawn by PDKMaster's layouter |
+| iovdd column: Metal2 with a Via2 array on the iovdd rail, down over the NWell rings | pdkmaster | drawn by PDKMaster's layouter |
+| pad pin padn: x 85 to 155, y 0 to 3 on Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 with pin shapes, joined by via arrays | pdkmaster | drawn by PDKMaster's layouter |
+| pad pin padp: x 5 to 75, y 0 to 3 on Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 with pin shapes, joined by via arrays | pdkmaster | drawn by PDKMaster's layouter |
+| padn strap: Metal2 3 um wide from the pad pin to y 62 | pdkmaster | drawn by PDKMaster's layouter |
+| padp strap: Metal2 3 um wide from the pad pin to y 62 | pdkmaster | drawn by PDKMaster's layouter |
+| primary diodes of padn: 3 pdiode (dpantenna) stripes of 1.26 x 27.78 um in an NWell (text well) with a closed ntap1 ring on the iovdd column, 3 ndiode (dantenna) stripes in a closed ptap1 ring (Substrate, text sub!) with Via1 and Via2 up to the iovss rail; each stripe contacted, with Via1 along it and a Metal2 strip down to the pad pin | pdkmaster | drawn by PDKMaster's layouter |
+| primary diodes of padp: 3 pdiode (dpantenna) stripes of 1.26 x 27.78 um in an NWell (text well) with a closed ntap1 ring on the iovdd column, 3 ndiode (dantenna) stripes in a closed ptap1 ring (Substrate, text sub!) with Via1 and Via2 up to the iovss rail; each stripe contacted, with Via1 along it and a Metal2 strip down to the pad pin | pdkmaster | drawn by PDKMaster's layouter |
+| secondary protection of padn: rppd RSN of 1 x 2 um from padn to gn; 4 pdiode (dpantenna) of 4.98 x 0.64 um in an NWell with a closed ntap1 ring on the iovdd column, 4 ndiode (dantenna) of 0.64 x 3.1 um in a closed ptap1 ring with Via1 and Via2 up to the iovss rail; Metal2 from the pad strips to the rppd and on to the diodes | pdkmaster | drawn by PDKMaster's layouter |
+| secondary protection of padp: rppd RSP of 1 x 2 um from padp to gp; 4 pdiode (dpantenna) of 4.98 x 0.64 um in an NWell with a closed ntap1 ring on the iovdd column, 4 ndiode (dantenna) of 0.64 x 3.1 um in a closed ptap1 ring with Via1 and Via2 up to the iovss rail; Metal2 from the pad strips to the rppd and on to the diodes | pdkmaster | drawn by PDKMaster's layouter |
+| summing-node diodes MSA, MSB, CML tail MTD, MT2 and CML pair MOA, MOB (sg13g2_lv_nmos), sources onto the iovss rail | pdkmaster | drawn by PDKMaster's layouter |
+| tail mirror MB0, MNT, MB2 (sg13g2_hv_nmos, 1 um long) in the isolated p-well, gates on a bar above, sources onto the hole's ptap1 ring; Metal2 from that ring to RDEG, Via1 and Via2 from the NWell ring to the iovdd rail | pdkmaster | drawn by PDKMaster's layouter |
+| termination: Rppd legs RTMP and RTMN (GatPoly, SalBlock, pSD, EXTBlock, Cont, Metal1 heads), Via1 on the three heads | pdkmaster | drawn by PDKMaster's layouter |
+| vcm: Metal2 strap from the termination's middle head to the top edge, with its stub | pdkmaster | drawn by PDKMaster's layouter |
+
 ## crenel_term100
 
 | shape | path | why |
 |---|---|---|
 | PolyRes (128/0) over each Rppd body | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
 | frame: cell outline on prBoundary (189/4) | klayout.db | PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4 |
-| Rppd legs rp and rn (GatPoly, SalBlock, pSD, EXTBlock, Cont, Metal1 heads) | pdkmaster | drawn by PDKMaster's layouter |
-| Via1 on the three heads; Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin, each with a Via2 and Metal3 stub with Metal3.pin | pdkmaster | drawn by PDKMaster's layouter |
+| Metal2 straps inp, vcm, inn to the top edge, with Metal2.pin, each with a Via2 and Metal3 stub with Metal3.pin | pdkmaster | drawn by PDKMaster's layouter |
 | frame rails: every rail of the ring reader on Metal3 to TopMetal2, with pin shapes | pdkmaster | crenel.frame adds them to the cell's layouter |
 | ptap substrate tie (Activ, pSD, Cont) and Via1, Metal2, Via2 up to the iovss rail; ptap1 marker (Substrate and the text sub! on TEXT) | pdkmaster | drawn by PDKMaster's layouter |
+| termination: Rppd legs rp and rn (GatPoly, SalBlock, pSD, EXTBlock, Cont, Metal1 heads), Via1 on the three heads | pdkmaster | drawn by PDKMaster's layouter |
 
 ## Cells that took the klayout.db path
 
 - crenel_abut:
-  - 10 rows of abutted cells, 10 um apart, one junction a shared edge: placement of existing cells only, with klayout.db
-  - drawn ring cells (crenel_term100, crenel_ibias, crenel_clamp33): instances of build/gds/CELL.gds, plain and flipped in x: each cell is read from its own GDS; its generator draws it first where that is missing
+  - 19 rows of abutted cells, 10 um apart, one junction a shared edge: placement of existing cells only, with klayout.db
+  - drawn ring cells (crenel_term100, crenel_ibias, crenel_clamp33, crenel_rx): instances of build/gds/CELL.gds, plain and flipped in x: each cell is read from its own GDS; its generator draws it first where that is missing
   - kit ring cells: instances of the kit's own cells, read from sg13g2_io.gds at build time: PDKMaster places only cells that it drew; the kit's cells keep their names, and nothing of the kit is committed
-  - rail labels (iovdd, iovss, vdd, vss) on each rail's metal text datatype (25) in the top cell: signoff takes a label in the top cell as a port; each row's rails are pieces that the level above joins
+  - rail labels (iovdd, iovss, vdd, the vss rails as iovss) on each rail's metal text datatype (25) in the top cell: signoff takes a label in the top cell as a port; each row's rails are pieces that the level above joins
 - crenel_clamp33:
   - PolyRes (128/0) over each Rppd body (R0 to R31): the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
   - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
@@ -70,6 +100,12 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
   - PolyRes (128/0) over each Rppd body (R0, R1): the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
   - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
   - pnpMPA Q1 and Q2 (nine units in a column): the kit's SG13_dev PCell, w=0.7u l=2u, flattened: the technology of c4m-pdk-ihpsg13g2 has no bipolar primitive; PDKMaster draws the Via1, Metal2 and Via2 wiring over the PCell's pin positions
+- crenel_rx:
+  - PolyRes (128/0) over each Rppd body: the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
+  - PolyRes (128/0) over each Rppd body (RDEG, RV1, RV2, RDA, RDB, RCP, RCN): the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
+  - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
+  - the tail's isolation box: Substrate (40/0) over the hole's ptap1, "sub!" and "well" texts on TEXT (63/0): the kit's KLayout LVS extracts a ptap1 only under Substrate with a "sub!" text on TEXT (63/0) and an ntap1 only in an NWell with a "well" text; without them both rings are plain ties and the CDL's ptap1 and ntap1 have no counterpart
+  - the tail's isolation box: isolation box, nBuLay (32/0), NWell ring with ntap1, ptap1 ring in the hole: the technology of c4m-pdk-ihpsg13g2 has no nBuLay, and the kit's isolbox PCell is not used because its Recog.diode and "isolbox" text make the kit's KLayout LVS extract an isolbox device that signoff's lvs has no counterpart for
 - crenel_term100:
   - PolyRes (128/0) over each Rppd body: the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
   - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
