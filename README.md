@@ -242,6 +242,22 @@ rising and falling edges; the eye is the unit interval less the spread of
 every crossing's delay. The pads' 50 ps edges are written in the deck, since
 the locked rows give no input edge (on the pending list).
 
+The layout is two pad pitches, 160 x 180 um. Each pitch holds its pad's
+protection at the bottom (`crenel/esd.py`): the pad pin at the kit's span,
+three dpantenna stripes in an NWell with a closed ntap1 ring on `iovdd`, three
+dantenna stripes in a closed ptap1 ring on `iovss`, and the secondary rppd
+with its diodes, each group in its own ring. The termination (drawn by
+crenel_term100's leg generator) sits between the two pads' straps, with `vcm`
+running straight up the middle. Above it the NMOS pair sits in a ptap1 ring
+and the PMOS pair in an NWell of its own with an ntap1 ring on `sp`. The
+loads, the PMOS tail and the bias mirror share one NWell under the `iovdd`
+rails, and the CML stage sits under the `iovss` rail. The tail mirror (MB0,
+MNT, MB2) is in a p-well isolated by nBuLay and an NWell ring, drawn as
+layers by `crenel/isolation.py` rather than with the kit's isolbox PCell. Only
+`iovss` taps the substrate. Rows are joined by Metal1 tracks in channels
+between them and Metal2 drops from each diffusion, with the two halves of the
+pair kept apart (`sp` runs between `sa` and `sb`).
+
 One bench at one point, while working: `signoff sim
 signoff/crenel_central.toml rx_prbs --corner slow --at temp=125 --at
 in_vcm=1.2` (add `--schematic` for every cell's CDL).
