@@ -17,9 +17,8 @@ R19, R23 and R30 as minor. It gave no grade to S1 to S5, R11 to R13, R20 and
 R21, so the grades given to those rows are the project's, not the review's.
 The review's R24 to R29 have no rows here yet.
 
-crenel_rx's figures below are from its schematic (cdl/crenel_rx.cdl), held to
-the locked rows by signoff's ``ROW/schematic`` items in the CI run of 949bc4f,
-before the cell is drawn.
+crenel_rx's figures below are from its extracted layout (capacitance only) in
+the signoff run of 19ff2ae, unless a row says they are from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +47,9 @@ before the cell is drawn.
      - A first stage with loads on ``iovdd``, then a level-shifting stage to
        CML on ``vdd``, with a PMOS pair added where 1.2 V needs one. The high
        common mode is ``vddio`` - 0.3 V.
-     - Step 7 (crenel_rx, benches): row ``rx_errors`` at both common modes,
-       every corner and temperature, and the headroom working in
-       ``specs/crenel_rx.yaml``. Pending under ``todo:cell:crenel_rx``.
+     - Row ``rx_errors``: no error at either common mode, every corner and
+       temperature, on the extracted layout; the headroom working is in
+       ``specs/crenel_rx.yaml``.
    * - R3. Driver swing and current rows exclude each other
      - At rppd's bcs corner the back-termination is 47 ohm, so 500 mV needs
        10.6 mA of tail. The current row caps it near 11.8 mA, and a tail
@@ -275,10 +274,10 @@ before the cell is drawn.
        (``tests/test_esd.py``). On cdl/crenel_rx.cdl it prints 174.24 um,
        equal to 3 x 2 x (1.26 + 27.78) um by hand; on the kit's
        sg13g2_IOPadIn, 116.16 um. Bench ``rx_check_esd`` holds
-       ``rx_diode_perimeter_um`` to the schematic (174.24 um, met, in the
-       CI run of 5d4c025). Open: the row on crenel_rx's layout (step 7, third
-       part), ``tx_diode_perimeter_um`` (step 8) and the ``hbm_*`` rows on
-       the pads' layout.
+       ``rx_diode_perimeter_um`` to 174.24 um on the extracted layout, and
+       ``rx_hbm_pad_v`` and ``rx_hbm_gate_v`` read 10.33 V and 7.107 V there
+       (11.903 V and 7.6046 V on the kit's pad). Open:
+       ``tx_diode_perimeter_um`` and the ``tx_hbm_*`` rows (step 8).
    * - R15. Clamp limit left no room for the pads
      - With the clamp at a 6.0 V limit the pad reads about 8.1 V, and 6.0 V on
        ``iovdd`` is past the HV NMOS's drain breakdown.
@@ -366,7 +365,7 @@ before the cell is drawn.
        layer of a kit ring cell past its prBoundary, plus the deck's spacing
        rule to a different-net shape of ours), 2.82 um today from NBL.d.
        crenel_ibias is redrawn 21 um wide and crenel_term100 14 um wide, with
-       nothing but the rails in the zone.
+       nothing but the rails in the zone; crenel_rx keeps it too.
      - ``crenel/frame.py`` (``derive_edge``). ``tests/test_frame.py``: the
        kit's zone, a kit copy whose NWell or TopMetal2 reaches further (one
        grid step and one nanometre past), garbled and missing kit files, and
@@ -383,7 +382,8 @@ before the cell is drawn.
        rails, read from the kit's LEF by ``crenel/ring.py``.
      - ``tests/test_lef.py::test_core_pins_have_the_kits_stub``. ``make
        route-test`` (``crenel/route.py``), run by ``make test``: every
-       crenel pin routed from a small core with no violation.
+       crenel pin, crenel_rx's among them, routed from a small core with no
+       violation.
        ``tests/test_route.py``: a copy of the LEFs with its pins under the
        OBS fails with DRT-0073.
    * - R30. The receiver's delay margin is thin before layout
@@ -393,10 +393,12 @@ before the cell is drawn.
      - crenel_rx's circuit is proven on its schematic at every corner before
        it is drawn. It already has a gain stage on ``vdd`` (a thin-oxide CML
        pair behind the summing nodes), the lever the review named.
-     - ``crenel_central:spec:rx_delay_rise_ps/schematic`` and
-       ``rx_delay_fall_ps/schematic``: at most 307.5 ps (``slow``, 125 C,
-       2.7 V common mode). On the extracted layout pending under
-       ``todo:cell:crenel_rx`` (step 7, third part).
+     - ``rx_delay_rise_ps`` and ``rx_delay_fall_ps``: at most 374.2 ps on
+       the extracted layout (``slow``, 125 C, 2.7 V common mode), against
+       307.5 ps on the schematic. The first layout read 420 ps; the summing
+       nodes' wiring gave about 100 ps of it, and keeping the halves of the
+       pair apart in the channels and the CML stage near the risers brought
+       it to 374.
    * - R31. A pad cell that taps the substrate from both grounds fails LVS
      - sg13g2_IOPadIn ties a ``ptap1`` to ``vss`` and another to ``iovss``,
        and signoff's lvs stops with "the ports iovss and vss are shorted".
@@ -405,9 +407,10 @@ before the cell is drawn.
        (``RTPP``, ``RTPN``) join ``iovss`` to the substrate net ``sub``, and
        every NMOS on the ``vss`` side has ``sub`` as its body; no ``ptap1``
        is on ``vss``.
-     - ``cdl/crenel_rx.cdl``. signoff's lvs of crenel_rx comes with its
-       layout, step 7, third part (``todo:cell:crenel_rx``). crenel_abut's
-       lvs stays on its ``tool:`` row.
+     - ``cdl/crenel_rx.cdl``; signoff's lvs of crenel_rx passes with
+       ``iovss`` and ``vss`` apart. crenel_abut joins ``vss`` to ``iovss``
+       in its generated schematic and labels, and its lvs then fails only on
+       the kit's own clamp diodes (``crenel:lvs:crenel_abut``).
    * - R32. Thin oxide behind the first stage is unbounded with the bias off
      - At ``fast``, 125 C, with ``en`` low, every first-stage output sits at
        3.6 V and a thin-oxide gate behind it sees 12 to 16 MV/cm.
@@ -447,8 +450,11 @@ before the cell is drawn.
      - The isolation box is drawn as layers. crenel_rx's CDL gives the tail
        mirror's isolated p-well its own net ``tw``, tied to ``ts`` by a
        ``ptap1``, and the box's well its ``ntap1`` to ``iovdd``.
-     - The trial under both engines and the fault ``tail_out_of_box`` come
-       with the layout, step 7, third part (``todo:fault:tail_out_of_box``).
+     - ``crenel/isolation.py`` (``tests/test_isolation.py``). A trial cell
+       with the tail in such a box matched under signoff's lvs and the kit's
+       KLayout LVS, and failed both with the tail moved out. The fault
+       ``tail_out_of_box`` fails ``lvs:crenel_rx`` ("port iovss also has 3
+       sg13_hv_nmos body").
    * - R35. Second simulations out of the budget; no rate check at the top
      - A UI/100 rerun, a fifth-step run and a run above the found rate came
        with each target-rate bench and were on no budget line, and at

@@ -138,13 +138,20 @@ def test_crenel_rx_by_hand():
 def test_crenel_abut_by_hand():
     kit()
     result = oxide.check("crenel_abut", [], CDL)
-    pads = ["r0c7", "r0c17", "r1c5", "r1c15", "r2c3", "r2c13"]
-    drivers = ["r0c9", "r1c7", "r2c5"]
+    placed = {}
+    for line in (CDL / "crenel_abut.cdl").read_text().splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            placed.setdefault(words[-1], []).append(words[0][1:])
+    pads, drivers, receivers = (placed[name] for name in ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "crenel_rx"))
+    assert (len(pads), len(drivers), len(receivers)) == (8, 4, 24)
     assert set(result.pad_nets) == ({f"{p}_pad" for p in pads + drivers}
-                                    | {f"x{p}.xleveldown.padres" for p in pads})
+                                    | {f"x{p}.xleveldown.padres" for p in pads}
+                                    | {f"{r}_{net}" for r in receivers for net in ("padp", "padn", "vcm")}
+                                    | {f"x{r}.{net}" for r in receivers for net in ("gp", "gn")})
     # two thick inverter devices on padres a sg13g2_IOPadIn; two NMOS and four PMOS clamp
-    # fingers on the pad a sg13g2_IOPadOut4mA
-    assert result.touching == 2 * len(pads) + 6 * len(drivers)
+    # fingers on the pad a sg13g2_IOPadOut4mA; crenel_rx's two pairs
+    assert result.touching == 2 * len(pads) + 6 * len(drivers) + 4 * len(receivers)
     assert result.misses == ()
 
 
