@@ -417,8 +417,11 @@ def render(spec: dict, spec_path: Path, lines: list[Line], run: Run, kit: Kit | 
         width, area = run.figures[f"{cell}_width_um"], run.figures[f"{cell}.area_um2"]
         out += [f"The cell is {number(width)} um wide in the ring ({number(area, None, AREA_STEP)} um2).", ""]
     out += ["## Run", "",
-            "Every figure below was measured by signoff on the extracted layout in this run.", "",
-            "| | |", "|---|---|",
+            "Every figure below was measured by signoff on the extracted layout in this run.", ""]
+    if parasitics_of(Path(run.config), cell) == "c":
+        out += ["The extraction holds the wiring's capacitance, not its resistance (`parasitics = \"c\"` "
+                "in the configuration); `signoff/pending` says why and what stands in.", ""]
+    out += ["| | |", "|---|---|",
             f"| configuration | `{run.config}` |",
             f"| commit | `{run.commit}`{state} |",
             f"| date | {run.date} |",
@@ -519,6 +522,17 @@ def config_of(path: Path) -> tuple[str, list[str]]:
     if not isinstance(cells, list) or not all(isinstance(c, str) and c for c in cells):
         raise InputError(path, None, "[library] cells is not a list of cell names")
     return data.get("name", path.stem), cells
+
+
+def parasitics_of(path: Path, cell: str) -> str:
+    """What signoff extracts of a cell: its [[cell]] parasitics, else the library's ("c" unless set)."""
+    if not path.is_absolute() and not path.is_file():
+        path = Path(__file__).resolve().parents[1] / path
+    if not path.is_file():
+        raise InputError(path, None, "no such configuration")
+    data = tomllib.loads(path.read_text(encoding="utf-8"))
+    own = [c for c in data.get("cell", []) if c.get("name") == cell and "parasitics" in c]
+    return own[-1]["parasitics"] if own else data.get("library", {}).get("parasitics", "c")
 
 
 def undrawn_cells(path: Path) -> set[str]:

@@ -856,3 +856,15 @@ def test_garbled_cells_list_fails(run_tree, cells):
     (run_tree / "signoff" / "crenel.toml").write_text(f"[library]\ncells = {cells}\n")
     with pytest.raises(InputError, match=r"\[library\] cells is not a list of cell names"):
         datasheet.main(["signoff/crenel.toml"])
+
+
+def test_parasitics_of_each_cell_as_configured(tmp_path):
+    config = ROOT / "signoff" / "crenel_central.toml"
+    assert datasheet.parasitics_of(config, "crenel_rx") == "c"
+    assert datasheet.parasitics_of(config, "crenel_term100") == "rc"
+    bare = tmp_path / "bare.toml"
+    bare.write_text('[library]\ncells = ["x"]\n')
+    assert datasheet.parasitics_of(bare, "x") == "c"
+    with pytest.raises(InputError) as err:
+        datasheet.parasitics_of(tmp_path / "none.toml", "x")
+    assert "no such configuration" in str(err.value)

@@ -13,9 +13,9 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `1395c99ad179fbb1434847e70af7213cb8627cb4` |
-| date | 2026-12-21 03:24 UTC |
-| verdict | SIGNOFF OPEN crenel_central (not signed off): 6 passed; open: spec, goals; not applicable: lock |
+| commit | `2cee6caf971a071d46d3d6ba1a0c70ada2c908ba` |
+| date | 2026-12-21 14:16 UTC |
+| verdict | SIGNOFF OPEN crenel_central (not signed off): 7 passed; open: spec, goals |
 
 ## Conditions
 
