@@ -280,21 +280,27 @@ def _draw_pad_straps(b: Builder, ch0: Tracks) -> None:
         legs.record(b.paths, pad)
 
 
-def _draw_input_pairs(b: Builder, ch0: Tracks, ch1: Tracks) -> None:
-    # NMOS pair and switch
-    names = [f"MN1.{i}" for i in range(4)] + [f"MN2.{i}" for i in range(4)] + [f"MSW.{i}" for i in range(4)]
-    row = b.row("sn", names, *ROW_A)
-    for net, group in (("gp", "MN1"), ("gn", "MN2"), ("vref", "MSW")):
-        gates = [row.gates[f"{group}.{i}"] for i in range(4)]
+def _pair(b: Builder, start: str, groups, fingers: int, origin, ch0: Tracks, ch1: Tracks):
+    """A pair's row: each gate group on a bar below, down to its track; every
+    diffusion up to its track. Returns the box of its guard ring."""
+    names = [f"{group}.{i}" for _, group in groups for i in range(fingers)]
+    row = b.row(start, names, *origin)
+    for net, group in groups:
+        gates = [row.gates[f"{group}.{i}"] for i in range(fingers)]
         y = gate_bar(b, net, gates, above=False)
-        x = gates[1].center.x
+        x = gates[fingers // 2 - 1].center.x
         b.v1(net, x, y, along="x")
         b.vline(net, b.m2, x, ch0.join(net, x), y, w=0.2)
         b.v1(net, x, ch0.ys[net], along="x")
     for strip in row.strips:
         drop(b, strip, ch1.join(strip.net, strip.x), up=True)
     box = row_box(row, names, b, 0.0)
-    ring_a = (box[0] - 1.3, box[1] - 0.9 - RING_W, box[2] + 1.3, box[3] + 0.8)
+    return (box[0] - 1.3, box[1] - 0.9 - RING_W, box[2] + 1.3, box[3] + 0.8)
+
+
+def _draw_input_pairs(b: Builder, ch0: Tracks, ch1: Tracks) -> None:
+    # NMOS pair and switch
+    ring_a = _pair(b, "sn", (("gp", "MN1"), ("gn", "MN2"), ("vref", "MSW")), 4, ROW_A, ch0, ch1)
     ring(b, "iovss", ring_a, "p")
     b.portless(b.tgo, ring_a[0] - 0.3, ring_a[1] - 0.3, ring_a[2] + 0.3, ring_a[3] + 0.3)
     # the ring's own way up to the iovss rail above the amplifier
@@ -307,19 +313,7 @@ def _draw_input_pairs(b: Builder, ch0: Tracks, ch1: Tracks) -> None:
                        "ring on iovss, Metal2 up to the iovss rail at 126 to 134 um")
 
     # PMOS pair in its own NWell, tied to its sources
-    names = [f"MP1.{i}" for i in range(6)] + [f"MP2.{i}" for i in range(6)]
-    row = b.row("sp", names, *ROW_C)
-    for net, group in (("gp", "MP1"), ("gn", "MP2")):
-        gates = [row.gates[f"{group}.{i}"] for i in range(6)]
-        y = gate_bar(b, net, gates, above=False)
-        x = gates[2].center.x
-        b.v1(net, x, y, along="x")
-        b.vline(net, b.m2, x, ch0.join(net, x), y, w=0.2)
-        b.v1(net, x, ch0.ys[net], along="x")
-    for strip in row.strips:
-        drop(b, strip, ch1.join(strip.net, strip.x), up=True)
-    box = row_box(row, names, b, 0.0)
-    ring_c = (box[0] - 1.3, box[1] - 0.9 - RING_W, box[2] + 1.3, box[3] + 0.8)
+    ring_c = _pair(b, "sp", (("gp", "MP1"), ("gn", "MP2")), 6, ROW_C, ch0, ch1)
     ring(b, "sp", ring_c, "n", well="nwp")
     well = (ring_c[0] - 0.4, ring_c[1] - 0.4, ring_c[2] + 0.4, ring_c[3] + 0.4)
     b.wire("nwp", b.nwell, *well)
