@@ -305,11 +305,12 @@ CHECKS = {
 }
 
 # The project's own checks of the plan, for keys `crenel-own:CHECK:ITEM`; pex-rc is the
-# wire-resistance hand check that stands in where signoff's extraction has capacitance only.
+# wire-resistance hand check that stands in where signoff's extraction has capacitance only,
+# and budget the CI's CPU-minutes that .ci/run prints against 100.
 OWN_KEY = "crenel-own"
 OWN_CHECKS = ("lvs-klayout", "check-oxide", "check-guards", "check-em", "check-esd", "frame",
               "lef-rails", "lef-site", "ring", "datasheet", "abut", "route-test", "bench-conditions",
-              "pex-rc")
+              "pex-rc", "budget")
 
 
 # --- signoff/pending -------------------------------------------------------

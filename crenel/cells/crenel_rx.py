@@ -134,7 +134,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
 
     ly = draw.export_pdkmaster(b.cell)
     top = ly.cell(NAME)
-    add_polyres(ly, top, b.rppd_bodies, report, ", ".join(RESISTORS))
+    add_polyres(ly, top, b.rppd_bodies, report, ", ".join([*RESISTORS, "RSP", "RSN"]))
     b.legs.add_polyres(ly, top, report)
     isolation.draw_box(ly, top, HOLE, report, "the tail's isolation box")
     b.frame.draw_outline(ly, top, report)

@@ -50,7 +50,7 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
 | shape | path | why |
 |---|---|---|
 | PolyRes (128/0) over each Rppd body | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
-| PolyRes (128/0) over each Rppd body (RDEG, RV1, RV2, RDA, RDB, RCP, RCN) | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
+| PolyRes (128/0) over each Rppd body (RDEG, RV1, RV2, RDA, RDB, RCP, RCN, RSP, RSN) | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd |
 | frame: cell outline on prBoundary (189/4) | klayout.db | PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4 |
 | the tail's isolation box: Substrate (40/0) over the hole's ptap1, "sub!" and "well" texts on TEXT (63/0) | klayout.db | the kit's KLayout LVS extracts a ptap1 only under Substrate with a "sub!" text on TEXT (63/0) and an ntap1 only in an NWell with a "well" text; without them both rings are plain ties and the CDL's ptap1 and ntap1 have no counterpart |
 | the tail's isolation box: isolation box, nBuLay (32/0), NWell ring with ntap1, ptap1 ring in the hole | klayout.db | the technology of c4m-pdk-ihpsg13g2 has no nBuLay, and the kit's isolbox PCell is not used because its Recog.diode and "isolbox" text make the kit's KLayout LVS extract an isolbox device that signoff's lvs has no counterpart for |
@@ -102,7 +102,7 @@ Each shape of each cell was drawn through PDKMaster (`pdkmaster`) or, where PDKM
   - pnpMPA Q1 and Q2 (nine units in a column): the kit's SG13_dev PCell, w=0.7u l=2u, flattened: the technology of c4m-pdk-ihpsg13g2 has no bipolar primitive; PDKMaster draws the Via1, Metal2 and Via2 wiring over the PCell's pin positions
 - crenel_rx:
   - PolyRes (128/0) over each Rppd body: the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
-  - PolyRes (128/0) over each Rppd body (RDEG, RV1, RV2, RDA, RDB, RCP, RCN): the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
+  - PolyRes (128/0) over each Rppd body (RDEG, RV1, RV2, RDA, RDB, RCP, RCN, RSP, RSN): the technology of c4m-pdk-ihpsg13g2 has no PolyRes layer; the kit's KLayout LVS (res_derivations.lvs) and Magic's GDS reader need it to see an rppd
   - frame: cell outline on prBoundary (189/4): PDKMaster's layer table for the kit puts prBoundary on 189/0; the kit's I/O cells and its LEF/DEF map (DIEAREA) use 189/4
   - the tail's isolation box: Substrate (40/0) over the hole's ptap1, "sub!" and "well" texts on TEXT (63/0): the kit's KLayout LVS extracts a ptap1 only under Substrate with a "sub!" text on TEXT (63/0) and an ntap1 only in an NWell with a "well" text; without them both rings are plain ties and the CDL's ptap1 and ntap1 have no counterpart
   - the tail's isolation box: isolation box, nBuLay (32/0), NWell ring with ntap1, ptap1 ring in the hole: the technology of c4m-pdk-ihpsg13g2 has no nBuLay, and the kit's isolbox PCell is not used because its Recog.diode and "isolbox" text make the kit's KLayout LVS extract an isolbox device that signoff's lvs has no counterpart for
