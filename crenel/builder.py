@@ -158,6 +158,38 @@ class Builder:
                           bottom=self.activ, bottom_width=r - l, bottom_height=t - b, space=0.2,
                           top_enclosure=top, **kwargs)
 
+    def tie_ring(self, net, box, kind, width, oxide="hv", well=None, space=0.2, enclosure=0.4):
+        """A closed ring of contacted Activ and Metal1 on the inside of box, with the marks the
+        kit's KLayout LVS extracts it by: a ptap1 ('p': Substrate and the text sub!) or an ntap1
+        ('n': in an NWell `enclosure` past the box, on net well or else net, and the text well).
+        Returns its Activ's area (um2) and perimeter (um, both edges)."""
+        l, bottom, r, top = box
+        w = width
+        rows = [(l, bottom, r, bottom + w), (l, top - w, r, top),
+                (l, bottom + w + space, l + w, top - w - space),
+                (r - w, bottom + w + space, r, top - w - space)]
+        for side in rows:
+            self.tap(net, side, kind, oxide=oxide)
+        # closed on Activ and Metal1 where the contact rows stop short of the corners
+        extra = {"oxide": self.tgo} if oxide == "hv" else {}
+        for side in rows[:2] + [(l, bottom, l + w, top), (r - w, bottom, r, top)]:
+            if kind == "p":
+                self.lay.add_wire(net=self.nets[net], wire=self.activ, implant=self.psd, shape=self.rect(*side),
+                                  **extra)
+                self.lay.add_portless(prim=self.prims["Substrate"], shape=self.rect(*side))
+            else:
+                self.lay.add_wire(net=self.nets[net], wire=self.activ, well=self.nwell,
+                                  well_net=self.nets[well or net], shape=self.rect(*side), **extra)
+            self.wire(net, self.m1, *side)
+        if kind == "n":
+            e = enclosure
+            self.wire(well or net, self.nwell, l - e, bottom - e, r + e, top + e)
+        self.lay.layout.add_shape(layer=self.prims["TEXT"], net=None, shape=self.geo.Label(
+            origin=self.geo.Point(x=(l + r) / 2, y=bottom + w / 2), text="sub!" if kind == "p" else "well"))
+        across, up = r - l, top - bottom
+        return (round(across * up - (across - 2 * w) * (up - 2 * w), 6),
+                round(2 * (across + up) + 2 * (across + up - 4 * w), 6))
+
     def stack(self, net, x, y):
         """Via1 and Via2 from Metal1 up to the net's Metal3 rail."""
         self.v1(net, x, y)

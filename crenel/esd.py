@@ -25,7 +25,6 @@ NWELL_ENCLOSURE = 0.4
 CONT_SPACE = 0.2                         # Cnt.b1
 VIA_SPACE = 0.29                         # V1.b1, Vn.b1
 TOPVIA_SPACE = {"TopVia1": 0.42, "TopVia2": 1.06}
-SUBSTRATE_TEXT, WELL_TEXT = "sub!", "well"
 
 # Positions are in the pitch's own x, counted from its outer edge: the left
 # edge of a pitch drawn as is, the right edge of a mirrored one.
@@ -136,11 +135,6 @@ def _instance(b, prim, name: str, ports: dict[str, str], **params):
     return inst
 
 
-def _label(b, text: str, x: float, y: float) -> None:
-    b.lay.layout.add_shape(layer=b.prims["TEXT"], net=None,
-                           shape=b.geo.Label(origin=b.geo.Point(x=x, y=y), text=text))
-
-
 def _vias(b, net: str, via, box: Box, space: float = VIA_SPACE) -> None:
     """An array of vias filling box, with its metals over the whole box."""
     l, bottom, r, top = box
@@ -167,33 +161,9 @@ def _diode(b, name: str, kind: str, net: str, box: Box) -> None:
 
 
 def _tie_ring(b, name: str, net: str, kind: str, box: Box, well: str) -> Tie:
-    """A closed ring of contacted Activ and Metal1: a ptap1 ('p') or, in an NWell, an ntap1 ('n')."""
-    l, bottom, r, top = box
-    w = TIE_W
-    rows = [(l, bottom, r, bottom + w), (l, top - w, r, top),
-            (l, bottom + w + CONT_SPACE, l + w, top - w - CONT_SPACE),
-            (r - w, bottom + w + CONT_SPACE, r, top - w - CONT_SPACE)]
-    for side in rows:
-        b.tap(net, side, kind, oxide="lv")
-    # closed on Activ and Metal1 where the contact rows stop short of the corners
-    for side in rows[:2] + [(l, bottom, l + w, top), (r - w, bottom, r, top)]:
-        if kind == "p":
-            b.lay.add_wire(net=b.nets[net], wire=b.activ, implant=b.psd, shape=b.rect(*side))
-            b.lay.add_portless(prim=b.prims["Substrate"], shape=b.rect(*side))
-        else:
-            b.lay.add_wire(net=b.nets[net], wire=b.activ, well=b.nwell, well_net=b.nets[net],
-                           shape=b.rect(*side))
-        b.wire(net, b.m1, *side)
-    if kind == "p":
-        _label(b, SUBSTRATE_TEXT, (l + r) / 2, bottom + w / 2)
-    else:
-        e = NWELL_ENCLOSURE
-        b.wire(net, b.nwell, l - e, bottom - e, r + e, top + e)
-        _label(b, WELL_TEXT, (l + r) / 2, bottom + w / 2)
-    width, height = r - l, top - bottom
-    area = width * height - (width - 2 * w) * (height - 2 * w)
-    perimeter = 2 * (width + height) + 2 * (width + height - 4 * w)
-    return Tie(name, net, well, box, round(area, 6), round(perimeter, 6))
+    """A closed ptap1 ('p') or ntap1 ('n') ring of TIE_W, outside ThickGateOx."""
+    area, perimeter = b.tie_ring(net, box, kind, TIE_W, oxide="lv", space=CONT_SPACE, enclosure=NWELL_ENCLOSURE)
+    return Tie(name, net, well, box, area, perimeter)
 
 
 def _rail_column(b, net: str, x: float, y0: float, y1: float) -> None:

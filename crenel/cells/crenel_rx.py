@@ -193,25 +193,6 @@ def tie_strip_to_bar(b: Builder, strip, y_bar: float, gates: list) -> None:
         b.hline(strip.net, b.m1, y_bar, strip.x, nearest, w=0.3)
 
 
-def ring(b: Builder, net: str, box, kind: str, well: str | None = None) -> None:
-    """A closed tie ring, RING_W wide, on the inside of box: ptap1 ('p') or ntap1 ('n') in the well's NWell."""
-    left, bottom, right, top = box
-    w = RING_W
-    sides = [(left, bottom, right, bottom + w), (left, top - w, right, top),
-             (left, bottom + w + 0.2, left + w, top - w - 0.2), (right - w, bottom + w + 0.2, right, top - w - 0.2)]
-    for side in sides:
-        b.tap(net, side, kind)
-    whole = sides[:2] + [(left, bottom, left + w, top), (right - w, bottom, right, top)]
-    for side in whole:
-        if kind == "p":
-            b.lay.add_wire(net=b.nets[net], wire=b.activ, implant=b.psd, oxide=b.tgo, shape=b.rect(*side))
-            b.lay.add_portless(prim=b.prims["Substrate"], shape=b.rect(*side))
-        else:
-            b.lay.add_wire(net=b.nets[net], wire=b.activ, oxide=b.tgo, well=b.nwell,
-                           well_net=b.nets[well or net], shape=b.rect(*side))
-        b.wire(net, b.m1, *side)
-
-
 def row_box(row, names, b: Builder, margin: float) -> tuple[float, float, float, float]:
     """The Activ and gates of a row, grown by margin."""
     xs = [s.x for s in row.strips]
@@ -244,7 +225,7 @@ class Tracks:
 
 def _draw_termination(b: Builder) -> None:
     b.legs = legs = term.draw_legs(b.ckt, b.lay, b.nets, ("padp", "vcm", "padn"), ("RTMP", "RTMN"),
-                                   XC, TERM_Y, None, b.report)
+                                   XC, TERM_Y, b.report)
     top = max(h.top for h in legs.heads.values())
     bottom = min(h.bottom for h in legs.heads.values())
     # vcm up the middle to its pin
@@ -301,7 +282,7 @@ def _pair(b: Builder, start: str, groups, fingers: int, origin, ch0: Tracks, ch1
 def _draw_input_pairs(b: Builder, ch0: Tracks, ch1: Tracks) -> None:
     # NMOS pair and switch
     ring_a = _pair(b, "sn", (("gp", "MN1"), ("gn", "MN2"), ("vref", "MSW")), 4, ROW_A, ch0, ch1)
-    ring(b, "iovss", ring_a, "p")
+    b.tie_ring("iovss", ring_a, "p", RING_W)
     b.portless(b.tgo, ring_a[0] - 0.3, ring_a[1] - 0.3, ring_a[2] + 0.3, ring_a[3] + 0.3)
     # the ring's own way up to the iovss rail above the amplifier
     b.iovss_x = x = round((ring_a[0] + RING_W / 2) / 0.005) * 0.005
@@ -314,9 +295,8 @@ def _draw_input_pairs(b: Builder, ch0: Tracks, ch1: Tracks) -> None:
 
     # PMOS pair in its own NWell, tied to its sources
     ring_c = _pair(b, "sp", (("gp", "MP1"), ("gn", "MP2")), 6, ROW_C, ch0, ch1)
-    ring(b, "sp", ring_c, "n", well="nwp")
+    b.tie_ring("sp", ring_c, "n", RING_W, well="nwp")
     well = (ring_c[0] - 0.4, ring_c[1] - 0.4, ring_c[2] + 0.4, ring_c[3] + 0.4)
-    b.wire("nwp", b.nwell, *well)
     b.portless(b.tgo, well[0] - 0.3, well[1] - 0.3, well[2] + 0.3, well[3] + 0.3)
     x = ring_c[2] - RING_W / 2
     b.v1("sp", x, ring_c[3] - RING_W / 2, along="x")

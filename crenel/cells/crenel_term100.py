@@ -50,7 +50,7 @@ def build(ring: Ring, out_dir: Path) -> tuple[Path, draw.DrawingReport]:
             for n in ("inp", "inn", "vcm", "iovdd", "iovss", "vdd", "vss")}
     layouter = cell.new_circuitlayouter()
     paths = CurrentPaths(NAME)
-    legs = draw_legs(ckt, layouter, nets, ("inp", "vcm", "inn"), ("rp", "rn"), xc, LEG_Y_UM, paths, report)
+    legs = draw_legs(ckt, layouter, nets, ("inp", "vcm", "inn"), ("rp", "rn"), xc, LEG_Y_UM, report)
 
     # Straps: Metal2 from each head to the top edge (the pin), sharing the core
     # equally; each head lies under its own strap.
@@ -145,7 +145,7 @@ class Legs:
 
 
 def draw_legs(ckt, layouter, nets: dict, names: tuple[str, str, str], resistors: tuple[str, str],
-              xc: float, yc: float, paths: CurrentPaths | None, report: draw.DrawingReport) -> Legs:
+              xc: float, yc: float, report: draw.DrawingReport) -> Legs:
     """The termination: two Rppd legs across x centred on (xc, yc), left head | body |
     middle head | body | right head, with a Via1 array on each head."""
     from c4m.pdk import ihpsg13g2 as pdk
