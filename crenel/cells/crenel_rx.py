@@ -157,13 +157,6 @@ def drop(b: Builder, strip, y: float, up: bool) -> None:
     b.v1(strip.net, strip.x, y, along="x")
 
 
-def to_rail(b: Builder, net: str, x: float, y: float) -> None:
-    """Via1, a Metal2 pad and a Via2 onto the net's Metal3 rail at (x, y)."""
-    b.v1(net, x, y)
-    b.wire(net, b.m2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-    b.v2(net, x, y)
-
-
 def gate_bar(b: Builder, net: str, gates: list, above: bool) -> float:
     """GatPoly bar across a group of gates with a contact at each, and Metal1 along it; returns its y."""
     if above:
@@ -226,7 +219,6 @@ class Tracks:
 def _draw_termination(b: Builder) -> None:
     b.legs = legs = term.draw_legs(b.ckt, b.lay, b.nets, ("padp", "vcm", "padn"), ("RTMP", "RTMN"),
                                    XC, TERM_Y, b.report)
-    top = max(h.top for h in legs.heads.values())
     bottom = min(h.bottom for h in legs.heads.values())
     # vcm up the middle to its pin
     strap = (XC - TERM_STRAP / 2, bottom, XC + TERM_STRAP / 2, b.ring.height)
@@ -321,7 +313,7 @@ def _draw_loads(b: Builder, ch1: Tracks) -> None:
         y_bar = gate_bar(b, gate_net, [row.gates[n] for n in names], above=True)
         for strip in row.strips:
             if strip.net == "iovdd":
-                to_rail(b, "iovdd", strip.x, strip.y)
+                b.stack("iovdd", strip.x, strip.y)
                 continue
             if strip.net == gate_net:
                 tie_strip_to_bar(b, strip, y_bar, [row.gates[n] for n in names])
@@ -330,7 +322,7 @@ def _draw_loads(b: Builder, ch1: Tracks) -> None:
     tie = (nw[0] + 1.0, nw[3] - 0.9, nw[2] - 1.0, nw[3] - 0.54)
     b.tap("iovdd", tie, "n")
     for x in (nw[0] + 2.0, (nw[0] + nw[2]) / 2, nw[2] - 2.0):
-        to_rail(b, "iovdd", x, (tie[1] + tie[3]) / 2)
+        b.stack("iovdd", x, (tie[1] + tie[3]) / 2)
     b.report.pdkmaster("iovdd NWell: the NMOS pair's loads MLD1, MLM1, MLD2, MLM2, the bias mirror MPR, MPR2 "
                        "and the PMOS tail MPD, MPT (sg13g2_hv_pmos), gates on bars above, sources onto "
                        "the iovdd rail; ntap1 tie along the top")
@@ -361,7 +353,7 @@ def _draw_cml(b: Builder, ch3: Tracks) -> None:
     y_bar = gate_bar(b, "dtl", [row3.gates[n] for n in names], above=True)
     for strip in row3.strips:
         if strip.net == "iovss":
-            to_rail(b, "iovss", strip.x, strip.y)
+            b.stack("iovss", strip.x, strip.y)
         elif strip.net == "dtl":
             tie_strip_to_bar(b, strip, y_bar, [row3.gates[n] for n in names])
             drop(b, strip, ch3.join("dtl", strip.x), up=False)
@@ -397,7 +389,7 @@ def _draw_cml(b: Builder, ch3: Tracks) -> None:
     b.tap("iovss", tie, "p", oxide="lv")
     b.lay.add_portless(prim=b.prims["Substrate"], shape=b.rect(*tie))
     for x in (93.0, 104.0):
-        to_rail(b, "iovss", x, (tie[1] + tie[3]) / 2)
+        b.stack("iovss", x, (tie[1] + tie[3]) / 2)
     b.report.pdkmaster("summing-node diodes MSA, MSB, CML tail MTD, MT2 and CML pair MOA, MOB "
                        "(sg13g2_lv_nmos), sources onto the iovss rail")
 
@@ -436,7 +428,7 @@ def _draw_bias(b: Builder, ch1: Tracks) -> None:
     # the NWell ring onto the iovdd rail
     ring_y = box.outer[1] + isolation.NTAP_ENCLOSURE + isolation.TIE_UM / 2
     for x in (box.outer[0] + 1.5, box.outer[2] - 1.5):
-        to_rail(b, "iovdd", x, ring_y)
+        b.stack("iovdd", x, ring_y)
     b.box = box
     b.report.pdkmaster("tail mirror MB0, MNT, MB2 (sg13g2_hv_nmos, 1 um long) in the isolated p-well, "
                        "gates on a bar above, sources onto the hole's ptap1 ring; Metal2 from that ring "
@@ -447,7 +439,7 @@ def _draw_resistors(b: Builder, ch0: Tracks) -> None:
     # the switch's reference divider
     for name, x in zip(("RV1", "RV2"), RV_X):
         top = b.place_rppd(name, x, RV_Y)
-        to_rail(b, RESISTORS[name][2], x, top)
+        b.stack(RESISTORS[name][2], x, top)
     b.hline("vref", b.m1, RV_Y, RV_X[0], RV_X[1], w=0.26)
     b.vline("vref", b.m1, RV_X[0], ch0.join("vref", RV_X[0]), RV_Y, w=0.26)
     # degeneration of the tail, from the hole's ring up to the iovss riser
@@ -458,7 +450,7 @@ def _draw_resistors(b: Builder, ch0: Tracks) -> None:
     for name, net in (("RDA", "ra"), ("RDB", "rb")):
         x = SUM_R_X[net]
         top = b.place_rppd(name, x, SUM_R_Y)
-        to_rail(b, "iovss", x, top)
+        b.stack("iovss", x, top)
     b.report.pdkmaster("Rppd RV1, RV2 (0.5 um), RDEG (4 um), RDA, RDB (1 um) with their contacts")
 
 
@@ -466,7 +458,7 @@ def _draw_outputs(b: Builder) -> None:
     p2c = b.p2c
     for name, x, net in (("RCN", 90.0, "p2c_n"), ("RCP", 99.5, "p2c_p")):
         top = b.place_rppd(name, x, CML_R_Y)
-        to_rail(b, "vdd", x, top)
+        b.stack("vdd", x, top)
         y = p2c.join(net, x)
         b.v1(net, x, y, along="x")
         b.vline(net, b.m2, x, y, CML_R_Y, w=0.2)
