@@ -417,7 +417,10 @@ the signoff run of 19ff2ae, unless a row says they are from its schematic.
      - serious
      - No thin-oxide device of crenel_rx has a terminal on a first-stage
        node. The thin-oxide devices sit on the summing diodes, the CML stage
-       and its tail mirror, whose nodes stay below ``vdd`` or a diode drop.
+       and its tail mirror, which stay within the fast corner's ``vdd`` of
+       1.32 V in every ``rx_soa`` state, with 200 mV between the pads. A
+       larger input, such as crenel_tx's 500 to 900 mV p-p, steers the whole
+       tail into one summing diode and lifts ``sa`` or ``sb`` past 1.32 V.
        Rows ``rx_lv_oxide_v`` and ``tx_lv_oxide_v`` on the DC benches
        ``rx_soa`` and ``tx_soa``.
      - ``rx_lv_oxide_v/schematic``: at most 1.3173 V over 16 states at 18

@@ -145,12 +145,15 @@ in series, about 895 kohm) charges an HV MOS capacitor, and while that node is
 low a chain of three HV inverters holds the gate of a 2016/0.45 um
 `sg13_hv_nmos` at the rail. The specification's sizing comment gives the
 working. Three benches judge it. `clamp33_esd` drives a 2 kV HBM zap (100 pF,
-1.5 kohm, 7.5 uH) into `iovdd`. `clamp33_trigger` steps the rail to `vddio`
-from 0.1 ohm and times the clamp's current. `clamp33_ramp` is a 10 us
-power-up through 10 ohm that must not turn the clamp on. The fault
-`clamp_r_times_two` doubles the trigger resistor and must fail `clamp33_ton_us`.
-`make kit-clamp` runs the clamp of the kit's sg13g2_IOPadIOVdd on the same
-HBM bench and writes `reports/kit-clamp33.md`, which the datasheet quotes.
+1.5 kohm, 7.5 uH) into `iovdd`. The HBM source's 2 kV step rises in 1 ns into
+the uncharged 100 pF. A faster edge, with nothing on `iovdd` but the cell,
+passes 5.0 V on a first spike before the trigger chain turns the clamp on.
+`clamp33_trigger` steps the rail to `vddio` from 0.1 ohm and times the clamp's
+current. `clamp33_ramp` is a 10 us power-up through 10 ohm that must not turn
+the clamp on. The fault `clamp_r_times_two` doubles the trigger resistor and
+must fail `clamp33_ton_us`. `make kit-clamp` runs the clamp of the kit's
+sg13g2_IOPadIOVdd on the same HBM bench and writes `reports/kit-clamp33.md`,
+which the datasheet quotes.
 
 ## Pad ESD
 
