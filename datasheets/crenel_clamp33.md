@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `2cee6caf971a071d46d3d6ba1a0c70ada2c908ba` |
-| date | 2026-12-21 14:16 UTC |
+| commit | `ff3a9d8d86a6ea01aa064c66612c912a59fd82ce` |
+| date | 2026-12-21 23:51 UTC |
 | verdict | SIGNOFF OPEN crenel_central (not signed off): 7 passed; open: spec, goals |
 
 ## Conditions
@@ -42,6 +42,7 @@ Each temperature column gives the worst value over the corners above, then the t
 | `leak_ua`: clamp leakage once settled, at the corner's iovdd | at most 1 | uA | 0.000 (0.000), met | 0.001 (0.000), met | 0.208 (0.046), met | 0.152 |
 | `em_ratio`: crenel check-em at the rails' rated currents: current over the process specification's maximum, worst region of any path | at most 1 | ratio | not run | 0.2778 (0.2778), met | not run | not run |
 
+- `vclamp_v`: the HBM source's 2 kV step rises in 1 ns into the uncharged 100 pF. A faster edge, with nothing on `iovdd` but the cell, passes 5.0 V on a first spike before the trigger chain turns the clamp on.
 - `ton_us` is given to 0.01 us.
 - `leak_ua` is given to 0.001 uA.
 - `leak_ua`: below 125 C the leakage is at the simulator's floor of a few pA, where its value means little.

@@ -13,8 +13,8 @@ Every figure below was measured by signoff on the extracted layout in this run.
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `2cee6caf971a071d46d3d6ba1a0c70ada2c908ba` |
-| date | 2026-12-21 14:16 UTC |
+| commit | `ff3a9d8d86a6ea01aa064c66612c912a59fd82ce` |
+| date | 2026-12-21 23:51 UTC |
 | verdict | SIGNOFF OPEN crenel_central (not signed off): 7 passed; open: spec, goals |
 
 ## Conditions

@@ -15,8 +15,8 @@ The extraction holds the wiring's capacitance, not its resistance (`parasitics =
 | | |
 |---|---|
 | configuration | `signoff/crenel_central.toml` |
-| commit | `2cee6caf971a071d46d3d6ba1a0c70ada2c908ba` |
-| date | 2026-12-21 14:16 UTC |
+| commit | `ff3a9d8d86a6ea01aa064c66612c912a59fd82ce` |
+| date | 2026-12-21 23:51 UTC |
 | verdict | SIGNOFF OPEN crenel_central (not signed off): 7 passed; open: spec, goals |
 
 ## Conditions
@@ -36,7 +36,7 @@ Each temperature column gives the worst value over the corners above, then the t
 
 | figure | limit | unit | -40 C | 27 C | 125 C | 150 C (information only) |
 |---|---|---|---|---|---|---|
-| `rterm_ohm`: differential termination from padp to padn | 85 to 115 | ohm | 90.46 (98.94), met | 90.34 (98.91), met | 90.69 (99.43), met | 99.66 |
+| `rterm_ohm`: differential termination from padp to padn | 85 to 115 | ohm | 90.46 (98.94), met | 90.35 (98.91), met | 90.69 (99.43), met | 99.66 |
 | `errors`: bit errors at the CML output over one PRBS7 period, at each input common mode | at most 0 | count | 0 (0), met | 0 (0), met | 0 (0), met | 0 |
 | `eye_ui`: horizontal eye opening at the CML output, at each input common mode | at least 0.5 | UI | 0.9963 (0.9975), met | 0.9956 (0.9971), met | 0.9926 (0.995), met | 0.9944 |
 | `delay_rise_ps`: rising delay, pads' differential crossing to the CML output's | at most 400 | ps | 338.9 (313.2), met | 348.9 (320.3), met | 373.7 (342.9), met | 349.6 |
@@ -53,6 +53,7 @@ Each temperature column gives the worst value over the corners above, then the t
 | `diode_perimeter_um`: crenel check-esd: drawn perimeter of the primary diodes on each pad, towards iovss and towards iovdd (the kit's sg13g2_DCNDiode and sg13g2_DCPDiode: 116 um) | at least 116 | um | not run | 174.2 (174.2), met | not run | not run |
 | `em_ratio`: crenel check-em, termination legs at their rated currents: current density over the process specification's maximum, worst point of each path | at most 1 | ratio | not run | 0.9 (0.9), met | not run | not run |
 
+- `lv_oxide_v`: measured with 200 mV between the pads. A larger input, such as crenel_tx's 500 to 900 mV p-p, lifts sa or sb past 1.32 V.
 - `rate_gbps` runs at typ and -40 C, 27 C, 125 C only, because the rate search runs at the typ corner only, to keep within the CI budget.
 - `hbm_pad_v` runs at typ and 27 C only, because the zap's current is set by the source, not by the corner.
 - `hbm_gate_v` runs at typ and 27 C only, because the zap's current is set by the source, not by the corner.
